@@ -1,0 +1,82 @@
+namespace eval aketrack {
+
+    # Vertical metal 2 tracks over a column of clamps, as x from the clamp's
+    # left edge. The first carries the cluster ground, the others the enable
+    # lines of every cluster. The pitch leaves room for a via pad beside a line.
+    proc clamp_tracks {{enables 8}} {
+        set pitch [expr {[rule via1] / 2.0 + [rule m2_space] + [rule m2_width] / 2.0}]
+        set pitch [expr {ceil($pitch * 100) / 100.0}]
+        set tracks {}
+        for {set i 0} {$i <= $enables} {incr i} {
+            lappend tracks [expr {0.35 + $i * $pitch}]
+        }
+        return $tracks
+    }
+
+    proc clamp_width {} {
+        set last [lindex [clamp_tracks] end]
+        return [expr {ceil(($last + [rule via1] / 2.0 + [rule via1_end] + [rule m1_space] / 2.0) * 100) / 100.0}]
+    }
+
+    # Diode-connected low-threshold nfet from a local p-tap to the cluster
+    # ground, with an n-tap in the row's n-well beside it.
+    proc clamp {} {
+        set g [sixt_geometry]
+        dict with g {}
+        set width [clamp_width]
+        set length [size length]
+        set half [expr {[rule contact] / 2.0}]
+        set end [rule li_contact_end]
+        set via [expr {[rule via1] / 2.0}]
+        new_cell clamp
+
+        # rails and the enable stub that run through the row
+        rect m1 0 $ground_low $width $ground_high
+        rect m1 0 $supply_low $width $height
+        set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
+        rect m3 0 [expr {$wordline_y - $m3_half}] $width [expr {$wordline_y + $m3_half}]
+        rect m1 0 [expr {$wordline_y - $via}] $width [expr {$wordline_y + $via}]
+        rect nwell 0 $nwell_bottom $width $height
+
+        # the clamp device, source on the cluster ground track
+        set source_x [lindex [clamp_tracks] 0]
+        set gate_x [expr {$source_x + $half + [rule contact_gate_space]}]
+        set drain_x [expr {$gate_x + $length + [rule contact_gate_space] + $half}]
+        set diff_top [expr {$ndiff_bottom + [size clamp_w]}]
+        set y [expr {($ndiff_bottom + $diff_top) / 2.0}]
+        rect ndiff [expr {$source_x - $half - [rule diff_contact_enclosure]}] $ndiff_bottom [expr {$drain_x + $half + [rule diff_contact_enclosure]}] $diff_top
+        set pc_y [expr {$pad_bottom + [rule poly_contact_end] + $half}]
+        rect poly $gate_x $pc_y [expr {$gate_x + $length}] [expr {$diff_top + [rule poly_endcap]}]
+        rect nfetlvt $gate_x $ndiff_bottom [expr {$gate_x + $length}] $diff_top
+        set gate_centre [expr {$gate_x + $length / 2.0}]
+        rect poly [expr {$gate_centre - $half - 0.05}] $pad_bottom [expr {$gate_centre + $half + 0.05}] [expr {$pc_y + $half + [rule poly_contact_end]}]
+        cut pc $gate_centre $pc_y
+        cut ndc $source_x $y
+        cut ndc $drain_x $y
+
+        # source to the cluster ground track
+        rect li [expr {$source_x - $half}] [expr {$y - $half - $end}] [expr {$source_x + $half}] [expr {$y + $half + $end}]
+        cut mcon $source_x $y
+        via1 $source_x $y
+
+        # the row ground joins the same track, with one metal 2 pad over both vias
+        set ground_y [expr {($ground_low + $ground_high) / 2.0}]
+        via1 $source_x $ground_y
+        rect m2 [expr {$source_x - $via}] $y [expr {$source_x + $via}] $ground_y
+
+        # gate and drain to the p-tap
+        set tap_x [expr {$drain_x + $half + [rule diff_contact_enclosure] + [rule diff_space] + 0.12 + $half}]
+        rect psd [expr {$tap_x - $half - 0.12}] [expr {$y - $half - 0.06}] [expr {$tap_x + $half + 0.12}] [expr {$y + $half + 0.06}]
+        cut psc $tap_x $y
+        rect li [expr {$gate_centre - $half - $end}] [expr {$pc_y - $half}] [expr {$drain_x + $half}] [expr {$pc_y + $half}]
+        rect li [expr {$drain_x - $half}] [expr {$pc_y - $half}] [expr {$drain_x + $half}] [expr {$y + $half + $end}]
+        rect li $drain_x [expr {$y - $half}] [expr {$tap_x + $half + $end}] [expr {$y + $half}]
+
+        # n-tap to VDD
+        set ntap_y [expr {($pdiff_bottom + $pdiff_top) / 2.0}]
+        rect nsd [expr {$tap_x - $half - 0.12}] [expr {$ntap_y - $half - 0.06}] [expr {$tap_x + $half + 0.12}] [expr {$ntap_y + $half + 0.06}]
+        cut nsc $tap_x $ntap_y
+        rect li [expr {$tap_x - $half}] [expr {$ntap_y - $half - $end}] [expr {$tap_x + $half}] [expr {$supply_y + $half}]
+        cut mcon $tap_x $supply_y
+    }
+}

@@ -1,0 +1,81 @@
+namespace eval aketrack {
+    variable rules [dict create]
+    dict set rules diff_space 0.27          ;# difftap.3
+    dict set rules diff_gate_overhang 0.25  ;# poly.7
+    dict set rules poly_space 0.21          ;# poly.2
+    dict set rules poly_diff_space 0.075    ;# poly.4
+    dict set rules poly_endcap 0.13         ;# poly.8
+    dict set rules contact 0.17             ;# licon.1, mcon.1
+    dict set rules contact_gate_space 0.055 ;# licon.11
+    dict set rules diff_contact_enclosure 0.04 ;# licon.5a
+    dict set rules poly_contact_enclosure 0.05 ;# licon.8
+    dict set rules poly_contact_end 0.08    ;# licon.8a
+    dict set rules poly_contact_diff_space 0.19 ;# licon.14
+    dict set rules poly_contact_pdiff_space 0.235 ;# licon.9 with psdm.5a
+    dict set rules li_space 0.17            ;# li.3
+    dict set rules li_contact_end 0.08      ;# li.5
+    dict set rules m1_space 0.14            ;# m1.2
+    dict set rules m1_mcon_enclosure 0.03   ;# m1.4
+    dict set rules m1_mcon_end 0.06         ;# m1.5
+    dict set rules m2_width 0.14            ;# m2.1
+    dict set rules m2_space 0.14            ;# m2.2
+    dict set rules via1 0.26                ;# via.1a with via.4a, as Magic draws it
+    dict set rules via1_end 0.03            ;# via.5a less via.4a
+    dict set rules via2 0.28                ;# via2.1a with via2.4, as Magic draws it
+    dict set rules via2_m2_end 0.045        ;# via2.4a less via2.4
+    dict set rules m3_via2_enclosure 0.025  ;# met3.4 beyond the drawn via2
+    dict set rules m3_space 0.30            ;# met3.2
+    dict set rules nwell_pdiff 0.18         ;# difftap.8
+    dict set rules nwell_ndiff 0.34         ;# difftap.9
+
+    # device sizes of the 6T cell, also used by the trackcell
+    variable sizes [dict create access_w 0.42 pulldown_w 0.84 pullup_w 0.42 length 0.15 clamp_w 0.42]
+
+    proc rule {name} {
+        variable rules
+        return [dict get $rules $name]
+    }
+
+    proc size {name} {
+        variable sizes
+        return [dict get $sizes $name]
+    }
+
+    proc um {value} {
+        return [format %.3fum $value]
+    }
+
+    proc rect {layer x1 y1 x2 y2} {
+        box [um $x1] [um $y1] [um $x2] [um $y2]
+        paint $layer
+    }
+
+    # Magic draws a contact as its cut, so a square of the contact size centred on (x, y)
+    proc cut {layer x y {size 0.17}} {
+        set half [expr {$size / 2.0}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+
+    # via from metal 1 to metal 2 with each metal running past the cut on two
+    # opposite sides, metal 1 along x and metal 2 along y
+    proc via1 {x y} {
+        set half [expr {[rule via1] / 2.0}]
+        set end [rule via1_end]
+        cut via1 $x $y [rule via1]
+        rect m1 [expr {$x - $half - $end}] [expr {$y - $half}] [expr {$x + $half + $end}] [expr {$y + $half}]
+        rect m2 [expr {$x - $half}] [expr {$y - $half - $end}] [expr {$x + $half}] [expr {$y + $half + $end}]
+    }
+
+    proc pin {layer x1 y1 x2 y2 name {direction inout} {use signal}} {
+        rect $layer $x1 $y1 $x2 $y2
+        box [um $x1] [um $y1] [um $x2] [um $y2]
+        label $name c $layer
+        port make
+        port class $direction
+        port use $use
+    }
+
+    proc new_cell {name} {
+        load $name -silent
+    }
+}
