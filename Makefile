@@ -1,7 +1,6 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 BUILD := build
-CELLS := bitcell trackcell clamp strap
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
 
 all: $(BUILD)/gds/core16.gds $(BUILD)/netlist/core16.spice
@@ -16,8 +15,10 @@ $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spi
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The second method for the median read current reads the values that signoff just measured.
 signoff: all
 	signoff run signoff/sram16.toml
+	$(PYTHON) -m aketrack.cell_current_check --values $(BUILD)/signoff/sram16/spec/values.csv --folder $(BUILD)/cell_current_check
 
 check: test signoff
 

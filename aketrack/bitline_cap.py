@@ -1,16 +1,17 @@
 import argparse
-import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from aketrack import ngspice
 
 FREQUENCY = 1e6
 SINK = 50e-6
 RAMP = (1.7, 1.5)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class CapError(RuntimeError):
@@ -26,6 +27,13 @@ def read_subckt(path, name):
     if not end:
         raise CapError(f"{path}: subcircuit {name} has no .ends")
     return start.group(1).split(), text[start.end():start.end() + end.start()]
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def on_net(node, net):
@@ -44,7 +52,7 @@ def wiring_ff(body, net):
         if len(fields) < 4:
             raise CapError(f"unparsed capacitor line: {line.strip()}")
         try:
-            value = float(fields[3])
+            value = spice_number(fields[3])
         except ValueError:
             raise CapError(f"unparsed capacitor value: {line.strip()}") from None
         a, b = on_net(fields[1], net), on_net(fields[2], net)
@@ -103,15 +111,13 @@ def deck(netlist, name, ports, body, net, vdd, corner, analysis):
 
 
 def simulate(text, workdir):
-    path = Path(workdir) / "cap.sp"
-    path.write_text(text)
-    (Path(workdir) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, timeout=1800)
-    if run.returncode != 0:
-        raise CapError(f"ngspice failed: {run.stderr.strip()[-400:]}")
-    match = re.search(rf"^c\s*=\s*({NUMBER})", run.stdout, re.M)
-    if not match or "error" in run.stdout.lower():
-        raise CapError(f"ngspice printed no capacitance: {run.stdout.strip()[-400:]}")
+    try:
+        log = ngspice.run(workdir, "cap", text)
+    except ngspice.NgspiceError as error:
+        raise CapError(str(error)) from None
+    match = re.search(rf"^c\s*=\s*({NUMBER})", log, re.M)
+    if not match or re.search(r"^\s*error\b", log, re.M | re.I):
+        raise CapError(f"ngspice printed no capacitance: {log.strip()[-400:]}")
     return float(match.group(1)) * 1e15
 
 
@@ -134,7 +140,7 @@ def agree(rows, tolerance=0.2):
     for net, wiring, small_signal, ramp in rows:
         if not (small_signal > 0 and ramp > 0):
             raise CapError(f"{net}: a capacitance came out non-positive ({small_signal:.2f} fF, {ramp:.2f} fF)")
-        if abs(small_signal - ramp) > tolerance * ramp:
+        if abs(small_signal - ramp) > tolerance * min(small_signal, ramp):
             raise CapError(f"{net}: small-signal {small_signal:.2f} fF and ramp {ramp:.2f} fF differ by more than {tolerance:.0%}")
         if small_signal < wiring:
             raise CapError(f"{net}: total {small_signal:.2f} fF is below the wiring alone, {wiring:.2f} fF")
@@ -149,7 +155,7 @@ def main(argv=None):
     try:
         rows = measure(args.netlist, args.cell, args.nets.split())
         agree(rows)
-    except (CapError, OSError, subprocess.TimeoutExpired) as error:
+    except (CapError, OSError) as error:
         print(f"bitline_cap: {error}", file=sys.stderr)
         return 1
     print(f"| Net | Wiring (fF) | Total, small signal (fF) | Total, {SINK * 1e6:g} uA ramp {RAMP[0]} V to {RAMP[1]} V (fF) | Devices (fF) |")

@@ -4,9 +4,10 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
+
+from aketrack import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BITCELL = ROOT / "netlist" / "bitcell.spice"
@@ -16,7 +17,6 @@ VDD = 1.8
 TEMP = 27
 TOLERANCE = 0.2
 
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 RESULT_LINE = re.compile(r"^\s*(cell_ua|q_v|qb_v)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -113,18 +113,10 @@ def dc_current(folder):
     for path in (models, BITCELL):
         if not path.is_file():
             raise CheckError(f"missing {path}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "cell.spice").write_text(deck(models, BITCELL))
     try:
-        run = subprocess.run(["ngspice", "-b", "cell.spice"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CheckError("ngspice is not on the PATH") from None
-    log = run.stdout + run.stderr
-    (folder / "cell.log").write_text(log)
-    if run.returncode != 0:
-        raise CheckError(f"ngspice exited with {run.returncode}, see {folder / 'cell.log'}")
+        log = ngspice.run(folder, "cell", deck(models, BITCELL))
+    except ngspice.NgspiceError as error:
+        raise CheckError(str(error)) from None
     errors = [line.strip() for line in log.splitlines() if line.strip().lower().startswith("error")]
     if errors:
         raise CheckError("ngspice reported: " + " | ".join(errors[:5]))

@@ -2,10 +2,11 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from aketrack import ngspice
 
 CELL = "core16"
 ROWS = 16
@@ -33,8 +34,6 @@ DECIDE_UA = 1.0
 # Every current must fall by at least this share when VSSC0 rises, or the rise did not
 # reach the cells. ngspice binds a subcircuit port named GND to node 0, which does that.
 NOISE_DROP = 0.01
-
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?\s*$")
 COST_LINE = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -333,20 +332,12 @@ def environment():
 
 def simulate():
     env, vdd = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
     ports = read_ports(Path(env["SIGNOFF_NETLIST"]).read_text())
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.spice").write_text(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ports, vdd))
+    text = deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ports, vdd)
     try:
-        run = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    log = run.stdout + run.stderr
-    (folder / "bench.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode}, see {folder / 'bench.log'}")
-    return log
+        return ngspice.run(env["SIGNOFF_DIR"], "bench", text)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def main(argv=None):

@@ -19,25 +19,19 @@ namespace eval aketrack {
 
         set plan {}
         set column 0
-        foreach item [lreverse $outward] {
-            if {$item eq "strap"} {
-                lappend plan strap
-            } else {
+        foreach side [list [lreverse $outward] $outward] centre {1 0} {
+            foreach item $side {
+                if {$item eq "strap"} {
+                    lappend plan strap
+                    continue
+                }
                 for {set i 0} {$i < [lindex $item 1]} {incr i} {
                     lappend plan [list bitcell $column]
                     incr column
                 }
             }
-        }
-        lappend plan cluster
-        foreach item $outward {
-            if {$item eq "strap"} {
-                lappend plan strap
-            } else {
-                for {set i 0} {$i < [lindex $item 1]} {incr i} {
-                    lappend plan [list bitcell $column]
-                    incr column
-                }
+            if {$centre} {
+                lappend plan cluster
             }
         }
         return $plan

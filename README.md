@@ -1,0 +1,46 @@
+# aketrack
+
+aketrack is a library of hand-drawn SKY130 SRAM leaf cells, written in Magic Tcl, and a tiler that builds self-timed arrays from them. The sense timing of an array comes from a dynamic tracking cluster in the middle of the row. Its tracking cells share the ground of the rows they serve, so they see the accessed row's ground bounce and slow down with it. The first macro is sram16, a 16 word by 16 bit single-port memory for microcontroller designs that sit beside noisy logic.
+
+The array core, core16, is built and signed off in drc, lvs and pex. The periphery, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| Magic | draws the cells and the core, extracts for LVS and parasitics |
+| Netgen | LVS |
+| ngspice | benches |
+| KLayout | the kit's DRC deck |
+| signoff | the project's sign-off command |
+| The sky130A process kit | found through `PDK_ROOT` |
+| Python 3 with pytest, and Tcl | tests and measurement scripts |
+
+`signoff` is a tool the project needs and does not ship. It judges what the build has made. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that every check that failed is on the pending list.
+
+## Commands
+
+```
+make          # builds every layout and netlist into build/
+make check    # runs the tests, then signoff run signoff/sram16.toml
+```
+
+`.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. A whole `make check` takes about 35 minutes on 8 cores, nearly all of it in the `cells` bench on the extracted core.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells | Magic Tcl generators of the leaf cells, with the design rules they use |
+| tiler | Magic Tcl that places the cells into the array core, and the build script |
+| netlist | SPICE schematics of the leaf cells, written apart from the layouts |
+| aketrack | Python: the core's schematic writer, the cells bench and measurement scripts |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | cell descriptions, the budget table and the design review table |
+| tests | pytest. cases holds inputs written here, fixtures files taken from elsewhere, faults the planted patches |
+
+## Documents
+
+- doc/cells.rst describes the leaf cells, their sizes and the core tiler.
+- doc/budget.rst compares measured figures with the timing budget and the cost budget.
+- doc/design_review.rst lists the review findings and what covers each.
