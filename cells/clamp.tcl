@@ -1,16 +1,9 @@
 namespace eval aketrack {
 
-    # Vertical metal 2 tracks over a column of clamps, as x from the clamp's
-    # left edge. The first carries the cluster ground, the others the enable
-    # lines of every cluster. The pitch leaves room for a via pad beside a line.
+    # The first track of a clamp column carries the cluster ground, the
+    # others the enable lines of every cluster.
     proc clamp_tracks {{enables 8}} {
-        set pitch [expr {[rule via1] / 2.0 + [rule m2_space] + [rule m2_width] / 2.0}]
-        set pitch [expr {ceil($pitch * 100) / 100.0}]
-        set tracks {}
-        for {set i 0} {$i <= $enables} {incr i} {
-            lappend tracks [expr {0.35 + $i * $pitch}]
-        }
-        return $tracks
+        return [tracks [expr {$enables + 1}]]
     }
 
     proc clamp_width {} {
@@ -49,7 +42,8 @@ namespace eval aketrack {
         rect poly $gate_x $pc_y [expr {$gate_x + $length}] [expr {$diff_top + [rule poly_endcap]}]
         rect nfetlvt $gate_x $ndiff_bottom [expr {$gate_x + $length}] $diff_top
         set gate_centre [expr {$gate_x + $length / 2.0}]
-        rect poly [expr {$gate_centre - $half - 0.05}] $pad_bottom [expr {$gate_centre + $half + 0.05}] [expr {$pc_y + $half + [rule poly_contact_end]}]
+        set pad [expr {$half + [rule poly_contact_enclosure]}]
+        rect poly [expr {$gate_centre - $pad}] $pad_bottom [expr {$gate_centre + $pad}] [expr {$pc_y + $half + [rule poly_contact_end]}]
         cut pc $gate_centre $pc_y
         cut ndc $source_x $y
         cut ndc $drain_x $y
@@ -65,8 +59,10 @@ namespace eval aketrack {
         rect m2 [expr {$source_x - $via}] $y [expr {$source_x + $via}] $ground_y
 
         # gate and drain to the p-tap
-        set tap_x [expr {$drain_x + $half + [rule diff_contact_enclosure] + [rule diff_space] + 0.12 + $half}]
-        rect psd [expr {$tap_x - $half - 0.12}] [expr {$y - $half - 0.06}] [expr {$tap_x + $half + 0.12}] [expr {$y + $half + 0.06}]
+        set tap_x [expr {$drain_x + $half + [rule diff_contact_enclosure] + [rule diff_space] + [rule tap_contact_end] + $half}]
+        set tap_end [expr {$half + [rule tap_contact_end]}]
+        set tap_side [expr {$half + [rule tap_contact_side]}]
+        rect psd [expr {$tap_x - $tap_end}] [expr {$y - $tap_side}] [expr {$tap_x + $tap_end}] [expr {$y + $tap_side}]
         cut psc $tap_x $y
         rect li [expr {$gate_centre - $half - $end}] [expr {$pc_y - $half}] [expr {$drain_x + $half}] [expr {$pc_y + $half}]
         rect li [expr {$drain_x - $half}] [expr {$pc_y - $half}] [expr {$drain_x + $half}] [expr {$y + $half + $end}]
@@ -74,7 +70,7 @@ namespace eval aketrack {
 
         # n-tap to VDD
         set ntap_y [expr {($pdiff_bottom + $pdiff_top) / 2.0}]
-        rect nsd [expr {$tap_x - $half - 0.12}] [expr {$ntap_y - $half - 0.06}] [expr {$tap_x + $half + 0.12}] [expr {$ntap_y + $half + 0.06}]
+        rect nsd [expr {$tap_x - $tap_end}] [expr {$ntap_y - $tap_side}] [expr {$tap_x + $tap_end}] [expr {$ntap_y + $tap_side}]
         cut nsc $tap_x $ntap_y
         rect li [expr {$tap_x - $half}] [expr {$ntap_y - $half - $end}] [expr {$tap_x + $half}] [expr {$supply_y + $half}]
         cut mcon $tap_x $supply_y

@@ -12,8 +12,11 @@ namespace eval aketrack {
     dict set rules poly_contact_end 0.08    ;# licon.8a
     dict set rules poly_contact_diff_space 0.19 ;# licon.14
     dict set rules poly_contact_pdiff_space 0.235 ;# licon.9 with psdm.5a
+    dict set rules tap_contact_end 0.12     ;# licon.7
+    dict set rules tap_contact_side 0.06    ;# licon.5a with margin
     dict set rules li_space 0.17            ;# li.3
     dict set rules li_contact_end 0.08      ;# li.5
+    dict set rules mcon_space 0.19          ;# ct.2
     dict set rules m1_space 0.14            ;# m1.2
     dict set rules m1_mcon_enclosure 0.03   ;# m1.4
     dict set rules m1_mcon_end 0.06         ;# m1.5
@@ -41,6 +44,19 @@ namespace eval aketrack {
         return [dict get $sizes $name]
     }
 
+    # Vertical metal 2 tracks of a strap or clamp column, as x from the cell's
+    # left edge. The first is far enough in for its via pad to clear the
+    # bitline of the cell to the left, and the pitch leaves room for a via
+    # pad beside a line.
+    proc tracks {count} {
+        set pitch [expr {ceil(([rule via1] / 2.0 + [rule m2_space] + [rule m2_width] / 2.0) * 100) / 100.0}]
+        set x {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend x [expr {0.35 + $i * $pitch}]
+        }
+        return $x
+    }
+
     proc um {value} {
         return [format %.3fum $value]
     }
@@ -51,7 +67,10 @@ namespace eval aketrack {
     }
 
     # Magic draws a contact as its cut, so a square of the contact size centred on (x, y)
-    proc cut {layer x y {size 0.17}} {
+    proc cut {layer x y {size ""}} {
+        if {$size eq ""} {
+            set size [rule contact]
+        }
         set half [expr {$size / 2.0}]
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }

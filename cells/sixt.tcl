@@ -53,10 +53,17 @@ namespace eval aketrack {
 
         # horizontal wires shared by every cell of a row
         dict set g wordline_y [expr {[rule m3_space] / 2.0 + [rule via2] / 2.0 + [rule m3_via2_enclosure]}]
-        dict set g ground_low 1.05
-        dict set g ground_high 1.28
-        dict set g supply_y [expr {$height - 0.095 - $contact / 2.0}]
-        dict set g supply_low [expr {$height - 0.095 - $contact / 2.0 - [rule via1] / 2.0}]
+
+        # the row ground sits just clear of the bitline via pads below it
+        set ground_low 1.05
+        dict set g ground_low $ground_low
+        dict set g ground_high [expr {$ground_low + $contact + 2 * [rule m1_mcon_enclosure]}]
+
+        # VDD contacts stay half a contact spacing inside the edge, so that the
+        # flipped row's contacts across the edge keep their distance
+        set supply_y [expr {$height - [rule mcon_space] / 2.0 - $contact / 2.0}]
+        dict set g supply_y $supply_y
+        dict set g supply_low [expr {$supply_y - [rule via1] / 2.0}]
         dict set g contact_y [expr {$ndiff_bottom + [size access_w] / 2.0}]
         dict set g bitline_x [expr {$diff_left + [rule diff_contact_enclosure] + $contact / 2.0}]
         return $g
@@ -67,6 +74,7 @@ namespace eval aketrack {
         dict with g {}
         set length [size length]
         set half [expr {[rule contact] / 2.0}]
+        set pad [expr {$half + [rule poly_contact_enclosure]}]
         set end [rule li_contact_end]
         set middle [expr {$width / 2.0}]
 
@@ -78,7 +86,7 @@ namespace eval aketrack {
         rect ndiff $jog_right $ndiff_bottom $diff_right $access_top
 
         # p-diffusion and n-well
-        set q_x [expr {$x2 - 0.18 - $half}]
+        set q_x [expr {$x2 + $length / 2.0 - 2 * $half - [rule li_space]}]
         set qb_x [expr {$width - $q_x}]
         set pdiff_left [expr {$q_x - $half - [rule diff_contact_enclosure]}]
         rect pdiff $pdiff_left $pdiff_bottom [expr {$width - $pdiff_left}] $pdiff_top
@@ -90,7 +98,7 @@ namespace eval aketrack {
         foreach x [list $x1 $x4] {
             rect poly $x [expr {$pc_y}] [expr {$x + $length}] $gate_top
             set centre [expr {$x + $length / 2.0}]
-            rect poly [expr {$centre - $half - 0.05}] $pad_bottom [expr {$centre + $half + 0.05}] [expr {$pc_y + $half + [rule poly_contact_end]}]
+            rect poly [expr {$centre - $pad}] $pad_bottom [expr {$centre + $pad}] [expr {$pc_y + $half + [rule poly_contact_end]}]
             cut pc $centre $pc_y
         }
 
@@ -103,8 +111,8 @@ namespace eval aketrack {
         rect poly $x3 $gate_bottom [expr {$x3 + $length}] $gate_end
         set left_gate [expr {$x2 + $length / 2.0}]
         set right_gate [expr {$x3 + $length / 2.0}]
-        rect poly [expr {$left_gate - $half - 0.05}] [expr {$pc_high - $half - [rule poly_contact_end]}] [expr {$left_gate + $half + 0.05}] [expr {$pc_high + $half + [rule poly_contact_end]}]
-        rect poly [expr {$right_gate - $half - 0.05}] [expr {$pc_low - $half - [rule poly_contact_end]}] [expr {$right_gate + $half + 0.05}] [expr {$pc_low + $half + [rule poly_contact_end]}]
+        rect poly [expr {$left_gate - $pad}] [expr {$pc_high - $half - [rule poly_contact_end]}] [expr {$left_gate + $pad}] [expr {$pc_high + $half + [rule poly_contact_end]}]
+        rect poly [expr {$right_gate - $pad}] [expr {$pc_low - $half - [rule poly_contact_end]}] [expr {$right_gate + $pad}] [expr {$pc_low + $half + [rule poly_contact_end]}]
         cut pc $left_gate $pc_high
         cut pc $right_gate $pc_low
 

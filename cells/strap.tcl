@@ -1,9 +1,8 @@
 namespace eval aketrack {
 
-    # metal 2 tracks of a strap column, as x from the strap's left edge
     proc strap_tracks {} {
-        set pitch [expr {ceil(([rule via1] / 2.0 + [rule m2_space] + [rule m2_width] / 2.0) * 100) / 100.0}]
-        return [dict create vss 0.35 cluster [expr {0.35 + $pitch}] vdd [expr {0.35 + 2 * $pitch}]]
+        lassign [tracks 3] vss cluster vdd
+        return [dict create vss $vss cluster $cluster vdd $vdd]
     }
 
     proc strap_width {} {
@@ -44,7 +43,8 @@ namespace eval aketrack {
         set y $contact_y
         set vss_x [dict get $tracks vss]
         set middle_x [dict get $tracks cluster]
-        rect psd $tap_left [expr {$y - $half - 0.06}] $tap_right [expr {$y + $half + 0.06}]
+        set tap_side [expr {$half + [rule tap_contact_side]}]
+        rect psd $tap_left [expr {$y - $tap_side}] $tap_right [expr {$y + $tap_side}]
         foreach x [list $vss_x $middle_x] {
             cut psc $x $y
         }
@@ -62,7 +62,8 @@ namespace eval aketrack {
         set ntap_y [expr {($pdiff_bottom + $pdiff_top) / 2.0}]
         set vdd_x [dict get $tracks vdd]
         set inset [rule nwell_pdiff]
-        rect nsd $inset [expr {$ntap_y - $half - 0.12}] [expr {$width - $inset}] [expr {$ntap_y + $half + 0.12}]
+        set tap_end [expr {$half + [rule tap_contact_end]}]
+        rect nsd $inset [expr {$ntap_y - $tap_end}] [expr {$width - $inset}] [expr {$ntap_y + $tap_end}]
         foreach x [list $vss_x $middle_x] {
             cut nsc $x $ntap_y
         }

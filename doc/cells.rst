@@ -119,8 +119,9 @@ in turn enables 4, 5, 6 and 8 cells spread over the cluster.
 A bad argument stops the build with a message before anything is drawn or
 written. The checks are a positive row, column, pitch and cluster count, an
 even column count and pitch, at least one pitch of columns, a whole number
-of clusters, one enable line per row of a cluster with each of the four
-lines used, and all four leaf cells loaded.
+of clusters, no more clusters than the clamp strip has enable tracks for
+(two), one enable line per row of a cluster with each of the four lines
+used, and all four leaf cells loaded.
 
 ========== ========= ==============================================
 Pin        Layer     Edge

@@ -44,6 +44,7 @@ def test_wider_row_keeps_the_pitch_outward():
     ("{bad 16 6 8 8}", "do not fit a strap pitch of 8"),
     ("{bad 16 16 7 8}", "pitch must be even"),
     ("{bad 12 16 8 8}", "not a whole number of clusters"),
+    ("{bad 24 16 8 8}", "3 clusters need 12 enable lines, and the clamp strip carries 8"),
     ("{bad 16 16 8 8 {0 1 0 2 0 3 0}}", "name 7 rows for a cluster of 8"),
     ("{bad 16 16 8 8 {0 1 0 2 0 1 0 1}}", "no tracking cell of a cluster is on enable line 3"),
 ])

@@ -55,6 +55,10 @@ namespace eval aketrack {
         if {$rows % $cluster} {
             error "core: $rows rows are not a whole number of clusters of $cluster rows"
         }
+        set enables [expr {[llength [clamp_tracks]] - 1}]
+        if {4 * $rows / $cluster > $enables} {
+            error "core: [expr {$rows / $cluster}] clusters need [expr {4 * $rows / $cluster}] enable lines, and the clamp strip carries $enables"
+        }
         if {[llength $groups] != $cluster} {
             error "core: the enable groups name [llength $groups] rows for a cluster of $cluster rows"
         }
@@ -82,6 +86,14 @@ namespace eval aketrack {
             cluster { return [expr {[dict get $g width] + [clamp_width]}] }
             default { return [dict get $g width] }
         }
+    }
+
+    # y in the core of a height y within a row, on flipped rows too
+    proc row_y {row height y} {
+        if {$row % 2} {
+            return [expr {($row + 1) * $height - $y}]
+        }
+        return [expr {$row * $height + $y}]
     }
 
     proc place {cell x y flipped} {
@@ -168,8 +180,7 @@ namespace eval aketrack {
             set k [expr {$row / $cluster}]
             set e [lindex $groups [expr {$row % $cluster}]]
             set x [expr {$clamp_x + [lindex $tracks [expr {1 + 4 * $k + $e}]]}]
-            set y [expr {$row % 2 ? ($row + 1) * $height - $stub_y : $row * $height + $stub_y}]
-            via1 $x $y
+            via1 $x [row_y $row $height $stub_y]
         }
 
         # pins at the foot: bitlines, dummy bitline, supplies, cluster grounds
@@ -192,8 +203,9 @@ namespace eval aketrack {
             set x [expr {$strap_x + [dict get [strap_tracks] $track]}]
             pin m2 [expr {$x - $line}] 0 [expr {$x + $line}] $pin_h $net inout [expr {$net eq "VDD" ? "power" : "ground"}]
         }
-        set ground_x [expr {$clamp_x + [lindex $tracks 0]}]
+
         # the first and last cluster grounds reach the foot and the top edge
+        set ground_x [expr {$clamp_x + [lindex $tracks 0]}]
         for {set k 0} {$k < $clusters} {incr k} {
             if {$k == 0} {
                 set y 0
@@ -209,7 +221,7 @@ namespace eval aketrack {
         set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
         set wordline_y [dict get $g wordline_y]
         for {set row 0} {$row < $rows} {incr row} {
-            set y [expr {$row % 2 ? ($row + 1) * $height - $wordline_y : $row * $height + $wordline_y}]
+            set y [row_y $row $height $wordline_y]
             pin m3 0 [expr {$y - $m3_half}] [expr {2 * $m3_half}] [expr {$y + $m3_half}] "WL\[$row\]" input
         }
         return [list $width $top]
