@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import re
@@ -7,7 +6,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from aketrack import ngspice
+from aketrack import ngspice, values
 
 ROOT = Path(__file__).resolve().parent.parent
 BITCELL = ROOT / "netlist" / "bitcell.spice"
@@ -36,30 +35,24 @@ def number(text, what):
 
 def median_current(path, row=ROW, corner=CORNER):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    reader = csv.DictReader(text.splitlines())
-    wanted = {"row", "where", "value", "unit", "netlist"}
-    if reader.fieldnames is None or not wanted <= set(reader.fieldnames):
-        raise CheckError(f"{path} has columns {reader.fieldnames}, not {sorted(wanted)}")
-    values = []
+        entries = values.read(path)
+    except values.ValuesError as error:
+        raise CheckError(str(error)) from None
+    currents = []
     netlists = set()
-    for line, entry in enumerate(reader, start=2):
-        if None in entry or None in entry.values():
-            raise CheckError(f"{path} line {line} does not have {len(reader.fieldnames)} fields")
+    for entry in entries:
         # a corner's mismatch samples stand in values.csv as "tt sample 1" and so on
         if entry["row"] != row or not (entry["where"] == corner or entry["where"].startswith(f"{corner} sample ")):
             continue
         if entry["unit"] != "uA":
-            raise CheckError(f"{path} line {line}: {row} is in '{entry['unit']}', not uA")
-        values.append(number(entry["value"], f"{path} line {line}"))
+            raise CheckError(f"{path} line {entry['line']}: {row} is in '{entry['unit']}', not uA")
+        currents.append(entry["value"])
         netlists.add(entry["netlist"])
-    if not values:
+    if not currents:
         raise CheckError(f"{path} holds no {row} values at {corner}")
     if len(netlists) != 1:
         raise CheckError(f"{path} mixes netlists for {row} at {corner}: {sorted(netlists)}")
-    return statistics.median(values), len(values), netlists.pop()
+    return statistics.median(currents), len(currents), netlists.pop()
 
 
 def deck(models, bitcell):

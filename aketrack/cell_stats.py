@@ -1,10 +1,10 @@
 import argparse
-import csv
-import math
 import statistics
 import sys
 import tomllib
 from pathlib import Path
+
+from aketrack import values as values_file
 
 STEPS = (4, 5, 6, 8)
 
@@ -26,24 +26,12 @@ def corners_of(limits):
 
 def read_values(path):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StatsError(f"cannot read {path}: {error}") from None
-    reader = csv.DictReader(text.splitlines())
-    wanted = {"row", "where", "value", "unit"}
-    if reader.fieldnames is None or not wanted <= set(reader.fieldnames):
-        raise StatsError(f"{path} has columns {reader.fieldnames}, not {sorted(wanted)}")
+        entries = values_file.read(path)
+    except values_file.ValuesError as error:
+        raise StatsError(str(error)) from None
     table = {}
-    for line, entry in enumerate(reader, start=2):
-        if None in entry or None in entry.values():
-            raise StatsError(f"{path} line {line} does not have {len(reader.fieldnames)} fields")
-        try:
-            value = float(entry["value"])
-        except ValueError:
-            raise StatsError(f"{path} line {line}: '{entry['value']}' is not a number") from None
-        if not math.isfinite(value):
-            raise StatsError(f"{path} line {line}: '{entry['value']}' is not a finite number")
-        table.setdefault((entry["row"], entry["where"]), []).append(value)
+    for entry in entries:
+        table.setdefault((entry["row"], entry["where"]), []).append(entry["value"])
     return table
 
 

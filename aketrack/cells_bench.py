@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from aketrack import ngspice
+from aketrack import core_netlist, ngspice
 
 CELL = "core16"
 ROWS = 16
@@ -85,10 +85,7 @@ def ground_step_ps(phases):
 
 
 def port_names():
-    names = [f"BL[{c}]" for c in range(COLUMNS)] + [f"BLB[{c}]" for c in range(COLUMNS)]
-    names += ["DBL"] + [f"WL[{r}]" for r in range(ROWS)]
-    names += [f"EN{k}[{g}]" for k in range(CLUSTERS) for g in range(4)]
-    return names + ["VDD", "VSS"] + [f"VSSC{k}" for k in range(CLUSTERS)]
+    return core_netlist.ports(ROWS, COLUMNS, CLUSTERS)
 
 
 def read_ports(text, cell=CELL):
