@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
 
-all: $(BUILD)/gds/core16.gds $(BUILD)/netlist/core16.spice
+all: $(BUILD)/gds/core16.gds $(BUILD)/netlist/core16.spice $(BUILD)/reduced/core16.spice
 
 $(BUILD)/gds/core16.gds: $(LAYOUT_SOURCES)
 	mkdir -p $(BUILD)
@@ -12,13 +12,23 @@ $(BUILD)/gds/core16.gds: $(LAYOUT_SOURCES)
 $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
 	$(PYTHON) -m aketrack.core_netlist --name core16 --rows 16 --columns 16 --cluster 8 --output $@
 
+# signoff extract refuses a configuration whose reduced netlist is not built
+# yet, so the variable is emptied here to get signoff's own netlist.
+$(BUILD)/extracted/core16.spice: $(BUILD)/gds/core16.gds $(BUILD)/netlist/core16.spice
+	signoff extract signoff/sram16.toml core16 -D reduced=
+
+$(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/rc_reduce.py
+	$(PYTHON) -m aketrack.rc_reduce $< $@ --cell core16
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The second method for the median read current reads the values that signoff just measured.
+# The second method for the median read current reads the values that signoff
+# just measured, and the reduced netlist is held to signoff's own after it.
 signoff: all
 	signoff run signoff/sram16.toml
-	$(PYTHON) -m aketrack.cell_current_check --values $(BUILD)/signoff/sram16/spec/values.csv --folder $(BUILD)/cell_current_check
+	$(PYTHON) -m aketrack.cell_current_check --runs $(BUILD)/signoff/sram16/spec/cells --folder $(BUILD)/cell_current_check
+	$(PYTHON) -m aketrack.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --folder $(BUILD)/rc_compare
 
 check: test signoff
 

@@ -1,7 +1,5 @@
 import argparse
-import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,7 +23,10 @@ TRACK_PS = 100
 WINDOW_PS = 50
 GROUND_PS = 50
 RAMP_PS = 20
-STEP_PS = 10
+
+# The currents are averages over flat windows, and the read and trim benches
+# that will share this step race picoseconds, so the step stays short.
+MAX_STEP_PS = 10
 
 # A read that draws less than this from both bitlines did not open the cell,
 # so which side it conducts from says nothing about its state.
@@ -35,10 +36,10 @@ DECIDE_UA = 1.0
 # reach the cells. ngspice binds a subcircuit port named GND to node 0, which does that.
 NOISE_DROP = 0.01
 
-MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?\s*$")
-COST_LINE = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted).*$",
-                        re.IGNORECASE | re.MULTILINE)
+# Every run keeps the figures it printed in its own folder, because signoff's
+# values.csv keeps a value that a run prints twice only once.
+FIGURES_FILE = "figures.txt"
+
 
 
 class BenchError(RuntimeError):
@@ -141,7 +142,7 @@ def measures(phases):
     return names
 
 
-def deck(header, netlist, ports, vdd):
+def deck(header, netlist, ports, vdd, max_step_ps=MAX_STEP_PS):
     phases = schedule()
     stop = stop_ps(phases)
     reads = [p for p in phases if not p.k]
@@ -187,65 +188,42 @@ def deck(header, netlist, ports, vdd):
     for name, (source, (start, end)) in names.items():
         lines.append(f".meas tran {name} avg i({source}) from={start:.4g} to={end:.4g}")
 
-    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {stop}p",
+    lines += [".control", "set num_threads=1", f"tran {max_step_ps}p {stop}p 0 {max_step_ps}p",
               "rusage trantime tranpoints traniter", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def parse_number(text, what):
     try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what}: '{text}' is not a finite number")
-    return value
+        return ngspice.number(text, what)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_measures(log, expected):
-    errors = [m.group(0).strip() for m in ERROR_LINE.finditer(log)]
-    if errors:
-        raise BenchError("ngspice reported: " + " | ".join(errors[:5]))
-    blocks = log.split("Measurements for Transient Analysis")
-    if len(blocks) != 2:
-        raise BenchError(f"expected one measurement section in the ngspice output, found {len(blocks) - 1}")
-    body = blocks[1].lstrip("\n").split("\n\n", 1)[0]
+    try:
+        found = ngspice.measurements(log, expected)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
     values = {}
-    for line in body.splitlines():
-        if not line.strip():
-            continue
-        match = MEASURE_LINE.match(line.strip())
-        if not match:
-            raise BenchError(f"unparsed measurement line: '{line.strip()}'")
-        name = match.group(1).lower()
-        if name not in expected:
-            raise BenchError(f"unexpected measurement {name}")
-        if name in values:
-            raise BenchError(f"measurement {name} printed twice")
-        values[name] = parse_number(match.group(2), name)
+    for name, (value, window) in found.items():
         start, end = expected[name][1]
-        if match.group(3) is None:
-            raise BenchError(f"measurement {name} gives no window: '{line.strip()}'")
-        got_start = parse_number(match.group(3), name)
-        got_end = parse_number(match.group(4), name)
+        if window is None:
+            raise BenchError(f"measurement {name} gives no window")
+        got_start, got_end = window
         # ngspice reports the time point where the average stopped, up to one step past the window
-        if abs(got_start - start) > 1e-12 or not end - 1e-12 <= got_end <= end + STEP_PS * 1e-12 + 1e-12:
+        if abs(got_start - start) > 1e-12 or not end - 1e-12 <= got_end <= end + MAX_STEP_PS * 1e-12 + 1e-12:
             raise BenchError(f"measurement {name} covers {got_start:g} s to {got_end:g} s, "
                              f"not {start:g} s to {end:g} s")
-    missing = sorted(set(expected) - set(values))
-    if missing:
-        raise BenchError(f"{len(missing)} measurements missing from the ngspice output, first {missing[0]}")
+        values[name] = value
     return values
 
 
 def read_cost(log):
-    times = COST_LINE.findall(log)
-    if len(times) != 1:
-        raise BenchError(f"expected one 'Transient analysis time' line in the ngspice output, found {len(times)}")
-    seconds = parse_number(times[0], "transient analysis time")
-    if seconds <= 0:
-        raise BenchError(f"transient analysis time of {seconds:g} s cannot be a run")
-    return seconds
+    try:
+        return ngspice.transient_seconds(log)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def flipped_columns(bl_ua, blb_ua, read):
@@ -355,7 +333,10 @@ def main(argv=None):
         return 1
     for note in notes:
         print(f"cells: {note}", file=sys.stderr)
-    print(format_figures(lines))
+    text = format_figures(lines)
+    if not args.log:
+        (Path(os.environ["SIGNOFF_DIR"]) / FIGURES_FILE).write_text(text + "\n")
+    print(text)
     return 0
 
 

@@ -236,7 +236,7 @@ def test_netlist_without_the_core_fails():
 def test_deck_ends_at_last_measurement_and_saves_only_measured_sources():
     text = bench.deck("header.spice", "cells.spice", bench.port_names(), 1.8)
     last = max(end for _, (_, end) in bench.measures(bench.schedule()).values())
-    assert f"tran {bench.STEP_PS}p {round(last * 1e12)}p" in text
+    assert f"tran {bench.MAX_STEP_PS}p {round(last * 1e12)}p 0 {bench.MAX_STEP_PS}p" in text
     saved = next(l for l in text.splitlines() if l.startswith(".save")).split()[1:]
     measured = {f"i({source})" for source, _ in bench.measures(bench.schedule()).values()}
     assert set(saved) == measured
