@@ -1,16 +1,15 @@
 import argparse
-import math
 import os
 import re
 import statistics
 import sys
 from pathlib import Path
 
-from aketrack import ngspice, values
+from aketrack import ngspice, run_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 BITCELL = ROOT / "netlist" / "bitcell.spice"
-ROW = "cell_current"
+FIGURE = "cell_ua"
 CORNER = "tt"
 VDD = 1.8
 TEMP = 27
@@ -25,34 +24,21 @@ class CheckError(RuntimeError):
 
 def number(text, what):
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise CheckError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{what}: '{text}' is not a finite number")
-    return value
-
-
-def median_current(path, row=ROW, corner=CORNER):
-    try:
-        entries = values.read(path)
-    except values.ValuesError as error:
+        return ngspice.number(text, what)
+    except ngspice.NgspiceError as error:
         raise CheckError(str(error)) from None
-    currents = []
-    netlists = set()
-    for entry in entries:
-        # a corner's mismatch samples stand in values.csv as "tt sample 1" and so on
-        if entry["row"] != row or not (entry["where"] == corner or entry["where"].startswith(f"{corner} sample ")):
-            continue
-        if entry["unit"] != "uA":
-            raise CheckError(f"{path} line {entry['line']}: {row} is in '{entry['unit']}', not uA")
-        currents.append(entry["value"])
-        netlists.add(entry["netlist"])
+
+
+def median_current(folder, corner=CORNER):
+    try:
+        figures = run_figures.read(folder)
+    except run_figures.FiguresError as error:
+        raise CheckError(str(error)) from None
+    currents = [figure.value for figure in figures
+                if figure.name == FIGURE and figure.corner == corner and figure.sample is None]
     if not currents:
-        raise CheckError(f"{path} holds no {row} values at {corner}")
-    if len(netlists) != 1:
-        raise CheckError(f"{path} mixes netlists for {row} at {corner}: {sorted(netlists)}")
-    return statistics.median(currents), len(currents), netlists.pop()
+        raise CheckError(f"{folder} holds no {FIGURE} values of a nominal {corner} run")
+    return statistics.median(currents), len(currents)
 
 
 def deck(models, bitcell):
@@ -126,13 +112,12 @@ def compare(dc_ua, median_ua, tolerance=TOLERANCE):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="compare the bench's median tt read current "
                                                  "with a DC operating point of one bitcell")
-    parser.add_argument("--values", required=True, help="spec/values.csv left by signoff")
-    parser.add_argument("--row", default=ROW)
+    parser.add_argument("--runs", default=run_figures.RUNS, help="signoff's folder of cells bench runs")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="largest relative difference")
     parser.add_argument("--folder", default="build/cell_current_check", help="run folder of the DC deck")
     args = parser.parse_args(argv)
     try:
-        median_ua, count, netlist = median_current(args.values, args.row)
+        median_ua, count = median_current(args.runs)
         dc_ua = dc_current(args.folder)
         difference, met = compare(dc_ua, median_ua, args.tolerance)
     except CheckError as error:
@@ -143,7 +128,7 @@ def main(argv=None):
     print(f"difference_pct = {round(100 * difference, 2) + 0.0:.2f}")
     verdict = "within" if met else "outside"
     print(f"cell_current_check: the DC cell current is {verdict} {100 * args.tolerance:g}% of the median "
-          f"of {count} {args.row} values at {CORNER} on the {netlist}", file=sys.stderr)
+          f"of {count} {FIGURE} values of the {CORNER} run", file=sys.stderr)
     return 0 if met else 1
 
 

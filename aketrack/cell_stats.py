@@ -4,9 +4,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from aketrack import values as values_file
+from aketrack import cells_bench, run_figures
 
-STEPS = (4, 5, 6, 8)
+STEPS = tuple(k for k, _ in cells_bench.STEPS)
 
 
 class StatsError(RuntimeError):
@@ -24,31 +24,42 @@ def corners_of(limits):
     return names
 
 
-def read_values(path):
+def read_runs(folder):
     try:
-        entries = values_file.read(path)
-    except values_file.ValuesError as error:
+        figures = run_figures.read(folder)
+    except run_figures.FiguresError as error:
         raise StatsError(str(error)) from None
     table = {}
-    for entry in entries:
-        table.setdefault((entry["row"], entry["where"]), []).append(entry["value"])
+    for figure in figures:
+        table.setdefault((figure.name, figure.corner, figure.sample), []).append(figure.value)
     return table
 
 
-def values(table, row, where):
-    found = table.get((row, where))
+def run_name(corner, sample):
+    return corner if sample is None else f"{corner} sample {sample}"
+
+
+def values(table, name, corner, sample=None):
+    found = table.get((name, corner, sample))
     if not found:
-        raise StatsError(f"no {row} value at {where}")
+        raise StatsError(f"no {name} value in the {run_name(corner, sample)} run")
     return found
+
+
+def single(table, name, corner):
+    found = values(table, name, corner)
+    if len(found) != 1:
+        raise StatsError(f"the {corner} run printed {name} {len(found)} times, not once")
+    return found[0]
 
 
 def per_corner(table, corners):
     rows = []
     for corner in corners:
-        cells = values(table, "cell_current", corner)
-        noise = values(table, "cell_current_noise", corner)
+        cells = values(table, "cell_ua", corner)
+        noise = values(table, "cell_noise_ua", corner)
         median = statistics.median(cells)
-        tracking = [values(table, f"tracking_k{k}", corner)[0] / k for k in STEPS]
+        tracking = [single(table, f"track_k{k}_ua", corner) / k for k in STEPS]
         rows.append({
             "corner": corner,
             "cell_median": median,
@@ -62,10 +73,12 @@ def per_corner(table, corners):
 
 
 def mismatch(table, corner="tt"):
-    samples = sorted({where for row, where in table if row == "cell_current_mc" and where.startswith(f"{corner} sample ")})
+    samples = sorted({sample for _, run_corner, sample in table if run_corner == corner and sample is not None})
     if not samples:
-        raise StatsError(f"no cell_current_mc samples at {corner}")
-    cells = [v for where in samples for v in values(table, "cell_current_mc", where)]
+        raise StatsError(f"no mismatch samples at {corner}")
+    cells = [v for sample in samples for v in values(table, "cell_ua", corner, sample)]
+    if len(cells) < 2:
+        raise StatsError(f"one cell current at {corner} gives no sigma")
     median = statistics.median(cells)
     sigma = statistics.stdev(cells)
     return {"samples": len(samples), "cells": len(cells), "median": median, "sigma": sigma,
@@ -89,12 +102,12 @@ def report(rows, spread):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="cell and tracking current figures from signoff's values.csv")
-    parser.add_argument("--values", required=True)
+    parser = argparse.ArgumentParser(description="cell and tracking current figures from signoff's cells bench runs")
+    parser.add_argument("--runs", default=run_figures.RUNS, help="signoff's folder of cells bench runs")
     parser.add_argument("--limits", default="signoff/sram16.limits.toml", help="file that names the corners")
     args = parser.parse_args(argv)
     try:
-        table = read_values(args.values)
+        table = read_runs(args.runs)
         rows = per_corner(table, corners_of(args.limits))
         spread = mismatch(table)
     except StatsError as error:

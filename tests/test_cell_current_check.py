@@ -7,87 +7,75 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from aketrack import cell_current_check as check  # noqa: E402
-
-HEADER = "row,where,value,unit,netlist\n"
-
-
-def values_file(tmp_path, rows, header=HEADER):
-    path = tmp_path / "values.csv"
-    path.write_text(header + "".join(f"{r}\n" for r in rows))
-    return path
+from aketrack import cells_bench as bench  # noqa: E402
 
 
-# median from values.csv
+def run(folder, name, lines):
+    path = folder / name
+    path.mkdir(parents=True)
+    (path / bench.FIGURES_FILE).write_text("".join(f"{line}\n" for line in lines))
+    return folder
+
+
+def currents(*values):
+    return [f"cell_ua = {v:.3f}" for v in values]
+
+
+# median of the tt run
 
 def test_median_of_unequal_currents_in_rising_order(tmp_path):
-    path = values_file(tmp_path, [f"cell_current,tt,{v},uA,extracted" for v in (140.0, 144.0, 150.0)])
-    assert check.median_current(path) == (144.0, 3, "extracted")
+    assert check.median_current(run(tmp_path, "tt", currents(140.0, 144.0, 150.0))) == (144.0, 3)
 
 
 def test_median_of_unequal_currents_in_falling_order(tmp_path):
-    path = values_file(tmp_path, [f"cell_current,tt,{v},uA,extracted" for v in (150.0, 144.0, 140.0)])
-    assert check.median_current(path)[0] == 144.0
+    assert check.median_current(run(tmp_path, "tt", currents(150.0, 144.0, 140.0)))[0] == 144.0
 
 
 def test_median_of_an_even_count_is_the_mean_of_the_middle_two(tmp_path):
-    path = values_file(tmp_path, [f"cell_current,tt,{v},uA,schematic" for v in (146.0, 140.0, 150.0, 142.0)])
-    assert check.median_current(path)[0] == 144.0
+    assert check.median_current(run(tmp_path, "tt", currents(146.0, 140.0, 150.0, 142.0)))[0] == 144.0
 
 
-def test_other_rows_and_corners_are_left_out(tmp_path):
-    rows = ["cell_current,tt,144.0,uA,schematic",
-            "cell_current,ss_1v62_125,75.0,uA,schematic",
-            "cell_current,ttx,10.0,uA,schematic",
-            "cell_current_noise,tt,123.0,uA,schematic",
-            "cell_flips,tt,0.0,cells,schematic"]
-    assert check.median_current(values_file(tmp_path, rows)) == (144.0, 1, "schematic")
+def test_repeated_current_counts_twice(tmp_path):
+    assert check.median_current(run(tmp_path, "tt", currents(100.0, 130.0, 100.0))) == (100.0, 3)
 
 
-def test_samples_of_the_corner_are_read(tmp_path):
-    rows = [f"cell_current_mc,tt sample {s},{v},uA,schematic" for s, v in ((1, 130.0), (1, 150.0), (2, 145.0))]
-    rows.append("cell_current_mc,ss_1v62_125 sample 1,60.0,uA,schematic")
-    assert check.median_current(values_file(tmp_path, rows), row="cell_current_mc")[:2] == (145.0, 3)
+def test_other_figures_corners_and_samples_are_left_out(tmp_path):
+    run(tmp_path, "tt", currents(144.0) + ["cell_noise_ua = 123.000", "track_k4_ua = 577.000", "flips = 0"])
+    run(tmp_path, "ss_1v62_125", currents(75.0))
+    run(tmp_path, "ttx", currents(10.0))
+    run(tmp_path, "tt_sample_1", currents(130.0, 150.0))
+    assert check.median_current(tmp_path) == (144.0, 1)
 
 
-def test_missing_values_file_fails(tmp_path):
-    with pytest.raises(check.CheckError, match="cannot read"):
-        check.median_current(tmp_path / "values.csv")
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="no bench folder"):
+        check.median_current(tmp_path / "cells")
 
 
-def test_values_file_without_the_row_fails(tmp_path):
-    path = values_file(tmp_path, ["cell_flips,tt,0.0,cells,schematic"])
-    with pytest.raises(check.CheckError, match="no cell_current values at tt"):
-        check.median_current(path)
+def test_folder_without_the_tt_run_fails(tmp_path):
+    run(tmp_path, "ss_1v62_125", currents(75.0))
+    run(tmp_path, "tt_sample_1", currents(144.0))
+    with pytest.raises(check.CheckError, match="no cell_ua values of a nominal tt run"):
+        check.median_current(tmp_path)
+
+
+def test_tt_run_without_the_figure_fails(tmp_path):
+    run(tmp_path, "tt", ["cell_noise_ua = 123.000", "flips = 0"])
+    with pytest.raises(check.CheckError, match="no cell_ua values"):
+        check.median_current(tmp_path)
 
 
 def test_garbled_value_fails(tmp_path):
-    path = values_file(tmp_path, ["cell_current,tt,144.0,uA,schematic", "cell_current,tt,1.4e2uA,uA,schematic"])
-    with pytest.raises(check.CheckError, match="line 3"):
-        check.median_current(path)
+    run(tmp_path, "tt", currents(144.0) + ["cell_ua = 1.4e2uA"])
+    with pytest.raises(check.CheckError, match="line 2: '1.4e2uA' is not a number"):
+        check.median_current(tmp_path)
 
 
-def test_short_line_fails(tmp_path):
-    path = values_file(tmp_path, ["cell_current,tt,144.0"])
-    with pytest.raises(check.CheckError, match="fields"):
-        check.median_current(path)
-
-
-def test_other_columns_fail(tmp_path):
-    path = values_file(tmp_path, ["cell_current,tt,144.0"], header="row,where,value\n")
-    with pytest.raises(check.CheckError, match="columns"):
-        check.median_current(path)
-
-
-def test_other_unit_fails(tmp_path):
-    path = values_file(tmp_path, ["cell_current,tt,0.000144,A,schematic"])
-    with pytest.raises(check.CheckError, match="not uA"):
-        check.median_current(path)
-
-
-def test_mixed_netlists_fail(tmp_path):
-    path = values_file(tmp_path, ["cell_current,tt,144.0,uA,schematic", "cell_current,tt,140.0,uA,extracted"])
-    with pytest.raises(check.CheckError, match="mixes netlists"):
-        check.median_current(path)
+def test_run_without_figures_file_fails(tmp_path):
+    run(tmp_path, "tt", currents(144.0))
+    (tmp_path / "tt_sample_1").mkdir()
+    with pytest.raises(check.CheckError, match="has no figures.txt"):
+        check.median_current(tmp_path)
 
 
 # tolerance
@@ -155,18 +143,18 @@ def test_dc_operating_point_gives_the_plan_figure(tmp_path):
 
 def test_exit_is_zero_within_tolerance(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(check, "dc_current", lambda folder: 150.0)
-    path = values_file(tmp_path, ["cell_current,tt,144.0,uA,schematic"])
-    assert check.main(["--values", str(path)]) == 0
+    run(tmp_path, "tt", currents(144.0))
+    assert check.main(["--runs", str(tmp_path)]) == 0
     assert "dc_ua = 150.000" in capsys.readouterr().out
 
 
 def test_exit_is_one_past_tolerance(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(check, "dc_current", lambda folder: 144.0 * 1.21)
-    path = values_file(tmp_path, ["cell_current,tt,144.0,uA,schematic"])
-    assert check.main(["--values", str(path)]) == 1
+    run(tmp_path, "tt", currents(144.0))
+    assert check.main(["--runs", str(tmp_path)]) == 1
     assert "outside 20%" in capsys.readouterr().err
 
 
-def test_exit_is_one_for_a_missing_values_file(tmp_path, capsys):
-    assert check.main(["--values", str(tmp_path / "values.csv")]) == 1
-    assert "cannot read" in capsys.readouterr().err
+def test_exit_is_one_for_a_missing_folder(tmp_path, capsys):
+    assert check.main(["--runs", str(tmp_path / "cells")]) == 1
+    assert "no bench folder" in capsys.readouterr().err
