@@ -5,20 +5,113 @@ This page compares what has been measured on core16 with the timing budget
 and the cost budget of the specification. Every figure names the run that
 made it, from the table of runs at the end.
 
-The simulation cost breaks the budget
--------------------------------------
+The simulation cost still breaks the budget
+-------------------------------------------
 
-The cells bench on the extracted core16 costs 168 s of ngspice transient
-time per simulated ns on one thread (run B), forty times the
-4 s at which the specification asks for the bench set to be revisited. The
-cost comes from the resistor network of the "rc" extraction. The same bench
-costs 6.6 s per ns on the schematic (run F) and 7.1 s per ns on a
-capacitance-only extraction (run G), while the read current there is 7%
-higher, because the row ground resistance that the tracking cluster is
-built to see is missing. At the measured cost, one checkerboard run of
-128 ns would take about 6 hours at each corner on the core alone, and one
-March C- run of 320 ns about 15 hours, so the bench set has to be revisited
-before the array benches are written.
+The benches of core16 now run on the reduced RC netlist that
+doc/reduced_netlist.rst describes. The cells bench costs 23.4 s per
+simulated ns on it alone on the machine (run L), against 95.4 s on
+signoff's own netlist in the same conditions (run M). With eight runs in
+parallel, as in a whole sign-off run, it costs 29.7 s per ns at the median
+and 24.3 s to 36.5 s over its 61 runs (run N). That misses the 20 s per ns
+aimed at for eight runs in parallel, and it is six times the 4 s per ns at
+which the specification asks for the bench set to be revisited.
+
+The read benches cost more than the cells bench, because they need a 2 ps
+maximum step where the cells bench takes 10 ps (doc/reduced_netlist.rst,
+Time steps). The cells bench's deck at a 2 ps step costs 74.8 s per ns alone
+(run O). The pattern benches take a 200 ps step, and a 20 ns write and read
+pattern on core16 costs 3.7 s per ns alone (run J).
+
+A whole ``signoff run`` of the configuration now takes 6.1 minutes on
+8 cores (run N), where it took 32.5 minutes on signoff's netlist (run A).
+
+Projected cost of the sram16 rows
+---------------------------------
+
+sram16 does not exist yet, so its cost per simulated ns is taken as 1.5 times
+core16's, for about 2,500 devices against core16's 1648. The reads start
+precharged, and the plain read, the noise read and the four trim codes run
+back to back in one transient of 9 ns at each corner and sample (six reads
+of 1.5 ns). The checkerboard is 64 cycles and March C- is 160 cycles, both at
+2 ns. The costs for eight runs in parallel are run N's median ratio of 1.27
+over the cost alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 10 14 14 14
+
+   * - Rows
+     - Runs
+     - ns a run
+     - Step
+     - s per ns on sram16, alone / eight in parallel
+     - Processor-minutes, alone
+     - Processor-minutes, eight in parallel
+   * - read and trim (split, access, read_energy, trim, and their mc rows)
+     - 61
+     - 9
+     - 2 ps
+     - 112 / 143
+     - 1,027
+     - 1,304
+   * - tracking_access_doubled fault (split_mc again)
+     - 40
+     - 9
+     - 2 ps
+     - 112 / 143
+     - 673
+     - 855
+   * - edge_read
+     - 21
+     - 3
+     - 2 ps
+     - 112 / 143
+     - 118
+     - 150
+   * - checker
+     - 3
+     - 128
+     - 200 ps
+     - 5.6 / 7.0
+     - 36
+     - 45
+   * - march
+     - 3
+     - 320
+     - 200 ps
+     - 5.6 / 7.0
+     - 89
+     - 113
+   * - cells on core16 (measured, run N)
+     - 61
+     - 1.23
+     - 10 ps
+     - 23.4 / 29.7
+     - 29
+     - 37
+   * - sa_offset on sense_amp
+     - 120
+     - not set
+     -
+     - not measured
+     -
+     -
+
+The sum is about 2,500 processor-minutes with eight runs in parallel, which
+is about 310 minutes of CI on 8 cores. On 2 cores, where two runs share the
+machine and the cost alone applies, the sum of about 1,970 processor-minutes
+is about 990 minutes. Both are far past the 60 minutes of the CI budget, by
+five times on 8 cores and sixteen times on 2. One March C- run would take
+30 minutes alone and 38 minutes with eight runs in parallel, at or past the
+30 minutes allowed for one run.
+
+The read rows hold more than nine tenths of the sum, and their 2 ps step
+sets it. Column 7 of core16, whose reference bitline the dummy bitline drags
+down (design review finding C1), is what needs 2 ps rather than 3 ps, and
+without it a 5 ps step still moves the splits by up to 2.7 mV (run I). A
+tighter control of the truncation error under a longer cap is the lever left
+to try, and it has not been measured on the reduced netlist.
 
 Timing budget
 -------------
@@ -44,31 +137,36 @@ Timing budget
      - C
    * - Cell current, median, tt
      - 80 uA to 150 uA
-     - 135.2 uA over the 16 cells of row 3, 135.5 uA over 40 mismatch
+     - 135.2 uA over the 16 cells of row 3, 135.6 uA over 40 mismatch
        samples (640 cells)
-     - A, D
+     - N, D
    * - Cell current sigma, tt
      - 7%
      - 9.5 uA, 7.0% of the median. The weakest of 640 cells is 0.771 of the
        median.
-     - A, D
+     - N, D
    * - Tracking current per enabled cell against the median cell current
      - 1 (a trackcell reads as a bitcell storing 0)
      - 0.993 to 1.016 over the 21 corners and k = 4, 5, 6 and 8
-     - A, D
+     - N, D
    * - Median cell current with the cluster ground 100 mV up, tt
      - not estimated
-     - 116.5 uA, 14% below the plain read
-     - A, D
+     - 116.4 uA, 14% below the plain read
+     - N, D
+   * - Dummy bitline fall to half the supply, k = 4, tt
+     - not estimated
+     - 29.8 ps from the enables' 50% rise, with no periphery load
+     - H
    * - Wordline to sense enable, tt
      - 20 ps to 60 ps
      - not measured, no periphery yet
      -
    * - Simulation cost of the extracted core
      - 1 s to 4 s per simulated ns
-     - 168 s per ns alone on the machine, 147 s to 255 s per ns with eight
-       runs in parallel
-     - B, A
+     - 23.4 s per ns alone on the reduced netlist and 29.7 s per ns with
+       eight runs in parallel, against 95.4 s per ns alone on signoff's
+       netlist
+     - L, N, M
 
 The bench's median read current at tt is compared with a DC operating
 point of one bitcell schematic with its bitline and wordline at VDD, which
@@ -76,6 +174,12 @@ gives 144.4 uA (run E). The extracted median is 6.8% lower, inside the 20%
 that the comparison allows, and the difference is the wire resistance of
 the extracted core. The 0.27 fF per access junction agrees with the
 0.26 fF estimate of the timing budget.
+
+The statistics are taken from the figures that every bench run printed.
+signoff's spec/values.csv keeps a value that one run prints twice only once.
+In run N this dropped one of the 16 cell currents at five corners and moved
+their medians by up to 0.12 uA. None of the 40 tt samples lost a cell
+current, so the mismatch figures are the same either way.
 
 Cost budget
 -----------
@@ -90,21 +194,38 @@ Cost budget
      - Run
    * - Extraction of core16 with resistance (1648 transistors)
      - 2 to 3 minutes for 4,000 transistors
-     - 16 s in signoff's pex check, and 7 s for the LVS extraction and
-       match
-     - A
-   * - cells bench, 21 corners and 40 samples at tt (61 runs of 1.23 ns)
+     - 7 s for ``signoff extract`` and under 1 s for the reduction, each
+       timed alone, and 4 s for each of signoff's lvs and pex checks in
+       run N
+     - N
+   * - cells bench, one run of 1.23 ns
+     - 20 s per simulated ns with eight runs in parallel
+     - 29.7 s per ns at the median with eight in parallel, 23.4 s per ns
+       alone
+     - N, L
+   * - cells bench, 21 corners and 40 samples at tt (61 runs)
      - not set
-     - 32.5 minutes on 8 cores, 232 minutes of processor time, so about
-       116 minutes on 2 cores
-     - A
-   * - signoff run, whole
-     - under 60 minutes for CI on 8 cores
-     - 32.5 minutes
-     - A
+     - 37 processor-minutes of transient time, 6.1 minutes on 8 cores for
+       the whole signoff run
+     - N
+   * - Write and read pattern on core16, 20 ns
+     - 5 s per simulated ns on sram16
+     - 3.7 s per ns alone at a 200 ps step, 14.3 s per ns at 10 ps
+     - J, K
+   * - Reduced netlist against signoff's, three corners (30 runs)
+     - not set
+     - 4.8 minutes on 8 cores
+     - H
+   * - ``make check`` from a clean clone
+     - under 15 minutes on 8 cores
+     - MAKE_CHECK_TIME
+     - P
 
 Runs
 ----
+
+Runs A to G were made before the reduced netlist existed, on signoff's own
+netlist of core16. Runs H to R were made with the reduced netlist.
 
 .. list-table::
    :header-rows: 1
@@ -126,11 +247,14 @@ Runs
      - tt, small-signal at 1 MHz with every other port held, and a 50 uA
        ramp from 1.7 V to 1.5 V, which agree within 0.5%
    * - D
-     - ``python3 -m aketrack.cell_stats`` on the values of run A
-     -
+     - ``python3 -m aketrack.cell_stats`` on the bench runs of run N
+     - each run's figures.txt written from the lines that the run printed
+       in its command.log, because run N came before the bench wrote the
+       file itself
    * - E
-     - ``python3 -m aketrack.cell_current_check`` on the values of run A
-     - tt, 1.8 V, 27 C, the kit's combined models
+     - ``python3 -m aketrack.cell_current_check`` on the bench runs of
+       run N
+     - tt, 1.8 V, 27 C, the kit's combined models, as run D
    * - F
      - ``signoff sim signoff/sram16.toml cells --schematic --corner tt
        --samples 0``
@@ -139,3 +263,42 @@ Runs
      - the cells bench at tt on a copy of the configuration with
        ``parasitics = "c"`` for core16
      - not part of the sign-off configuration
+   * - H
+     - ``python3 -m aketrack.rc_compare``
+     - 8 jobs on 8 cores
+   * - I
+     - ``python3 -m aketrack.rc_compare --step-study``
+     - 8 jobs on 8 cores, the reduced netlist only
+   * - J
+     - ``python3 -m aketrack.pattern_probe``
+     - tt, 200 ps maximum step, alone on the machine
+   * - K
+     - ``python3 -m aketrack.pattern_probe --max-step-ps 10``
+     - tt, alone on the machine
+   * - L
+     - ``signoff sim signoff/sram16.toml cells --corner tt --samples 0``
+     - the reduced netlist, alone on the machine
+   * - M
+     - ``signoff sim signoff/sram16.toml cells --corner tt --samples 0
+       -D reduced=``
+     - signoff's own netlist, alone on the machine
+   * - N
+     - ``signoff run signoff/sram16.toml``
+     - the reduced netlist, 8 cores, all 61 bench runs in parallel eight at
+       a time
+   * - O
+     - the deck of ``aketrack.cells_bench`` at tt written with a 2 ps
+       maximum step and run by ``aketrack.ngspice``
+     - the reduced netlist, alone on the machine
+   * - P
+     - ``git clone`` of main, then ``.ci/run`` with an empty HOME
+     - 8 cores
+   * - Q
+     - the deck of ``aketrack.cells_bench`` at tt, cut to 100 ps and ending
+       in ``rusage all``, on each netlist
+     - the fill-in that ngspice reports for KLU's factors
+   * - R
+     - the deck of ``aketrack.cells_bench`` at tt written with 20 ps and
+       with 50 ps maximum steps, run by ``aketrack.ngspice``, its currents
+       compared with run H's on signoff's netlist
+     - the reduced netlist, alone on the machine

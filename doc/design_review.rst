@@ -2,7 +2,9 @@ Design review table
 ===================
 
 A design review of the sram16 specification found ten failing cases, R1
-to R10, and a second review added three more, S1 to S3. Each row gives the case,
+to R10, and a second review added three more, S1 to S3. A review of the
+cost revision of the plan found five, E1 to E5, and the comparison of the
+reduced netlist found one fault in the drawn core, C1. Each row gives the case,
 its severity, the fix or the reason there is none yet, and the test or run
 that covers it. A row marked open names the part that will cover it. The
 runs are named in doc/budget.rst.
@@ -79,20 +81,28 @@ Findings of the first review
      - The pattern benches need hundreds of simulated nanoseconds, which at
        the assumed cost would not fit a run or CI.
      - blocker
-     - The benches were split into checker and march. The cost measured
-       on extracted core16 is 168 s per simulated ns, forty times the
-       4 s at which the bench set is to be revisited, so it must be
-       revisited before the array benches are written. The severity
-       stands.
-     - Measured: the cost per simulated ns of the cells bench on extracted
-       core16 (doc/budget.rst). Open: the checker and march benches.
+     - The benches were split into checker and march. The benches of core16
+       now run on a reduced RC netlist, and the pattern benches take a
+       200 ps step, at which a 20 ns write and read pattern on core16 costs
+       3.7 s per simulated ns alone and reads all 80 bits back. Scaled to
+       sram16, one March C- run would take 30 minutes alone and 38 minutes
+       with eight runs in parallel, at or past the 30 minutes allowed for
+       one run. The severity stands until the march bench is measured on
+       sram16.
+     - Measured: the pattern probe and the cells bench on the reduced
+       netlist (doc/budget.rst, runs J, K, L and N). Open: the checker and
+       march benches.
    * - R8
      - The planned bench load is several times the CI limit on a 2-core
        machine.
      - major
-     - Bench minutes are counted from measured cost for 8 and 2 cores.
-     - Measured: the cells bench alone takes 32.5 minutes on 8 cores and
-       about 116 minutes on 2 (doc/budget.rst).
+     - Bench minutes are counted from measured cost for 8 and 2 cores. The
+       whole signoff run of core16 fell from 32.5 to 6.1 minutes on
+       8 cores. The projection for every locked sram16 row is about 310
+       minutes of CI on 8 cores and 990 on 2, because the read benches need
+       a 2 ps step. The severity stands.
+     - Measured: the projection in doc/budget.rst, from runs L, N, O and J.
+       Open: the read, trim, edge and pattern benches on sram16.
    * - R9
      - Under a layout fault signoff lets a bench probe only nets labelled in
        the top cell, so a bench that probes inner bitlines would be void.
@@ -156,3 +166,102 @@ Cases of the second review
        40 mismatch samples at the worst write corners and the fastest trim
        code, lengthening the write pulse if it fails.
      - Open: the write path (pending row checker).
+
+Cases of the review of the cost revision
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A reduction that grounds every small coupling also grounds the
+       pieces of the coupling between a reference bitline and its falling
+       neighbour, and between the enables and the dummy bitline, and a
+       comparison of totals or DC currents cannot see it.
+     - major
+     - Done. The reduction chooses by net. Couplings between the ports of
+       core16 stay where Magic put them, and only the couplings of the
+       storage nodes inside the cells are gathered, one capacitor for each
+       other net. Couplings to VDD are not grounded either, because doing
+       so lowered bitline splits by 3 mV to 6 mV.
+     - ``aketrack.rc_compare`` in ``make check``: a read probe with a
+       checkerboard in the accessed row and the cells bench on both
+       netlists at tt, ff_1v98_m40 and ss_1v62_125. Run H: worst split
+       difference 1.19 mV, dummy bitline fall 0.03 ps and current 0.18%,
+       against 2 mV, 0.2 ps and 1%.
+   * - E2
+     - Both speed levers were to be accepted on DC currents, which neither
+       moves, and the 200 ps step moved sampled bitlines by 7 mV.
+     - major
+     - Done for core16. The netlist is accepted on transient figures as
+       in E1. The step was studied on its own: against a 1 ps run, the read
+       probe's figures move by up to 18.4 mV and 0.57 ps at a 10 ps step and
+       by 1.25 mV and 0.025 ps at 2 ps, so the read and trim benches take 2 ps and the comparison runs
+       both netlists at 2 ps. The cells bench keeps 10 ps, at which its
+       currents agree within 0.18%. The pattern benches take 200 ps, at which
+       the pattern probe read all 80 bits right and its bitlines moved by
+       0.02 mV against a 10 ps run.
+     - Runs H, I, J and K in doc/budget.rst. Open: the same comparison on
+       sram16's read and trim figures.
+   * - E3
+     - The CI rows add up to about 2,800 simulated ns, which at 5 s per ns
+       is about 30 minutes on 8 cores and 117 on 2, and no measurement
+       supports 5 s per ns on sram16.
+     - blocker
+     - Simulated time is cut first and every row is counted from measured
+       cost. The measured cost does not support the plan: the read rows at
+       their 2 ps step make the projection about 310 minutes on 8 cores and
+       990 on 2. The severity stands.
+     - The projection in doc/budget.rst. Open: the cost measured on
+       sram16, and the step study repeated after C1 is mended.
+   * - E4
+     - A one-polarity offset bench prints the isolation lag plus the latch
+       offset, and a three-sigma figure about the mean drops the lag.
+     - blocker
+     - The offset bench is to bisect in both polarities with current-sink
+       bitline discharges, print offset_mv and lag_mv, and an own row is to
+       hold the lag plus three sigma of the offset under 80 mV.
+     - Open: the sense amplifier and its offset bench.
+   * - E5
+     - Splitting March C- into elements erases the state that the next
+       element reads, adds 128 ns a corner, and gives runs that print fewer
+       bits than the locked 1280.
+     - major
+     - March C- stays one run per corner. At the measured pattern cost one
+       run is projected at 30 minutes alone on sram16, so it holds only if
+       sram16 costs no more than 1.5 times core16 and the run does not share
+       the machine with seven others.
+     - Projection in doc/budget.rst. Open: the march bench.
+
+Found in the extracted core
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The dummy bitline runs beside BLB[7] with 4.5 fF of coupling. When
+       the tracking cells pull the dummy bitline down, BLB[7] follows, so a
+       read of a 0 in column 7 loses its split. In the read probe at tt and
+       k = 8 on signoff's netlist, column 7's split 20 ps after the wordline
+       rise is -103 mV, where its neighbours show 178 mV and 186 mV.
+     - blocker
+     - Not mended yet. The cluster column must shield the dummy bitline
+       from BLB[7] before the read bench can pass, and the step study must
+       be repeated after it, because this column is what needs 2 ps rather
+       than 3 ps.
+     - Measured: run H. Open: the cluster column's layout and the read bench
+       (pending row split).
+

@@ -2,7 +2,7 @@
 
 aketrack is a library of hand-drawn SKY130 SRAM leaf cells, written in Magic Tcl, and a tiler that builds self-timed arrays from them. The sense timing of an array comes from a dynamic tracking cluster in the middle of the row. Its tracking cells share the ground of the rows they serve, so they see the accessed row's ground bounce and slow down with it. The first macro is sram16, a 16 word by 16 bit single-port memory for microcontroller designs that sit beside noisy logic.
 
-The array core, core16, is built and signed off in drc, lvs and pex. The periphery, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
+The array core, core16, is built and signed off in drc, lvs and pex. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. The periphery, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
 
 ## Requirements
 
@@ -25,7 +25,16 @@ make          # builds every layout and netlist into build/
 make check    # runs the tests, then signoff run signoff/sram16.toml
 ```
 
-`.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. A whole `make check` takes about 35 minutes on 8 cores, nearly all of it in the `cells` bench on the extracted core.
+`make check` runs pytest, then `signoff run signoff/sram16.toml`, then two checks of the project's own on what signoff just ran. `aketrack.cell_current_check` compares the median cell current with a DC operating point of one bitcell, and `aketrack.rc_compare` compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners.
+
+`.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. doc/budget.rst gives the time of a whole `make check`.
+
+Two measurements run by hand and are not part of `make check`.
+
+```
+python3 -m aketrack.rc_compare --step-study   # the read probe at 10, 5, 3, 2 and 1 ps
+python3 -m aketrack.pattern_probe             # a 20 ns write and read pattern on core16
+```
 
 ## Repository
 
@@ -34,7 +43,7 @@ make check    # runs the tests, then signoff run signoff/sram16.toml
 | cells | Magic Tcl generators of the leaf cells, with the design rules they use |
 | tiler | Magic Tcl that places the cells into the array core, and the build script |
 | netlist | SPICE schematics of the leaf cells, written apart from the layouts |
-| aketrack | Python: the core's schematic writer, the cells bench and measurement scripts |
+| aketrack | Python: the core's schematic writer, the netlist reduction, the cells bench and measurement scripts |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | cell descriptions, the budget table and the design review table |
 | tests | pytest. cases holds inputs written here, fixtures files taken from elsewhere, faults the planted patches |
@@ -42,5 +51,6 @@ make check    # runs the tests, then signoff run signoff/sram16.toml
 ## Documents
 
 - doc/cells.rst describes the leaf cells, their sizes and the core tiler.
+- doc/reduced_netlist.rst describes the reduced RC netlist, its acceptance and the time steps of the benches.
 - doc/budget.rst compares measured figures with the timing budget and the cost budget.
 - doc/design_review.rst lists the review findings and what covers each.
