@@ -101,7 +101,7 @@ def deck(netlist, name, ports, body, net, vdd, corner, analysis):
         high, low = RAMP
         lines.append(f"isink m 0 {SINK}")
         lines.append(f".ic v(m)={vdd}")
-        control = [f"stop when v(m) < {low - 0.05:.2f}", "tran 1p 2n",
+        control = [f"stop when v(m) < {low - 0.05:.2f}", "tran 1p 2n 0 1p",
                    f"meas tran t_high when v(m)={high} fall=1",
                    f"meas tran t_low when v(m)={low} fall=1",
                    f"let c = {SINK} * (t_low - t_high) / {high - low:.3f}",

@@ -24,8 +24,8 @@ WINDOW_PS = 50
 GROUND_PS = 50
 RAMP_PS = 20
 
-# The currents are averages over flat windows, and the read and trim benches
-# that will share this step race picoseconds, so the step stays short.
+# The currents are averages over flat windows at the end of each phase, which
+# this step resolves. The read and trim benches need a shorter one.
 MAX_STEP_PS = 10
 
 # A read that draws less than this from both bitlines did not open the cell,
@@ -39,7 +39,6 @@ NOISE_DROP = 0.01
 # Every run keeps the figures it printed in its own folder, because signoff's
 # values.csv keeps a value that a run prints twice only once.
 FIGURES_FILE = "figures.txt"
-
 
 
 class BenchError(RuntimeError):

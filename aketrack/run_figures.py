@@ -1,8 +1,8 @@
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from aketrack import ngspice
 from aketrack.cells_bench import FIGURES_FILE
 
 RUNS = "build/signoff/sram16/spec/cells"
@@ -50,11 +50,9 @@ def read_run(path, corner, sample):
             raise FiguresError(f"{path} line {number}: unparsed line '{line.strip()}'")
         name, written = match.groups()
         try:
-            value = float(written)
-        except ValueError:
-            raise FiguresError(f"{path} line {number}: '{written}' is not a number") from None
-        if not math.isfinite(value):
-            raise FiguresError(f"{path} line {number}: '{written}' is not a finite number")
+            value = ngspice.number(written, f"{path} line {number}")
+        except ngspice.NgspiceError as error:
+            raise FiguresError(str(error)) from None
         figures.append(Figure(name, value, corner, sample))
     if not figures:
         raise FiguresError(f"{path} holds no figures")

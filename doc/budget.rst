@@ -218,7 +218,7 @@ Cost budget
      - H
    * - ``make check`` from a clean clone
      - under 15 minutes on 8 cores
-     - MAKE_CHECK_TIME
+     - 10.9 minutes for the whole of ``.ci/run``, which calls ``make check``
      - P
 
 Runs

@@ -3,7 +3,7 @@ Design review table
 
 A design review of the sram16 specification found ten failing cases, R1
 to R10, and a second review added three more, S1 to S3. A review of the
-cost revision of the plan found five, E1 to E5, and the comparison of the
+cost revision of the specification found five, E1 to E5, and the comparison of the
 reduced netlist found one fault in the drawn core, C1. Each row gives the case,
 its severity, the fix or the reason there is none yet, and the test or run
 that covers it. A row marked open names the part that will cover it. The
@@ -215,9 +215,9 @@ Cases of the review of the cost revision
        supports 5 s per ns on sram16.
      - blocker
      - Simulated time is cut first and every row is counted from measured
-       cost. The measured cost does not support the plan: the read rows at
-       their 2 ps step make the projection about 310 minutes on 8 cores and
-       990 on 2. The severity stands.
+       cost. The measured cost does not support the specification's budget.
+       With the read rows at their 2 ps step the projection is about
+       310 minutes on 8 cores and 990 on 2. The severity stands.
      - The projection in doc/budget.rst. Open: the cost measured on
        sram16, and the step study repeated after C1 is mended.
    * - E4

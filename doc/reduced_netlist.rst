@@ -71,7 +71,8 @@ Capacitors         25,996            9,438
 ================== ================= ===============
 
 signoff's lvs passes on the reduced netlist (1648 devices and 61 ports), and
-its pex check reads 982.5 fF and 10,310 resistors of wiring from it.
+its pex check reads 982.5 fF and 10,310 resistors of wiring from it
+(run N of doc/budget.rst).
 
 Acceptance
 ----------
@@ -99,7 +100,7 @@ Dummy bitline fall      from the enables' 50% rise to half the        0.2 ps
 Cells bench currents    every cell and tracking current it prints     1%
 ======================= ============================================= ===========
 
-The table gives the worst figure of each kind in run H of doc/budget.rst.
+The table gives the worst figure of each kind in run H.
 
 =========== ================ ============ =========== ============ ============
 Corner      Figure           Count        Worst       Difference   Tolerance
@@ -167,6 +168,7 @@ Column 7 is the hardest figure in every comparison. The dummy bitline runs
 beside BLB[7] with 4.5 fF of coupling, so when the tracking cells pull the
 dummy bitline down they pull BLB[7] with it. In the read probe at tt and
 k = 8, column 7's split 20 ps after the wordline rise is -103 mV on
-signoff's netlist, where its neighbours show 178 mV and 186 mV (run H). This is a fault of the
-cluster column's layout and not of the reduction, and design review finding
-C1 records it. It is also the figure that needs 2 ps rather than 3 ps.
+signoff's netlist, where its neighbours show 178 mV and 186 mV (run H).
+This is a fault of the cluster column's layout and not of the reduction,
+and design review finding C1 records it. It is also the figure that needs
+2 ps rather than 3 ps.
