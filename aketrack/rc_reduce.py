@@ -157,6 +157,11 @@ class Groups:
             keep, drop = sorted((a, b), key=lambda n: (n != net_of(n), n))
             self.parent[drop] = keep
 
+    def copy(self):
+        other = Groups()
+        other.parent = dict(self.parent)
+        return other
+
 
 def merge(netlist, below, chosen, groups=None):
     groups = groups or Groups()
@@ -189,8 +194,7 @@ def seats(netlist, nodes, segments):
 def reduce(netlist, kept=None, merged=MERGED_NETS, short_ohms=SHORT_OHMS, segment_ohms=SEGMENT_OHMS):
     kept = set(netlist.ports if kept is None else kept)
     nodes = merge(netlist, short_ohms, lambda net: net in merged)
-    segments = merge(netlist, segment_ohms, lambda net: net not in kept,
-                     merge(netlist, short_ohms, lambda net: net in merged))
+    segments = merge(netlist, segment_ohms, lambda net: net not in kept, nodes.copy())
     seat = seats(netlist, nodes, segments)
 
     reduced = Netlist(netlist.name, list(netlist.ports))
