@@ -23,16 +23,21 @@ $(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/rc_reduc
 test: all
 	$(PYTHON) -m pytest -q tests
 
+layout_check: $(BUILD)/gds/core16.gds
+	$(PYTHON) -m aketrack.xor_check $<
+	$(PYTHON) -m aketrack.strap_check $< --pitch 8
+
 # The second method for the median read current reads the values that signoff
 # just measured, and the reduced netlist is held to signoff's own after it.
 signoff: all
 	signoff run signoff/sram16.toml
 	$(PYTHON) -m aketrack.cell_current_check --runs $(BUILD)/signoff/sram16/spec/cells --folder $(BUILD)/cell_current_check
 	$(PYTHON) -m aketrack.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --folder $(BUILD)/rc_compare
+	$(PYTHON) -m aketrack.tracking --runs $(BUILD)/signoff/sram16/spec/cells --output $(BUILD)/tracking/core16.rst
 
-check: test signoff
+check: test layout_check signoff
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test signoff check clean
+.PHONY: all test layout_check signoff check clean

@@ -140,3 +140,22 @@ WL[r]      metal 3   left
 The schematic of the core is written by ``aketrack/core_netlist.py`` from
 the same counts, without the tiler, so that LVS compares two independent
 descriptions.
+
+Layout checks
+-------------
+
+Two checks of the project's own read the built GDS in ``make check``.
+``aketrack.xor_check`` compares the poly (66/20) and diffusion (65/20) of
+trackcell with bitcell over the bitcell's bounding box, with origins aligned
+and no tolerance, and fails on any area of difference. ``aketrack.strap_check``
+reads the cell instances of each row of the core and fails a row without a
+strap at each edge, with more than n data columns between two straps, or
+with the cluster column outside the centre segment. It scans each row from
+both ends and fails if the two scans disagree. It takes n as an argument and
+the row count from the core's bounding box, so a core of bare cells that
+lacked its top row would pass. This case is a listed miss in its tests.
+
+The planted faults tracking_poly_shift and strap_removed, under
+tests/faults, move the trackcell's poly by 5 nm and leave out the strap
+between columns 3 and 4 in row 5. signoff's faults check applies each to a
+copy of the project and expects these checks to fail.
