@@ -225,7 +225,8 @@ Runs
 ----
 
 Runs A to G were made before the reduced netlist existed, on signoff's own
-netlist of core16. Runs H to R were made with the reduced netlist.
+netlist of core16. Runs H to T were made with the reduced netlist, and run U
+needs none.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +303,15 @@ netlist of core16. Runs H to R were made with the reduced netlist.
        with 50 ps maximum steps, run by ``aketrack.ngspice``, its currents
        compared with run H's on signoff's netlist
      - the reduced netlist, alone on the machine
+   * - S
+     - ``python3 -m aketrack.tail_study``
+     - the reduced netlist, 40 mismatch samples at each of ss_1v62_125,
+       fs_1v62_125 and ff_1v98_m40, 120 runs eight at a time, 12.8 minutes
+       on 8 cores
+   * - T
+     - ``make check`` in the working tree, then ``python3 -m
+       aketrack.tracking --study build/tail_study``
+     - the reduced netlist, 8 cores
+   * - U
+     - ``signoff run signoff/sram16.toml --only faults -v``
+     - the two layout faults, 4 s

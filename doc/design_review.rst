@@ -4,7 +4,8 @@ Design review table
 A design review of the sram16 specification found ten failing cases, R1
 to R10, and a second review added three more, S1 to S3. A review of the
 cost revision of the specification found five, E1 to E5, and the comparison of the
-reduced netlist found one fault in the drawn core, C1. Each row gives the case,
+reduced netlist found one fault in the drawn core, C1. The tracking arithmetic
+on core16's own currents found one more, T1. Each row gives the case,
 its severity, the fix or the reason there is none yet, and the test or run
 that covers it. A row marked open names the part that will cover it. The
 runs are named in doc/budget.rst.
@@ -65,9 +66,12 @@ Findings of the first review
        cell spread and tracking current of Table 1, and one tie in Table 1
        turns into a fail in floating point.
      - minor
-     - The arithmetic is to hold both values and round to 0.1 uA before it
-       compares.
-     - Open: the tracking arithmetic module and its tests.
+     - Done. ``aketrack.tracking`` holds the spread at 19.6 uA and the
+       tracking current at 79.5 uA for Tables 2 and 3, and rounds both
+       currents to 0.1 uA before it compares them.
+     - tests/test_tracking.py reproduces every verdict and every I_SENSE
+       of the three tables within 0.11 uA. The closest margin is 0.118 uA
+       (Table 2, VBB+). doc/tracking.rst gives the rows.
    * - R6
      - With nine cells between straps in the centre segment, the
        trackcell's p-diffusion lies beyond the latch-up reach of the
@@ -115,10 +119,16 @@ Findings of the first review
        trackcell against bitcell never empty, and a sliver filter wide
        enough to hide it would hide a one-step poly shift too.
      - major
-     - Done in layout. The clamp is a cell of its own beside the trackcell,
-       outside the bitcell outline, and trackcell and bitcell draw their
-       poly and diffusion with one procedure.
-     - Open: the XOR check and the tracking_poly_shift fault.
+     - Done. The clamp is a cell of its own beside the trackcell, outside
+       the bitcell outline, and trackcell and bitcell draw their poly and
+       diffusion with one procedure. ``aketrack.xor_check`` compares the
+       two over the bitcell outline with no tolerance.
+     - ``make check`` runs the XOR check on the built core16, where both
+       areas are 0. The tracking_poly_shift fault moves the trackcell's
+       poly by 5 nm and leaves 0.0715 um2 of poly XOR, which equals 5 nm
+       times the 14.3 um of vertical poly edges and a count of 5 nm
+       pixels. signoff's faults check catches it (run U in
+       doc/budget.rst).
 
 Cases of the second review
 --------------------------
@@ -265,3 +275,27 @@ Found in the extracted core
      - Measured: run H. Open: the cluster column's layout and the read bench
        (pending row split).
 
+Found by the tracking arithmetic
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Under a 100 mV rise of the cluster ground the tracking cells lose the
+       same share of their current as the median cell, 13.9% at tt, but the
+       weakest cell of 640 loses 16.6%. The paper's arithmetic then fails
+       the VSS+ case at all 21 corners, and the weakest bit develops only
+       94.2% to 96.7% of the split that the timing is set for.
+     - major
+     - Not mended in the cells. The split without the rise must hold the
+       loss as margin, at least 80 mV / 0.942 = 85 mV for the weakest bit,
+       which the calibration's guard band has to include.
+     - Measured: doc/tracking.rst, runs S and T. Open: split_noise and
+       split_noise_mc on sram16, and the calibration report.

@@ -11,10 +11,10 @@ The array core, core16, is built and signed off in drc, lvs and pex. Its benches
 | Magic | draws the cells and the core, extracts for LVS and parasitics |
 | Netgen | LVS |
 | ngspice | benches |
-| KLayout | the kit's DRC deck |
+| KLayout | the kit's DRC deck, and the Python module klayout.db for the layout checks |
 | signoff | the project's sign-off command |
 | The sky130A process kit | found through `PDK_ROOT` |
-| Python 3 with pytest, and Tcl | tests and measurement scripts |
+| Python 3 with pytest and numpy, and Tcl | tests and measurement scripts |
 
 `signoff` is a tool the project needs and does not ship. It judges what the build has made. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that every check that failed is on the pending list.
 
@@ -25,15 +25,26 @@ make          # builds every layout and netlist into build/
 make check    # runs the tests, then signoff run signoff/sram16.toml
 ```
 
-`make check` runs pytest, then `signoff run signoff/sram16.toml`, then two checks of the project's own on what signoff just ran. `aketrack.cell_current_check` compares the median cell current with a DC operating point of one bitcell, and `aketrack.rc_compare` compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners.
+`make check` runs pytest, then two layout checks of the project's own on the built core16, then `signoff run signoff/sram16.toml`, then three steps on what signoff just ran.
+
+| Step | What it does |
+|---|---|
+| `aketrack.xor_check` | compares the poly and diffusion of trackcell with bitcell over the bitcell outline, with no tolerance |
+| `aketrack.strap_check` | checks that every row has a strap at each edge, at most 8 data columns between straps, and the cluster column in the centre segment |
+| `aketrack.cell_current_check` | compares the median cell current with a DC operating point of one bitcell |
+| `aketrack.rc_compare` | compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners |
+| `aketrack.tracking` | applies the tracking arithmetic of the dynamic tracking cluster paper to the cell currents at every corner, into build/tracking/core16.rst |
+
+signoff's faults check plants tracking_poly_shift and strap_removed, two patches under tests/faults, and expects the XOR and strap checks to fail on them.
 
 `.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. doc/budget.rst gives the time of a whole `make check`.
 
-Two measurements run by hand and are not part of `make check`.
+Three studies stay outside `make check` because of their cost.
 
 ```
 python3 -m aketrack.rc_compare --step-study   # the read probe at 10, 5, 3, 2 and 1 ps
 python3 -m aketrack.pattern_probe             # a 20 ns write and read pattern on core16
+python3 -m aketrack.tail_study                # cells bench mismatch samples at three more corners
 ```
 
 ## Repository
@@ -43,7 +54,7 @@ python3 -m aketrack.pattern_probe             # a 20 ns write and read pattern o
 | cells | Magic Tcl generators of the leaf cells, with the design rules they use |
 | tiler | Magic Tcl that places the cells into the array core, and the build script |
 | netlist | SPICE schematics of the leaf cells, written apart from the layouts |
-| aketrack | Python: the core's schematic writer, the netlist reduction, the cells bench and measurement scripts |
+| aketrack | Python: the core's schematic writer, the netlist reduction, the cells bench, the layout checks, the tracking arithmetic and measurement scripts |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | cell descriptions, the budget table and the design review table |
 | tests | pytest. cases holds inputs written here, fixtures files taken from elsewhere, faults the planted patches |
@@ -53,4 +64,5 @@ python3 -m aketrack.pattern_probe             # a 20 ns write and read pattern o
 - doc/cells.rst describes the leaf cells, their sizes and the core tiler.
 - doc/reduced_netlist.rst describes the reduced RC netlist, its acceptance and the time steps of the benches.
 - doc/budget.rst compares measured figures with the timing budget and the cost budget.
+- doc/tracking.rst gives the tracking arithmetic, the paper's tables and the table of core16's own currents.
 - doc/design_review.rst lists the review findings and what covers each.
