@@ -198,10 +198,6 @@ class Row:
         return senses_tail(self.sense_noise_ua, self.tail_noise_ua)
 
     @property
-    def passes_static(self):
-        return senses_tail(self.static_sense_noise_ua, self.tail_noise_ua)
-
-    @property
     def margin_noise_ua(self):
         return self.tail_noise_ua - self.sense_noise_ua
 

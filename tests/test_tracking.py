@@ -160,7 +160,7 @@ def test_own_table_by_hand():
     assert row.tail_noise_ua == pytest.approx(tail_noise_ua)
     assert row.margin_noise_ua == pytest.approx(tail_noise_ua - 85.0 * tail_ua / 100.0)
     assert row.static_sense_noise_ua == pytest.approx(tail_ua)
-    assert not row.passes_static
+    assert not tracking.senses_tail(row.static_sense_noise_ua, row.tail_noise_ua)
     assert row.share == pytest.approx(tail_noise_ua / (85.0 * tail_ua / 100.0))
     assert row.static_share == pytest.approx(tail_noise_ua / tail_ua)
     assert row.tail_corner == "tt"
