@@ -49,15 +49,20 @@ def number(text, what):
     return value
 
 
-# Reads the one measurement section of a transient into name: (value,
-# window), where the window is the from and to of an average or None.
-# An error, a failed measure, an ignored initial condition, a line it cannot
-# parse, and a measurement missing, repeated or not asked for all fail.
-def measurements(log, expected):
+# an error, a failed measure or an ignored initial condition
+def check_log(log):
     problems = [m.group(0).strip() for pattern in (ERROR_LINE, FAILED_MEASURE, IGNORED_IC)
                 for m in pattern.finditer(log)]
     if problems:
         raise NgspiceError("ngspice reported: " + " | ".join(problems[:5]))
+
+
+# Reads the one measurement section of a transient into name: (value,
+# window), where the window is the from and to of an average or None.
+# A problem in the log, a line it cannot parse, and a measurement missing,
+# repeated or not asked for all fail.
+def measurements(log, expected):
+    check_log(log)
     blocks = log.split("Measurements for Transient Analysis")
     if len(blocks) != 2:
         raise NgspiceError(f"expected one measurement section in the ngspice output, found {len(blocks) - 1}")

@@ -30,9 +30,23 @@ namespace eval aketrack {
     dict set rules m3_space 0.30            ;# met3.2
     dict set rules nwell_pdiff 0.18         ;# difftap.8
     dict set rules nwell_ndiff 0.34         ;# difftap.9
+    dict set rules nwell_ntap 0.18          ;# difftap.10
+    dict set rules contact_space 0.17       ;# licon.2
+    dict set rules tap_contact_butt 0.06    ;# licon.5b
+    dict set rules diff_contact_end 0.06    ;# licon.5c
 
     # device sizes of the 6T cell, also used by the trackcell
     variable sizes [dict create access_w 0.42 pulldown_w 0.84 pullup_w 0.42 length 0.15 clamp_w 0.42]
+
+    # column periphery; the isolation width is per finger, two fingers a side
+    dict set sizes precharge_w 4.0
+    dict set sizes isolation_w 5.0
+    dict set sizes latch_n_w 2.0
+    dict set sizes latch_n_l 0.5
+    dict set sizes latch_p_w 0.42
+    dict set sizes tail_w 2.0
+    dict set sizes out_n_w 0.42
+    dict set sizes out_p_w 0.84
 
     proc rule {name} {
         variable rules

@@ -159,3 +159,78 @@ The planted faults tracking_poly_shift and strap_removed, under
 tests/faults, move the trackcell's poly by 5 nm and leave out the strap
 between columns 3 and 4 in row 5. signoff's faults check applies each to a
 copy of the project and expects these checks to fail.
+
+Precharge
+---------
+
+The precharge cell is 2.33 um by 4.8 um, one column wide, with BL and BLB
+in metal 2 at the core's bitline positions so that it sits under a column
+by abutment. One p-diffusion strip holds the three pfets with upright
+gates, in the order VDD, BL, BLB, VDD between them, and an n-tap butts the
+strip's left end. PCHB and VDD run across the cell in metal 1.
+
+================================ ======= ======= ========================================
+Device                           W (um)  L (um)  Reason
+================================ ======= ======= ========================================
+BL and BLB precharge (pfet_01v8) 4.0     0.15    restore within 250 ps at sf_1v62_m40
+Equalise (pfet_01v8)             4.0     0.15    the same strip, and a residual far
+                                                 under 1 mV
+================================ ======= ======= ========================================
+
+The bench ``benches/precharge.sp`` starts with BL at 0 V and BLB at VDD,
+as a write leaves them, on 40 fF each (BL[5] of core16 and the sense
+amplifier's schematic load with SAE low), and lowers PCHB with a 30 ps
+edge. Its two rows hold at all 21 corners.
+
+=================== ======== ===============================================
+Row                 Limit    Reason
+=================== ======== ===============================================
+precharge_restore   250 ps   A read access well under 1.5 ns leaves about
+                             0.5 ns of a 2 ns cycle for precharge. Half of
+                             it is left for the PCHB line's slower edge
+                             across 16 columns and the write driver's load.
+precharge_residual  1 mV     The residual adds to the amplifier's offset.
+                             1 mV is a twentieth of the 20 mV between the
+                             60 mV aim for lag plus offset and the 80 mV
+                             split.
+=================== ======== ===============================================
+
+In the working-tree sign-off run of this change the worst restore was
+224.7 ps and the worst residual 0.56 mV, both at sf_1v62_m40. A 3 um
+device restored in 263 ps there on the schematic, which is why the width is
+4 um. Each column loads PCHB with 9.2 fF.
+
+Sense amplifier
+---------------
+
+The sense amplifier is a cross-coupled latch with a tail nfet on SAE.
+Isolation pfets, two 5 um fingers a side, join BL and BLB to the latch
+nodes SL and SR while SAE is low and open as it rises. Two inverters drive
+OUT from SR and OUTB from SL, so both outputs are low while SAE is low and
+a lower BL raises OUTB and leaves OUT low, the value that discharged it.
+
+===================================== ======= ======= =====================================
+Device                                W (um)  L (um)  Reason
+===================================== ======= ======= =====================================
+Isolation (pfet_01v8), a side         2 x 5   0.15    lag plus three sigma under 60 mV
+                                                      at ss_1v62_m40
+Latch pair (nfet_01v8)                2.0     0.5     three-sigma offset near 20 mV
+Latch pair (pfet_01v8)                0.42    0.15    off when the latch starts, so its
+                                                      mismatch counts little
+Tail (nfet_01v8)                      2.0     0.15    1 um and 4 um gave the same figures
+Output inverters (nfet, pfet)         0.42,   0.15    small load on SL and SR
+                                      0.84
+===================================== ======= ======= =====================================
+
+The lag is the RC of the isolation devices and the latch node, times the
+bitline's slope, so the isolation width sets it. In run V, with 40 samples
+at ss_1v62_m40, 6 um, 8 um and 10 um a side gave lags of 47.7, 33.7 and
+24.0 mV and three-sigma offsets of 26.4, 24.6 and 22.4 mV. The wide
+devices cost load. With SAE low the schematic amplifier adds 25.4 fF to
+each bitline, more than the core's 14.7 fF, and it loads SAE with 16.3 fF
+with SAE high. The dummy bitline's load and the SAE driver have to be
+chosen for these loads.
+
+The offset bench is ``aketrack.offset_bench`` with ``benches/offset.sp``. The
+amplifier's layout, ``cells/sense_amp.tcl``, is not part of this change, so
+signoff lists the cell without a layout and the sa_offset row stays pending.
