@@ -3,14 +3,14 @@ PYTHON ?= python3
 BUILD := build
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
 
-all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/netlist/core16.spice $(BUILD)/reduced/core16.spice
+all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(BUILD)/netlist/core16.spice $(BUILD)/reduced/core16.spice
 
 $(BUILD)/gds/core16.gds: $(LAYOUT_SOURCES)
 	mkdir -p $(BUILD)
 	AKETRACK_BUILD=$(abspath $(BUILD)) magic -dnull -noconsole -rcfile $(MAGICRC) tiler/build.tcl > $(BUILD)/magic.log 2>&1 || { cat $(BUILD)/magic.log; exit 1; }
 
 # one Magic run writes every cell
-$(BUILD)/gds/precharge.gds: $(BUILD)/gds/core16.gds
+$(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds: $(BUILD)/gds/core16.gds
 
 $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
 	$(PYTHON) -m aketrack.core_netlist --name core16 --rows 16 --columns 16 --cluster 8 --output $@
@@ -19,6 +19,9 @@ $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spi
 # yet, so the variable is emptied here to get signoff's own netlist.
 $(BUILD)/extracted/core16.spice: $(BUILD)/gds/core16.gds $(BUILD)/netlist/core16.spice
 	signoff extract signoff/sram16.toml core16 -D reduced=
+
+$(BUILD)/extracted/sense_amp.spice: $(BUILD)/gds/sense_amp.gds netlist/sense_amp.spice
+	signoff extract signoff/sram16.toml sense_amp -D reduced=
 
 $(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/rc_reduce.py
 	$(PYTHON) -m aketrack.rc_reduce $< $@ --cell core16
@@ -32,8 +35,9 @@ layout_check: $(BUILD)/gds/core16.gds
 
 # The second method for the median read current reads the values that signoff
 # just measured, and the reduced netlist is held to signoff's own after it.
-signoff: all
+signoff: all $(BUILD)/extracted/sense_amp.spice
 	signoff run signoff/sram16.toml
+	$(PYTHON) -m aketrack.offset_point --netlist $(BUILD)/extracted/sense_amp.spice --folder $(BUILD)/offset_point
 	$(PYTHON) -m aketrack.sink_table --runs $(BUILD)/signoff/sram16/spec/cells --check benches/offset_sinks.csv
 	$(PYTHON) -m aketrack.cell_current_check --runs $(BUILD)/signoff/sram16/spec/cells --folder $(BUILD)/cell_current_check
 	$(PYTHON) -m aketrack.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --folder $(BUILD)/rc_compare

@@ -14,7 +14,7 @@ SINKS = Path("benches/offset_sinks.csv")
 # high. The write driver is not drawn yet; leaving it out makes the ramp
 # faster and the lag larger.
 CORE_BITLINE_FF = 14.74
-PRECHARGE_FF = 5.45
+PRECHARGE_FF = 10.63
 
 # Ten halvings of the 0.4 V that the sink takes from cbl between the ends
 # leave about 0.2 mV of split, with the amplifier's own load.

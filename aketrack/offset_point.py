@@ -11,6 +11,10 @@ NETLIST = "build/extracted/sense_amp.spice"
 CORNER = ("tt", "tt", 1.8, 27)
 STEP_MV = 2.0
 
+# Each point is judged at the deck's hold time after SAE, as the search
+# judges it, and runs on to here.
+WINDOW_S = 1e-9
+
 # The search for an SAE time that gives a split stops within this of the
 # split asked for, well inside the 2 mV step.
 AIM_MV = 0.1
@@ -32,7 +36,7 @@ def point_deck(search_deck, polarity, sense_s):
         end = lines.index(".endc")
     except ValueError:
         raise PointError("the offset deck has no control block") from None
-    stop = sense_s + 400e-12
+    stop = sense_s + WINDOW_S
     analysis = [
         f".param polarity={polarity} sense={sense_s:.6g}",
         ".save v(BL) v(BLB) v(SAE) v(OUT) v(OUTB) v(xsa.SL) v(xsa.SR)",
@@ -42,8 +46,8 @@ def point_deck(search_deck, polarity, sense_s):
         ".meas tran blb_at_sense find v(BLB) when v(SAE)={vdd/2} rise=1",
         ".meas tran left_at_sense find v(xsa.SL) when v(SAE)={vdd/2} rise=1",
         ".meas tran right_at_sense find v(xsa.SR) when v(SAE)={vdd/2} rise=1",
-        f".meas tran out_end find v(OUT) at={stop:.6g}",
-        f".meas tran outb_end find v(OUTB) at={stop:.6g}",
+        ".meas tran out_end find v(OUT) at={sense+hold}",
+        ".meas tran outb_end find v(OUTB) at={sense+hold}",
     ]
     return "\n".join(lines[:start] + analysis + lines[end + 1:]) + "\n"
 
@@ -77,12 +81,11 @@ def find_split(folder, name, search_deck, polarity, target_mv, start_s):
 
 
 # The lower bitline must read as the value that discharges it, so with BL
-# falling past the split OUT is low and OUTB high.
+# falling past the split OUT is low and OUTB high, apart by half the supply
+# at the hold time.
 def reads_falling_line(point, polarity, vdd):
-    if abs(point["out"] - point["outb"]) < vdd / 2:
-        raise PointError(f"undecided outputs, OUT {point['out']:.3f} V and OUTB {point['outb']:.3f} V")
-    out_low = point["out"] < point["outb"]
-    return out_low if polarity > 0 else not out_low
+    parted = point["outb"] - point["out"] if polarity > 0 else point["out"] - point["outb"]
+    return parted > vdd / 2
 
 
 def study(netlist, sample, folder, workers):
@@ -122,23 +125,35 @@ def report(figures, results, sample):
              f"decision splits {figures['split_bl_mv']:.2f} mV (BL falling) and "
              f"{figures['split_blb_mv']:.2f} mV (BLB falling)",
              "",
-             "| Falling | Split asked (mV) | Split at SAE (mV) | Split at the latch (mV) | OUT (V) | OUTB (V) | Reads the falling line |",
-             "|---|---|---|---|---|---|---|"]
+             "| Falling | Split asked (mV) | Split at SAE (mV) | Split at the latch (mV) "
+             "| Lag at SAE (mV) | OUT (V) | OUTB (V) | Reads the falling line |",
+             "|---|---|---|---|---|---|---|---|"]
     changes = True
     for (polarity, sign, target, _), point, right in results:
         side = "BL" if polarity > 0 else "BLB"
         lines.append(f"| {side} | {target:.2f} | {point['split_mv']:.2f} | {point['latch_mv']:.2f} "
-                     f"| {point['out']:.3f} | {point['outb']:.3f} | {'yes' if right else 'no'} |")
+                     f"| {point['split_mv'] - point['latch_mv']:.2f} | {point['out']:.3f} | {point['outb']:.3f} "
+                     f"| {'yes' if right else 'no'} |")
         if right != (sign > 0):
             changes = False
     lines.append("")
     lines.append("The decision changes between the two splits in both polarities." if changes
                  else "The decision does NOT change between the two splits in both polarities.")
-    return "\n".join(lines), changes
+
+    # The sink stops at SAE's 50% rise while the isolation devices still
+    # conduct, so the latch catches up for part of the edge, and the lag
+    # that the bench finds is positive and less than the lag seen directly there.
+    lags = [point["split_mv"] - point["latch_mv"] for _, point, _ in results]
+    agrees = 0 < figures["lag_mv"] <= min(lags)
+    lines.append(f"The lag seen at SAE runs from {min(lags):.2f} to {max(lags):.2f} mV, and the bench's "
+                 f"{figures['lag_mv']:.2f} mV " + ("lies" if agrees else "does NOT lie")
+                 + " between zero and the least of them.")
+    return "\n".join(lines), changes and agrees
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the offset bench's decision splits checked by plain runs 2 mV either side")
+    parser = argparse.ArgumentParser(description="the offset bench's decision splits checked by plain runs 2 mV "
+                                                 "either side, and its lag against the latch's own inputs")
     parser.add_argument("--netlist", default=NETLIST, help="sense_amp netlist, extracted by signoff")
     parser.add_argument("--sample", type=int, default=1, help="mismatch sample at tt, as signoff numbers them")
     parser.add_argument("--folder", default=FOLDER)

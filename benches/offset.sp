@@ -1,21 +1,22 @@
 sense amplifier offset and isolation lag
 .param pedestal=0.1 polarity=1 sense=600p
-.param release=100p lower=150p fall=400p edge=30p
+.param release=100p lower=150p fall=400p edge=30p hold=400p
 .param lower_width={pedestal*cbl/isink}
 .param bl_ramp={polarity > 0 ? isink : 0} blb_ramp={polarity > 0 ? 0 : isink}
 .param bl_lower={polarity > 0 ? 0 : isink} blb_lower={polarity > 0 ? isink : 0}
 .csparam half_vdd={vdd/2}
 .csparam earliest={fall+2p}
 .csparam latest={fall+(pedestal+0.3)*cbl/isink}
-.csparam stop={fall+(pedestal+0.3)*cbl/isink+400p}
+.csparam hold_time={hold}
 
-xsa BL BLB SAE OUT OUTB VDD VSS sense_amp
+xsa BL BLB SAE PCHB OUT OUTB VDD VSS sense_amp
 vdd VDD 0 {vdd}
 vss VSS 0 0
 cbl BL 0 {cbl}
 cblb BLB 0 {cbl}
 
-* precharge until release
+* precharge until release, the amplifier's latch nodes with it
+vpchb PCHB 0 pwl(0 0 {release} 0 {release+10p} {vdd})
 vprecharge PRECHARGE 0 {vdd}
 vrelease RELEASE 0 pwl(0 1 {release} 1 {release+10p} 0)
 sbl PRECHARGE BL RELEASE 0 precharge
@@ -32,6 +33,11 @@ iblb_lower BLB 0 pwl(0 0 {lower} 0 {lower+1p} {blb_lower} {lower+lower_width} {b
 ibl_ramp BL 0 pwl(0 0 {fall} 0 {fall+1p} {bl_ramp} {sense} {bl_ramp} {sense+1p} 0)
 iblb_ramp BLB 0 pwl(0 0 {fall} 0 {fall+1p} {blb_ramp} {sense} {blb_ramp} {sense+1p} 0)
 vsae SAE 0 pwl(0 0 {sense-edge/2} 0 {sense+edge/2} {vdd})
+
+* A read counts as right only when the outputs have parted the right way
+* by half the supply a hold time after SAE's 50% rise. Near the decision
+* split the latch takes longer than that to resolve, and a search on the
+* sign alone moved its split by 2 mV when the window was lengthened.
 
 .control
 save v(bl) v(blb) v(sae) v(out) v(outb)
@@ -60,14 +66,17 @@ foreach polarity 1 -1
     end
     alterparam sense = $&sense_at
     reset
-    tran 0.1p $&stop 0 1p
+    let decide_at = sense_at + hold_time
+    let stop_at = decide_at + 1p
+    tran 0.1p $&stop_at 0 1p
 
     meas tran bl_at_sense find v(bl) when v(sae)=$&half_vdd rise=1
     meas tran blb_at_sense find v(blb) when v(sae)=$&half_vdd rise=1
     let split = $polarity * (blb_at_sense - bl_at_sense)
-    let last = length(v(out)) - 1
-    let decided = v(out)[last] - v(outb)[last]
-    let right = $polarity * decided lt 0
+    meas tran out_at find v(out) at=$&decide_at
+    meas tran outb_at find v(outb) at=$&decide_at
+    let decided = out_at - outb_at
+    let right = $polarity * decided lt (0 - half_vdd)
     if step = 0
       let split_early = split
       let right_early = right

@@ -1,9 +1,10 @@
 bitline precharge and equalise
-* BL[5] of the extracted core16 and the sense amplifier's schematic BL load
-* with SAE low, 14.74 fF and 25.4 fF
-.param cbl=40f release=100p edge=30p window=250p
+* BL[5] of the extracted core16; the sense amplifier below the column
+* adds its own load, with SAE low as in a write
+.param cbl=14.74f release=100p edge=30p window=250p
 
 xpc BL BLB PCHB VDD precharge
+xsa BL BLB 0 PCHB OUT OUTB VDD 0 sense_amp
 vdd VDD 0 {vdd}
 cbl BL 0 {cbl}
 cblb BLB 0 {cbl}

@@ -17,6 +17,7 @@ namespace eval aketrack {
     dict set rules li_space 0.17            ;# li.3
     dict set rules li_contact_end 0.08      ;# li.5
     dict set rules mcon_space 0.19          ;# ct.2
+    dict set rules m1_width 0.14            ;# m1.1
     dict set rules m1_space 0.14            ;# m1.2
     dict set rules m1_mcon_enclosure 0.03   ;# m1.4
     dict set rules m1_mcon_end 0.06         ;# m1.5
@@ -39,11 +40,12 @@ namespace eval aketrack {
     variable sizes [dict create access_w 0.42 pulldown_w 0.84 pullup_w 0.42 length 0.15 clamp_w 0.42]
 
     # column periphery; the isolation width is per finger, two fingers a side
-    dict set sizes precharge_w 4.0
+    dict set sizes precharge_w 8.0
     dict set sizes isolation_w 5.0
     dict set sizes latch_n_w 2.0
     dict set sizes latch_n_l 0.5
     dict set sizes latch_p_w 0.42
+    dict set sizes restore_w 2.0
     dict set sizes tail_w 2.0
     dict set sizes out_n_w 0.42
     dict set sizes out_p_w 0.84

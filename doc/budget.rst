@@ -23,8 +23,10 @@ Time steps). The cells bench's deck at a 2 ps step costs 74.8 s per ns alone
 (run O). The pattern benches take a 200 ps step, and a 20 ns write and read
 pattern on core16 costs 3.7 s per ns alone (run J).
 
-A whole ``signoff run`` of the configuration now takes 6.1 minutes on
-8 cores (run N), where it took 32.5 minutes on signoff's netlist (run A).
+A whole ``signoff run`` of the configuration took 6.1 minutes on 8 cores
+with the cells bench alone (run N), where it took 32.5 minutes on
+signoff's netlist (run A). With the precharge and offset benches added,
+its spec check took 6.0 minutes (run W).
 
 Projected cost of the sram16 rows
 ---------------------------------
@@ -90,13 +92,13 @@ over the cost alone.
      - 23.4 / 29.7
      - 29
      - 37
-   * - sa_offset on sense_amp
+   * - offset on sense_amp (measured, runs W and Z)
      - 120
-     - not set
-     -
-     - not measured
-     -
-     -
+     - 20
+     - 1 ps
+     - 0.27 / 0.27
+     - 11
+     - 11
 
 The sum is about 2,500 processor-minutes with eight runs in parallel, which
 is about 310 minutes of CI on 8 cores. On 2 cores, where two runs share the
@@ -127,8 +129,10 @@ Timing budget
    * - Bitline capacitance
      - 20 fF with the periphery
      - 14.7 fF for the core alone, 10.5 fF of wiring and 4.3 fF of the 16
-       access junctions (0.27 fF each)
-     - C
+       access junctions (0.27 fF each). The precharge cell adds 10.6 fF
+       and the sense amplifier 40.9 fF with SAE low, 66.2 fF in all before
+       the write driver
+     - C, X
    * - Dummy bitline capacitance
      - tracking junctions at most a tenth
      - 14.6 fF, of which 4.3 fF (29%) are the 16 tracking junctions. The
@@ -208,6 +212,15 @@ Cost budget
      - 37 processor-minutes of transient time, 6.1 minutes on 8 cores for
        the whole signoff run
      - N
+   * - offset bench, one run of 24 transients, about 20 ns
+     - not set
+     - 5.2 s to 5.5 s alone and 5.3 s with eight in parallel, 0.27 s per
+       simulated ns
+     - Z
+   * - offset bench, 40 samples at three corners (120 runs)
+     - not set
+     - 11 processor-minutes
+     - W, Z
    * - Write and read pattern on core16, 20 ns
      - 5 s per simulated ns on sram16
      - 3.7 s per ns alone at a 200 ps step, 14.3 s per ns at 10 ps
@@ -225,8 +238,8 @@ Runs
 ----
 
 Runs A to G were made before the reduced netlist existed, on signoff's own
-netlist of core16. Runs H to T were made with the reduced netlist, and run U
-needs none.
+netlist of core16. Runs H to T and W were made with the reduced netlist,
+and runs U, V, X, Y and Z need none.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +328,24 @@ needs none.
    * - U
      - ``signoff run signoff/sram16.toml --only faults -v``
      - the two layout faults, 4 s
+   * - V
+     - ``signoff sim CONFIG offset --schematic --corner ss_1v62_m40
+       -D reduced=`` on three copies of the configuration whose sense
+       amplifier schematic had isolation fingers of 3 um, 4 um and 5 um
+     - 40 samples each, with the offset bench as in run W
+   * - W
+     - ``make check`` in the working tree of the sense amplifier change
+     - 8 cores, 9.8 minutes
+   * - X
+     - ``python3 -m aketrack.pin_load`` on the extracted sense_amp and
+       precharge netlists of run W, and on the amplifier's schematic
+     - tt, each other port held at VDD or ground as in a read
+   * - Y
+     - the precharge and offset decks of ``signoff sim`` at sf_1v62_m40 and
+       tt, run by ngspice on copies of the extracted netlists with devices
+       added, widths changed or wiring resistors shorted
+     - not part of the sign-off configuration
+   * - Z
+     - ngspice on the offset decks of run W, tt, ss_1v62_m40 and
+       ff_1v98_125 sample 1 alone, then tt samples 1 to 8 together
+     - 8 cores

@@ -163,7 +163,7 @@ copy of the project and expects these checks to fail.
 Precharge
 ---------
 
-The precharge cell is 2.33 um by 4.8 um, one column wide, with BL and BLB
+The precharge cell is 2.33 um by 8.8 um, one column wide, with BL and BLB
 in metal 2 at the core's bitline positions so that it sits under a column
 by abutment. One p-diffusion strip holds the three pfets with upright
 gates, in the order VDD, BL, BLB, VDD between them, and an n-tap butts the
@@ -172,15 +172,18 @@ strip's left end. PCHB and VDD run across the cell in metal 1.
 ================================ ======= ======= ========================================
 Device                           W (um)  L (um)  Reason
 ================================ ======= ======= ========================================
-BL and BLB precharge (pfet_01v8) 4.0     0.15    restore within 250 ps at sf_1v62_m40
-Equalise (pfet_01v8)             4.0     0.15    the same strip, and a residual far
-                                                 under 1 mV
+BL and BLB precharge (pfet_01v8) 8.0     0.15    restore and residual at sf_1v62_m40
+                                                 with the sense amplifier's load
+Equalise (pfet_01v8)             8.0     0.15    the same strip
 ================================ ======= ======= ========================================
 
-The bench ``benches/precharge.sp`` starts with BL at 0 V and BLB at VDD,
-as a write leaves them, on 40 fF each (BL[5] of core16 and the sense
-amplifier's schematic load with SAE low), and lowers PCHB with a 30 ps
-edge. Its two rows hold at all 21 corners.
+The bench ``benches/precharge.sp`` holds the precharge cell and a sense
+amplifier on the same bitlines, each bitline with the 14.74 fF of BL[5] in
+extracted core16. It starts with BL at 0 V and BLB at VDD, as a write
+leaves them, with SAE low, and lowers PCHB with a 30 ps edge. The
+amplifier's isolation devices are on, so the precharge also restores the
+latch nodes behind them, which the amplifier's own restore devices help
+with from VDD.
 
 =================== ======== ===============================================
 Row                 Limit    Reason
@@ -195,10 +198,16 @@ precharge_residual  1 mV     The residual adds to the amplifier's offset.
                              split.
 =================== ======== ===============================================
 
-In the working-tree sign-off run of this change the worst restore was
-224.7 ps and the worst residual 0.56 mV, both at sf_1v62_m40. A 3 um
-device restored in 263 ps there on the schematic, which is why the width is
-4 um. Each column loads PCHB with 9.2 fF.
+In run W of doc/budget.rst the worst restore was 177.7 ps and the worst
+residual 0.19 mV, both at sf_1v62_m40. The cell was first drawn at 4 um
+against a lumped 25.4 fF for the schematic amplifier, and it passed there.
+With the extracted amplifier in the bench it restored in 267 ps and left
+20.6 mV at sf_1v62_m40 (run Y, design review finding A1). In copies of the
+extracted netlists with 8 um precharge devices, restore devices of 1 um in
+the amplifier left 0.92 mV there and 2 um ones 0.32 mV (run Y). Each
+column loads PCHB with 17.5 fF in the precharge
+cell and 5.0 fF in the amplifier, and the precharge cell adds 10.6 fF to
+each bitline with PCHB high (run X).
 
 Sense amplifier
 ---------------
@@ -208,29 +217,177 @@ Isolation pfets, two 5 um fingers a side, join BL and BLB to the latch
 nodes SL and SR while SAE is low and open as it rises. Two inverters drive
 OUT from SR and OUTB from SL, so both outputs are low while SAE is low and
 a lower BL raises OUTB and leaves OUT low, the value that discharged it.
+Three restore pfets on PCHB pull SL and SR to VDD and equalise them while
+the bitlines precharge.
 
 ===================================== ======= ======= =====================================
 Device                                W (um)  L (um)  Reason
 ===================================== ======= ======= =====================================
-Isolation (pfet_01v8), a side         2 x 5   0.15    lag plus three sigma under 60 mV
-                                                      at ss_1v62_m40
+Isolation (pfet_01v8), a side         2 x 5   0.15    the lag, which falls with the width
 Latch pair (nfet_01v8)                2.0     0.5     three-sigma offset near 20 mV
 Latch pair (pfet_01v8)                0.42    0.15    off when the latch starts, so its
                                                       mismatch counts little
 Tail (nfet_01v8)                      2.0     0.15    1 um and 4 um gave the same figures
+Restore and equalise (pfet_01v8)      2.0     0.15    the precharge residual at
+                                                      sf_1v62_m40
 Output inverters (nfet, pfet)         0.42,   0.15    small load on SL and SR
                                       0.84
 ===================================== ======= ======= =====================================
 
-The lag is the RC of the isolation devices and the latch node, times the
-bitline's slope, so the isolation width sets it. In run V, with 40 samples
-at ss_1v62_m40, 6 um, 8 um and 10 um a side gave lags of 47.7, 33.7 and
-24.0 mV and three-sigma offsets of 26.4, 24.6 and 22.4 mV. The wide
-devices cost load. With SAE low the schematic amplifier adds 25.4 fF to
-each bitline, more than the core's 14.7 fF, and it loads SAE with 16.3 fF
-with SAE high. The dummy bitline's load and the SAE driver have to be
-chosen for these loads.
+The kit's mismatch gives a latch pair of 1 um by 0.5 um about 35 mV of
+three-sigma offset, so a pair of twice the area should give about 25 mV.
 
-The offset bench is ``aketrack.offset_bench`` with ``benches/offset.sp``. The
-amplifier's layout, ``cells/sense_amp.tcl``, is not part of this change, so
-signoff lists the cell without a layout and the sa_offset row stays pending.
+The lag is the isolation devices' RC and the latch node's capacitance
+times the bitline's slope, so the isolation width sets it. On the
+schematic at ss_1v62_m40 with 40 samples, fingers of 3 um, 4 um and 5 um
+gave mean lags of 42.1, 33.0 and 26.1 mV, three-sigma offsets of 18.9,
+18.7 and 18.2 mV, and a largest need of 61.9, 52.6 and 45.2 mV (run V in
+doc/budget.rst). The wide devices cost load. With SAE low the extracted
+amplifier adds 40.9 fF to each bitline, almost three times the core's
+14.7 fF, and it loads SAE with 21.3 fF with SAE high (run X). The dummy
+bitline's load and the SAE driver have to be chosen for these loads
+(finding A2).
+
+Without the restore devices the latch nodes and the tail are recharged
+only through the isolation devices, and the tail only through the latch
+nfets, so after a read or a write the bitline on the low side keeps
+feeding them long after PCHB falls.
+
+Layout
+~~~~~~
+
+The cell is 2.33 um by 23.465 um (54.7 um2), one column wide, with BL and
+BLB in metal 2 at the core's bitline positions so that it sits under a
+column by abutment. From the top down it holds the SAE rail, the two
+isolation rows, the PCHB rail, the restore row, a VDD rail with its n-tap,
+the latch pfets and nfets, the tail, the VSS rail with its p-tap, the
+output inverters and a second VDD rail with its n-tap. Each isolation row
+holds one finger of each side, and a metal 1 column over each drain joins
+the two rows. The restore row is drawn like the precharge cell, VDD, SL,
+SR, VDD between its three gates. SL and SR run in metal 1 over the latch
+drains and cross the VDD rail and the restore row on metal 2 to the
+isolation drains. The left half is the mirror image of the right except
+where SL and SR cross to the far gates. There both nodes reach their far
+gates through poly contacts at one height, SL hooking over the crossing in
+metal 1 and SR under it, so that the two routes have the same resistance.
+
+======= ======== ========================================================
+Pin     Layer    Where
+======= ======== ========================================================
+BL, BLB metal 2  top edge, at the core's bitline positions
+SAE     metal 1  rail across the top
+PCHB    metal 1  rail across the cell below the isolation rows
+OUT     metal 2  bottom edge, right of centre
+OUTB    metal 2  bottom edge, left of centre
+VDD     metal 1  two rails, above the latch and along the bottom edge
+VSS     metal 1  rail above the output inverters
+======= ======== ========================================================
+
+The isolation gates are contacted only at the SAE rail, so the lower
+finger sees up to about 2.7 kOhm of poly and turns off later than the
+upper one. The offset bench includes this.
+
+Offset bench
+~~~~~~~~~~~~
+
+The offset bench is ``aketrack.offset_bench`` running
+``benches/offset.sp``, one signoff run for each corner and sample. The
+deck precharges BL and BLB to VDD, each on 25.37 fF (BL[5] of extracted
+core16 and the precharge cell's load with PCHB high), releases PCHB, and
+discharges the falling line with a current sink set to the corner's median
+read current from the cells bench, ``benches/offset_sinks.csv``. The
+reference line is first lowered with a short pulse of its own sink, so
+that the decision can change at a split of either sign, and the falling
+line's sink stops at SAE's 50% rise, so that the amplifier is credited
+with no split that develops after it.
+
+A read counts as right when, 400 ps after SAE's 50% rise, OUT and OUTB
+have parted by more than half the supply the right way. For each polarity
+the control script moves SAE in ten halvings between two ends 0.4 V of
+sink charge apart, and keeps the mismatch sample through ``alterparam``
+and ``reset``. The search resolves about 0.2 mV of split, and the bench
+fails a run whose bracket is wider than 1 mV or whose ends are not both
+decided. An earlier version took the sign of OUT - OUTB at the end of a
+shorter window. Near the decision split the latch had not resolved by
+then, and the plain runs of the second simulation put the BLB split 2 mV
+higher than the search (finding A3).
+
+================ ==========================================================
+Figure           Meaning
+================ ==========================================================
+split_bl_mv      bitline split at SAE at which a read with BL falling
+                 becomes right
+split_blb_mv     the same with BLB falling
+offset_mv        half the difference of the two splits
+lag_mv           half their sum, the share of the split the latch never
+                 sees in time
+================ ==========================================================
+
+The locked row sa_offset judges offset_mv. Two rows of the project's own,
+sense_split_bl and sense_split_blb, judge the split that each polarity
+needs, which is the lag plus the offset in that polarity, against the
+80 mV that the array guarantees. signoff's 3sigma statistic takes the mean
+of the 40 samples plus and minus three times their standard deviation
+(n - 1 in the denominator) and judges both values against the row's
+bounds. The mean is therefore kept, so these rows hold the lag, any mean
+offset and three sigma of the spread below 80 mV, and a negative lower
+value does not fail a row that has only a maximum. The stretch row
+sense_lag prints lag_mv.
+
+Results
+~~~~~~~
+
+Run W, a whole ``make check``, gave these figures on the extracted cell
+with 40 samples at each corner.
+
+============ ============= ================ ========== ============ ============
+Corner       Offset mean   Offset, mean     Lag, mean  Need, BL     Need, BLB
+             (mV)          -/+ 3 sigma (mV) (mV)       falling (mV) falling (mV)
+============ ============= ================ ========== ============ ============
+tt           4.5           -10.7, 19.8      21.4       41.5         32.3
+ss_1v62_m40  1.9           -13.2, 17.0      36.4       53.4         49.8
+ff_1v98_125  6.7           -7.2, 20.6       21.2       41.8         28.6
+============ ============= ================ ========== ============ ============
+
+sa_offset holds at 20.6 mV against 45 mV, and the largest split needed is
+53.4 mV against 80 mV, both inside the aims of 30 mV and 60 mV. The lag is
+largest at ss_1v62_m40, where the latch is slowest to part its outputs.
+
+Without mismatch the extracted amplifier has an offset of 4.1 mV at tt,
+where the schematic has none. The layout's two halves are mirror images
+but for the crossing, whose two routes have the same resistance, and in a
+copy of the extracted netlist with every wiring resistor shorted the
+offset fell to 0.6 mV (run Y). The rest comes from the extraction, which
+places each net's wiring capacitance on a few of its resistor nodes chosen
+by name, so that SAE and SL carry more capacitance on one side's far nodes
+than on the other's. The rows include this offset as part of the mean.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``aketrack.offset_point`` repeats the search for tt sample 1 on the
+extracted netlist, then runs the deck as plain transients with SAE placed
+for splits 2 mV above and 2 mV below each decision split, judges each at
+the same hold time, and reads the latch nodes at SAE's 50% rise. In run W
+the search found 28.72 mV with BL falling and 16.08 mV with BLB falling,
+the same as signoff's own run of that sample.
+
+======== ============ ============ ============ ========= ========= ============
+Falling  Split at     Latch at     Lag seen at  OUT at    OUTB at   Reads the
+         SAE (mV)     SAE (mV)     SAE (mV)     hold (V)  hold (V)  falling line
+======== ============ ============ ============ ========= ========= ============
+BL       30.73        1.20         29.53        0.650     1.771     yes
+BL       26.72        -2.35        29.07        1.081     1.715     no
+BLB      18.08        -12.08       30.16        1.762     0.556     yes
+BLB      14.01        -15.52       29.53        1.666     1.122     no
+======== ============ ============ ============ ========= ========= ============
+
+The read becomes right between the two splits in both polarities, and
+above the split the lower line reads as the value that discharges it. At
+2 mV below, the outputs lean the same way but have not parted by half the
+supply at the hold time. At SAE's 50% rise the latch still trails the
+bitlines by 29 mV to 30 mV, more than the bench's lag of 22.4 mV. The sink
+stops there while the isolation devices are still on, so the latch
+catches up during the rest of SAE's edge. ``aketrack.offset_point`` fails
+unless the bench's lag is positive and no more than the least lag seen at
+SAE.

@@ -5,7 +5,8 @@ A design review of the sram16 specification found ten failing cases, R1
 to R10, and a second review added three more, S1 to S3. A review of the
 cost revision of the specification found five, E1 to E5, and the comparison of the
 reduced netlist found one fault in the drawn core, C1. The tracking arithmetic
-on core16's own currents found one more, T1. Each row gives the case,
+on core16's own currents found one more, T1, and the column periphery's
+benches found three, A1 to A3. Each row gives the case,
 its severity, the fix or the reason there is none yet, and the test or run
 that covers it. A row marked open names the part that will cover it. The
 runs are named in doc/budget.rst.
@@ -48,9 +49,15 @@ Findings of the first review
      - Behind its isolation devices the latch sees a fraction of the
        bitline split, which a static offset bench never shows.
      - major
-     - The offset bench is to ramp the bitlines as a read does and refer
-       the offset to the bitline split.
-     - Open: the sense amplifier and its offset bench.
+     - Done. The offset bench discharges each bitline with a current sink
+       at the corner's median read current into a bitline-sized
+       capacitance, stops the sink at SAE's 50% rise and refers the offset
+       to the bitline split there. In the plain runs of tt sample 1 the
+       latch still trails the bitlines by 29 mV to 30 mV at SAE's
+       midpoint.
+     - The offset bench and the rows sa_offset, sense_split_bl and
+       sense_split_blb on the extracted amplifier (run W), and
+       ``aketrack.offset_point`` (doc/cells.rst, Sense amplifier).
    * - R4
      - Tying the near storage node low shorts the near pull-down, so the
        tracking current is the access device's alone, 1.23 to 1.35 times a
@@ -234,10 +241,14 @@ Cases of the review of the cost revision
      - A one-polarity offset bench prints the isolation lag plus the latch
        offset, and a three-sigma figure about the mean drops the lag.
      - blocker
-     - The offset bench is to bisect in both polarities with current-sink
-       bitline discharges, print offset_mv and lag_mv, and an own row is to
-       hold the lag plus three sigma of the offset under 80 mV.
-     - Open: the sense amplifier and its offset bench.
+     - Done. The bench bisects in both polarities and prints offset_mv,
+       lag_mv and the split that each polarity needs. The rows
+       sense_split_bl and sense_split_blb hold the mean plus three sigma
+       of that split, which is the lag plus the offset in that polarity,
+       under 80 mV. The mean lag is 21.2 mV to 36.4 mV over the three
+       corners, and the largest need is 53.4 mV at ss_1v62_m40.
+     - The rows sense_split_bl and sense_split_blb in run W, and the
+       bench's tests.
    * - E5
      - Splitting March C- into elements erases the state that the next
        element reads, adds 128 ns a corner, and gives runs that print fewer
@@ -299,3 +310,53 @@ Found by the tracking arithmetic
        which the calibration's guard band has to include.
      - Measured: doc/tracking.rst, runs S and T. Open: split_noise and
        split_noise_mc on sram16, and the calibration report.
+
+Found in the column periphery
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The precharge cell was sized against a lumped 25.4 fF for the
+       schematic sense amplifier. The extracted amplifier loads each
+       bitline with 40.9 fF with SAE low, and after a read or a write the
+       bitline also has to recharge the latch nodes through the isolation
+       devices and the latch's tail through the latch nfets. With the
+       amplifier in the bench, the 4 um precharge restored BL in 267 ps
+       and left 20.6 mV between BL and BLB at sf_1v62_m40, against 250 ps
+       and 1 mV.
+     - major
+     - Done. The amplifier restores and equalises its latch nodes from
+       VDD through three 2 um pfets on PCHB, and the precharge devices are
+       8 um. The worst restore is 177.7 ps and the worst residual 0.19 mV.
+     - The precharge bench, which now holds the amplifier, at 21 corners
+       (runs Y and W).
+   * - A2
+     - With the amplifier and the precharge cell the bitline is 66.2 fF
+       before the write driver, against the 20 fF of the timing budget, so
+       a median cell moves it by about 2 mV per ps at tt rather than 7 mV.
+       The split develops three times slower, and the dummy bitline's
+       load, which sets where sense enable fires, has to be chosen against
+       this bitline and not the budget's.
+     - major
+     - Not mended. Narrower isolation devices would cut the load and raise
+       the lag (run V). The dummy bitline load is chosen with the read path.
+     - Measured: run X. Open: the dummy bitline load and the read bench.
+   * - A3
+     - The offset bench took the sign of OUT - OUTB at the end of a window
+       about 400 ps after the latest SAE. Near the decision split the
+       latch had not resolved by then. In ``aketrack.offset_point`` on tt
+       sample 1, plain runs 2 mV above the bench's BLB split still read the
+       wrong value.
+     - major
+     - Done. A read counts as right only when the outputs have parted the
+       right way by half the supply 400 ps after SAE's 50% rise, in the
+       search and in the plain runs alike.
+     - ``aketrack.offset_point`` in run W, and the bench's tests.

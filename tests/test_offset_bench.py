@@ -164,3 +164,67 @@ def test_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, capsys):
     assert set(printed) == {"offset_mv", "lag_mv", "split_bl_mv", "split_blb_mv"}
     assert float(printed["offset_mv"]) == pytest.approx((float(printed["split_bl_mv"]) - float(printed["split_blb_mv"])) / 2, abs=0.002)
     assert 0 < float(printed["lag_mv"]) < 60
+
+
+def point_results(lags, rights=(True, False, True, False)):
+    jobs = [(1, 1, 26.27, "bl_above"), (1, -1, 22.27, "bl_below"), (-1, 1, 14.65, "blb_above"), (-1, -1, 10.65, "blb_below")]
+    results = []
+    for job, lag, right in zip(jobs, lags, rights):
+        split = job[2]
+        results.append((job, {"split_mv": split, "latch_mv": split - lag, "out": 0.0, "outb": 1.8}, right))
+    return results
+
+
+FIGURES = {"offset_mv": 5.81, "lag_mv": 18.46, "split_bl_mv": 24.27, "split_blb_mv": 12.65}
+
+
+def test_point_report_passes_with_the_lag_under_the_direct_one():
+    text, ok = offset_point.report(FIGURES, point_results([30.6, 29.7, 32.2, 31.2]), 1)
+    assert ok, text
+    assert "from 29.70 to 32.20 mV" in text
+
+
+@pytest.mark.parametrize("lags", [[18.45, 29.7, 32.2, 31.2], [30.6, 29.7, 32.2, 18.45]])
+def test_point_report_fails_with_a_direct_lag_just_under_the_bench(lags):
+    text, ok = offset_point.report(FIGURES, point_results(lags), 1)
+    assert not ok
+    assert "does NOT lie" in text
+
+
+def test_point_report_passes_with_a_direct_lag_just_over_the_bench():
+    _, ok = offset_point.report(FIGURES, point_results([18.47, 29.7, 32.2, 31.2]), 1)
+    assert ok
+
+
+def test_point_report_fails_with_a_negative_bench_lag():
+    figures = dict(FIGURES, lag_mv=-0.01)
+    _, ok = offset_point.report(figures, point_results([30.6, 29.7, 32.2, 31.2]), 1)
+    assert not ok
+
+
+@pytest.mark.parametrize("rights", [(True, True, True, False), (True, False, False, False), (False, True, True, False)])
+def test_point_report_fails_when_the_decision_does_not_change(rights):
+    text, ok = offset_point.report(FIGURES, point_results([30.6, 29.7, 32.2, 31.2], rights), 1)
+    assert not ok
+    assert "does NOT change" in text
+
+
+@pytest.mark.parametrize("polarity, out, outb, right", [(1, 0.0, 1.8, True), (1, 1.8, 0.0, False),
+                                                        (-1, 1.8, 0.0, True), (-1, 0.0, 1.8, False)])
+def test_lower_line_reads_as_the_value_that_discharges_it(polarity, out, outb, right):
+    assert offset_point.reads_falling_line({"out": out, "outb": outb}, polarity, 1.8) is right
+
+
+@pytest.mark.parametrize("polarity, out, outb", [(1, 0.0, 0.899), (1, 0.901, 1.8), (-1, 0.899, 0.0), (-1, 1.8, 0.901)])
+def test_outputs_just_under_half_the_supply_apart_do_not_read(polarity, out, outb):
+    assert offset_point.reads_falling_line({"out": out, "outb": outb}, polarity, 1.8) is False
+
+
+@pytest.mark.parametrize("polarity, out, outb", [(1, 0.0, 0.901), (-1, 0.901, 0.0)])
+def test_outputs_just_over_half_the_supply_apart_read(polarity, out, outb):
+    assert offset_point.reads_falling_line({"out": out, "outb": outb}, polarity, 1.8) is True
+
+
+def test_point_deck_without_control_block_fails():
+    with pytest.raises(offset_point.PointError, match="no control block"):
+        offset_point.point_deck("title\n.end\n", 1, 410e-12)

@@ -2,7 +2,7 @@
 
 aketrack is a library of hand-drawn SKY130 SRAM leaf cells, written in Magic Tcl, and a tiler that builds self-timed arrays from them. The sense timing of an array comes from a dynamic tracking cluster in the middle of the row. Its tracking cells share the ground of the rows they serve, so they see the accessed row's ground bounce and slow down with it. The first macro is sram16, a 16 word by 16 bit single-port memory for microcontroller designs that sit beside noisy logic.
 
-The array core, core16, is built and signed off in drc, lvs and pex. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. The periphery, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
+The array core, core16, is built and signed off in drc, lvs and pex. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. Of the column periphery, the precharge cell and the latch sense amplifier are drawn and signed off, the amplifier with its offset bench. The row periphery, the timing controller, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
 
 ## Requirements
 
@@ -25,12 +25,14 @@ make          # builds every layout and netlist into build/
 make check    # runs the tests, then signoff run signoff/sram16.toml
 ```
 
-`make check` runs pytest, then two layout checks of the project's own on the built core16, then `signoff run signoff/sram16.toml`, then three steps on what signoff just ran.
+`make check` runs pytest, then two layout checks of the project's own on the built core16, then `signoff run signoff/sram16.toml`, then five steps on what signoff just ran.
 
 | Step | What it does |
 |---|---|
 | `aketrack.xor_check` | compares the poly and diffusion of trackcell with bitcell over the bitcell outline, with no tolerance |
 | `aketrack.strap_check` | checks that every row has a strap at each edge, at most 8 data columns between straps, and the cluster column in the centre segment |
+| `aketrack.sink_table` | checks that the offset bench's sink currents are the median read currents that the cells bench just measured |
+| `aketrack.offset_point` | runs the extracted sense amplifier 2 mV either side of the offset bench's decision splits at tt sample 1, and compares the bench's lag with the split at the latch's own inputs |
 | `aketrack.cell_current_check` | compares the median cell current with a DC operating point of one bitcell |
 | `aketrack.rc_compare` | compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners |
 | `aketrack.tracking` | applies the tracking arithmetic of the dynamic tracking cluster paper to the cell currents at every corner, into build/tracking/core16.rst |
