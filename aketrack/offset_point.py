@@ -102,7 +102,7 @@ def study(netlist, sample, folder, workers):
     bl, blb = offset_bench.decisions(log, vdd)
     figures = offset_bench.figures(bl, blb)
 
-    # the ramp starts at 400 ps and falls about 8 mV each picosecond at tt
+    # the ramp starts at 400 ps and falls about 3 mV each picosecond at tt
     jobs = []
     for decision in (bl, blb):
         for sign in (1, -1):

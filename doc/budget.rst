@@ -231,7 +231,8 @@ Cost budget
      - H
    * - ``make check`` from a clean clone
      - under 15 minutes on 8 cores
-     - 10.9 minutes for the whole of ``.ci/run``, which calls ``make check``
+     - 9.7 minutes for the whole of ``.ci/run``, which calls ``make check``,
+       and 65.6 processor-minutes, so at least 33 minutes on 2 cores
      - P
 
 Runs
