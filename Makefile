@@ -23,25 +23,25 @@ $(BUILD)/extracted/core16.spice: $(BUILD)/gds/core16.gds $(BUILD)/netlist/core16
 $(BUILD)/extracted/sense_amp.spice: $(BUILD)/gds/sense_amp.gds netlist/sense_amp.spice
 	signoff extract signoff/sram16.toml sense_amp -D reduced=
 
-$(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/rc_reduce.py
-	$(PYTHON) -m aketrack.rc_reduce $< $@ --cell core16
+$(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/extract/rc_reduce.py
+	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 layout_check: $(BUILD)/gds/core16.gds
-	$(PYTHON) -m aketrack.xor_check $<
-	$(PYTHON) -m aketrack.strap_check $< --pitch 8
+	$(PYTHON) -m aketrack.checks.xor_check $<
+	$(PYTHON) -m aketrack.checks.strap_check $< --pitch 8
 
 # The second method for the median read current reads the values that signoff
 # just measured, and the reduced netlist is held to signoff's own after it.
 signoff: all $(BUILD)/extracted/sense_amp.spice
 	signoff run signoff/sram16.toml
-	$(PYTHON) -m aketrack.offset_point --netlist $(BUILD)/extracted/sense_amp.spice --folder $(BUILD)/offset_point
-	$(PYTHON) -m aketrack.sink_table --runs $(BUILD)/signoff/sram16/spec/cells --check benches/offset_sinks.csv
-	$(PYTHON) -m aketrack.cell_current_check --runs $(BUILD)/signoff/sram16/spec/cells --folder $(BUILD)/cell_current_check
-	$(PYTHON) -m aketrack.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --folder $(BUILD)/rc_compare
-	$(PYTHON) -m aketrack.tracking --runs $(BUILD)/signoff/sram16/spec/cells --output $(BUILD)/tracking/core16.rst
+	$(PYTHON) -m aketrack.benches.offset_point --netlist $(BUILD)/extracted/sense_amp.spice --folder $(BUILD)/offset_point
+	$(PYTHON) -m aketrack.benches.sink_table --runs $(BUILD)/signoff/sram16/spec/cells --check benches/offset_sinks.csv
+	$(PYTHON) -m aketrack.benches.cell_current_check --runs $(BUILD)/signoff/sram16/spec/cells --folder $(BUILD)/cell_current_check
+	$(PYTHON) -m aketrack.extract.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --folder $(BUILD)/rc_compare
+	$(PYTHON) -m aketrack.study.tracking --runs $(BUILD)/signoff/sram16/spec/cells --output $(BUILD)/tracking/core16.rst
 
 check: test layout_check signoff
 

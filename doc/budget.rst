@@ -257,17 +257,17 @@ and runs U, V, X, Y and Z need none.
      - ``signoff sim signoff/sram16.toml cells --corner tt --samples 0``
      - the same bench alone on the machine
    * - C
-     - ``python3 -m aketrack.bitline_cap`` on the extracted netlist of
+     - ``python3 -m aketrack.extract.bitline_cap`` on the extracted netlist of
        run A
      - tt, small-signal at 1 MHz with every other port held, and a 50 uA
        ramp from 1.7 V to 1.5 V, which agree within 0.5%
    * - D
-     - ``python3 -m aketrack.cell_stats`` on the bench runs of run N
+     - ``python3 -m aketrack.study.cell_stats`` on the bench runs of run N
      - each run's figures.txt written from the lines that the run printed
        in its command.log, because run N came before the bench wrote the
        file itself
    * - E
-     - ``python3 -m aketrack.cell_current_check`` on the bench runs of
+     - ``python3 -m aketrack.benches.cell_current_check`` on the bench runs of
        run N
      - tt, 1.8 V, 27 C, the kit's combined models, as run D
    * - F
@@ -279,16 +279,16 @@ and runs U, V, X, Y and Z need none.
        ``parasitics = "c"`` for core16
      - not part of the sign-off configuration
    * - H
-     - ``python3 -m aketrack.rc_compare``
+     - ``python3 -m aketrack.extract.rc_compare``
      - 8 jobs on 8 cores
    * - I
-     - ``python3 -m aketrack.rc_compare --step-study``
+     - ``python3 -m aketrack.extract.rc_compare --step-study``
      - 8 jobs on 8 cores, the reduced netlist only
    * - J
-     - ``python3 -m aketrack.pattern_probe``
+     - ``python3 -m aketrack.study.pattern_probe``
      - tt, 200 ps maximum step, alone on the machine
    * - K
-     - ``python3 -m aketrack.pattern_probe --max-step-ps 10``
+     - ``python3 -m aketrack.study.pattern_probe --max-step-ps 10``
      - tt, alone on the machine
    * - L
      - ``signoff sim signoff/sram16.toml cells --corner tt --samples 0``
@@ -302,29 +302,29 @@ and runs U, V, X, Y and Z need none.
      - the reduced netlist, 8 cores, all 61 bench runs in parallel eight at
        a time
    * - O
-     - the deck of ``aketrack.cells_bench`` at tt written with a 2 ps
+     - the deck of ``aketrack.benches.cells_bench`` at tt written with a 2 ps
        maximum step and run by ``aketrack.ngspice``
      - the reduced netlist, alone on the machine
    * - P
      - ``git clone`` of main, then ``.ci/run`` with an empty HOME
      - 8 cores
    * - Q
-     - the deck of ``aketrack.cells_bench`` at tt, cut to 100 ps and ending
+     - the deck of ``aketrack.benches.cells_bench`` at tt, cut to 100 ps and ending
        in ``rusage all``, on each netlist
      - the fill-in that ngspice reports for KLU's factors
    * - R
-     - the deck of ``aketrack.cells_bench`` at tt written with 20 ps and
+     - the deck of ``aketrack.benches.cells_bench`` at tt written with 20 ps and
        with 50 ps maximum steps, run by ``aketrack.ngspice``, its currents
        compared with run H's on signoff's netlist
      - the reduced netlist, alone on the machine
    * - S
-     - ``python3 -m aketrack.tail_study``
+     - ``python3 -m aketrack.study.tail_study``
      - the reduced netlist, 40 mismatch samples at each of ss_1v62_125,
        fs_1v62_125 and ff_1v98_m40, 120 runs eight at a time, 12.8 minutes
        on 8 cores
    * - T
      - ``make check`` in the working tree, then ``python3 -m
-       aketrack.tracking --study build/tail_study``
+       aketrack.study.tracking --study build/tail_study``
      - the reduced netlist, 8 cores
    * - U
      - ``signoff run signoff/sram16.toml --only faults -v``
@@ -338,7 +338,7 @@ and runs U, V, X, Y and Z need none.
      - ``make check`` in the working tree of the sense amplifier change
      - 8 cores, 9.8 minutes
    * - X
-     - ``python3 -m aketrack.pin_load`` on the extracted sense_amp and
+     - ``python3 -m aketrack.extract.pin_load`` on the extracted sense_amp and
        precharge netlists of run W, and on the amplifier's schematic
      - tt, each other port held at VDD or ground as in a read
    * - Y

@@ -145,9 +145,9 @@ Layout checks
 -------------
 
 Two checks of the project's own read the built GDS in ``make check``.
-``aketrack.xor_check`` compares the poly (66/20) and diffusion (65/20) of
+``aketrack.checks.xor_check`` compares the poly (66/20) and diffusion (65/20) of
 trackcell with bitcell over the bitcell's bounding box, with origins aligned
-and no tolerance, and fails on any area of difference. ``aketrack.strap_check``
+and no tolerance, and fails on any area of difference. ``aketrack.checks.strap_check``
 reads the cell instances of each row of the core and fails a row without a
 strap at each edge, with more than n data columns between two straps, or
 with the cluster column outside the centre segment. It scans each row from
@@ -290,7 +290,7 @@ upper one. The offset bench includes this.
 Offset bench
 ~~~~~~~~~~~~
 
-The offset bench is ``aketrack.offset_bench`` running
+The offset bench is ``aketrack.benches.offset_bench`` running
 ``benches/offset.sp``, one signoff run for each corner and sample. The
 deck precharges BL and BLB to VDD, each on 25.37 fF (BL[5] of extracted
 core16 and the precharge cell's load with PCHB high), releases PCHB, and
@@ -365,7 +365,7 @@ than on the other's. The rows include this offset as part of the mean.
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
-``aketrack.offset_point`` repeats the search for tt sample 1 on the
+``aketrack.benches.offset_point`` repeats the search for tt sample 1 on the
 extracted netlist, then runs the deck as plain transients with SAE placed
 for splits 2 mV above and 2 mV below each decision split, judges each at
 the same hold time, and reads the latch nodes at SAE's 50% rise. In run W
@@ -388,6 +388,6 @@ above the split the lower line reads as the value that discharges it. At
 supply at the hold time. At SAE's 50% rise the latch still trails the
 bitlines by 29 mV to 30 mV, more than the bench's lag of 22.4 mV. The sink
 stops there while the isolation devices are still on, so the latch
-catches up during the rest of SAE's edge. ``aketrack.offset_point`` fails
+catches up during the rest of SAE's edge. ``aketrack.benches.offset_point`` fails
 unless the bench's lag is positive and no more than the least lag seen at
 SAE.

@@ -57,7 +57,7 @@ Findings of the first review
        midpoint.
      - The offset bench and the rows sa_offset, sense_split_bl and
        sense_split_blb on the extracted amplifier (run W), and
-       ``aketrack.offset_point`` (doc/cells.rst, Sense amplifier).
+       ``aketrack.benches.offset_point`` (doc/cells.rst, Sense amplifier).
    * - R4
      - Tying the near storage node low shorts the near pull-down, so the
        tracking current is the access device's alone, 1.23 to 1.35 times a
@@ -73,7 +73,7 @@ Findings of the first review
        cell spread and tracking current of Table 1, and one tie in Table 1
        turns into a fail in floating point.
      - minor
-     - Done. ``aketrack.tracking`` holds the spread at 19.6 uA and the
+     - Done. ``aketrack.study.tracking`` holds the spread at 19.6 uA and the
        tracking current at 79.5 uA for Tables 2 and 3, and rounds both
        currents to 0.1 uA before it compares them.
      - tests/test_tracking.py reproduces every verdict and every I_SENSE
@@ -128,7 +128,7 @@ Findings of the first review
      - major
      - Done. The clamp is a cell of its own beside the trackcell, outside
        the bitcell outline, and trackcell and bitcell draw their poly and
-       diffusion with one procedure. ``aketrack.xor_check`` compares the
+       diffusion with one procedure. ``aketrack.checks.xor_check`` compares the
        two over the bitcell outline with no tolerance.
      - ``make check`` runs the XOR check on the built core16, where both
        areas are 0. The tracking_poly_shift fault moves the trackcell's
@@ -207,7 +207,7 @@ Cases of the review of the cost revision
        storage nodes inside the cells are gathered, one capacitor for each
        other net. Couplings to VDD are not grounded either, because doing
        so lowered bitline splits by 3 mV to 6 mV.
-     - ``aketrack.rc_compare`` in ``make check``: a read probe with a
+     - ``aketrack.extract.rc_compare`` in ``make check``: a read probe with a
        checkerboard in the accessed row and the cells bench on both
        netlists at tt, ff_1v98_m40 and ss_1v62_125. Run H: worst split
        difference 1.19 mV, dummy bitline fall 0.03 ps and current 0.18%,
@@ -352,11 +352,11 @@ Found in the column periphery
    * - A3
      - The offset bench took the sign of OUT - OUTB at the end of a window
        about 400 ps after the latest SAE. Near the decision split the
-       latch had not resolved by then. In ``aketrack.offset_point`` on tt
+       latch had not resolved by then. In ``aketrack.benches.offset_point`` on tt
        sample 1, plain runs 2 mV above the bench's BLB split still read the
        wrong value.
      - major
      - Done. A read counts as right only when the outputs have parted the
        right way by half the supply 400 ps after SAE's 50% rise, in the
        search and in the plain runs alike.
-     - ``aketrack.offset_point`` in run W, and the bench's tests.
+     - ``aketrack.benches.offset_point`` in run W, and the bench's tests.

@@ -4,7 +4,7 @@ Reduced RC netlist
 The array benches simulate core16 on a reduced RC netlist of the project's
 own. ``make`` asks ``signoff extract`` for signoff's netlist of core16 with
 resistance and coupling capacitance, writes it to
-``build/extracted/core16.spice``, and reduces it with ``aketrack.rc_reduce``
+``build/extracted/core16.spice``, and reduces it with ``aketrack.extract.rc_reduce``
 into ``build/reduced/core16.spice``. The sign-off configuration hands the
 reduced netlist to signoff through ``extracted``, so signoff's lvs and pex
 checks run on it and every core16 bench simulates it.
@@ -22,7 +22,7 @@ Rules
 -----
 
 The reduction chooses by net. The rules are held once, as named settings at
-the top of ``aketrack/rc_reduce.py``.
+the top of ``aketrack/extract/rc_reduce.py``.
 
 ========================== ======================== ==========================================
 Nets                       Resistors                Coupling capacitors
@@ -77,7 +77,7 @@ its pex check reads 982.5 fF and 10,310 resistors of wiring from it
 Acceptance
 ----------
 
-``aketrack.rc_compare`` runs in ``make check`` after signoff and holds the
+``aketrack.extract.rc_compare`` runs in ``make check`` after signoff and holds the
 reduced netlist to signoff's own at tt, ff_1v98_m40 and ss_1v62_125. It fails
 when a netlist, a run or a figure is missing, and when any figure is outside
 its tolerance.
@@ -121,7 +121,7 @@ Time steps
 
 Every bench sets its maximum time step. The read probe was run on the
 reduced netlist at maximum steps of 10, 5, 3, 2 and 1 ps
-(``python3 -m aketrack.rc_compare --step-study``, run I), and each step's
+(``python3 -m aketrack.extract.rc_compare --step-study``, run I), and each step's
 figures were compared with those at 1 ps.
 
 =========== ======= ================== ================ ==================
@@ -155,7 +155,7 @@ fifth of the time, and at 50 ps the averages no longer fit their windows
 (run R).
 
 A pattern bench's result is a bit, so it may take a step of 200 ps.
-``aketrack.pattern_probe`` writes five rows of core16 and reads them back
+``aketrack.study.pattern_probe`` writes five rows of core16 and reads them back
 through 2 kOhm bitline drivers in ten 2 ns cycles. At a 200 ps step and at a
 10 ps step every one of the 80 bits read back as written, and the sampled
 bitline voltages of the two runs differed by at most 0.018 mV (runs J and

@@ -1,7 +1,7 @@
 Tracking arithmetic
 ===================
 
-``aketrack.tracking`` holds equations 1 to 7 of "Supply and Substrate Noise
+``aketrack.study.tracking`` holds equations 1 to 7 of "Supply and Substrate Noise
 Tolerance Using Dynamic Tracking Clusters in Configurable Memory Designs"
 (Sections 3.1 and 3.2). It reproduces the paper's three tables and then
 applies the same arithmetic to the cell and tracking currents of the
@@ -135,6 +135,6 @@ the equations written out in the test, a verdict 0.1 uA on either side of
 each boundary, reached from the tracking side and from the tail side, the
 choice of the worst code in both orders, and a missing, short or garbled
 table or run, each of which must fail. ``make check`` runs
-``aketrack.tracking`` on the fresh cells bench runs with tt's tail ratios at
+``aketrack.study.tracking`` on the fresh cells bench runs with tt's tail ratios at
 every corner, and it fails on a missing corner, a missing sample or a line
 it cannot parse.

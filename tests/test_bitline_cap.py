@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import bitline_cap as cap  # noqa: E402
+from aketrack.extract import bitline_cap as cap  # noqa: E402
 
 PROBE = ROOT / "tests" / "cases" / "cap_probe.spice"
 

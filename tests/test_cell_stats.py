@@ -6,8 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import cell_stats as stats  # noqa: E402
-from aketrack import cells_bench as bench  # noqa: E402
+from aketrack.study import cell_stats as stats  # noqa: E402
+from aketrack.benches import cells_bench as bench  # noqa: E402
 
 
 def run(folder, name, lines):

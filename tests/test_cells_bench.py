@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import cells_bench as bench  # noqa: E402
+from aketrack.benches import cells_bench as bench  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 

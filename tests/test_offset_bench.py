@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from aketrack import offset_bench as bench
-from aketrack import offset_point
+from aketrack.benches import offset_bench as bench
+from aketrack.benches import offset_point
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "netlist" / "sense_amp.spice"
@@ -151,7 +151,7 @@ def test_plain_runs_change_the_decision_at_the_bench_split(tmp_path, monkeypatch
 def test_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     header = tmp_path / "header.spice"
-    from aketrack import tail_study
+    from aketrack.study import tail_study
     header.write_text(tail_study.header("tt", "tt", 1.8, 27, 1, Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
                                         / "sky130A" / "libs.tech" / "combined"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))

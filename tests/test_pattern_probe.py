@@ -6,8 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import cells_bench  # noqa: E402
-from aketrack import pattern_probe as probe  # noqa: E402
+from aketrack.benches import cells_bench  # noqa: E402
+from aketrack.study import pattern_probe as probe  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 

@@ -1,6 +1,6 @@
 import pytest
 
-from aketrack import pin_load
+from aketrack.extract import pin_load
 
 CELL = ".subckt capcell A B\nc1 A 0 10f\nc2 A B 5f\n.ends\n"
 

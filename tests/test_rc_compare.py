@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import rc_compare as rc  # noqa: E402
+from aketrack.extract import rc_compare as rc  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PROBE_LOG = CASES / "rc_probe_tt_k4_ngspice.txt"

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import rc_reduce as rc  # noqa: E402
+from aketrack.extract import rc_reduce as rc  # noqa: E402
 
 PORTS = "BL[0] BLB[0] WL[0] VDD VSS VSSC0"
 

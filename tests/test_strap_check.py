@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import strap_check as check  # noqa: E402
+from aketrack.checks import strap_check as check  # noqa: E402
 
 CORE16 = ROOT / "build" / "gds" / "core16.gds"
 FAULT = ROOT / "tests" / "faults" / "strap_removed.patch"
@@ -170,7 +170,7 @@ def test_planted_missing_strap_fails_after_a_build(tmp_path):
                            cwd=tree, env=dict(os.environ, AKETRACK_BUILD=str(tmp_path / "build")),
                            capture_output=True, text=True, timeout=300)
     assert build.returncode == 0, build.stderr
-    run = subprocess.run([sys.executable, "-m", "aketrack.strap_check", str(tmp_path / "build/gds/core16.gds"),
+    run = subprocess.run([sys.executable, "-m", "aketrack.checks.strap_check", str(tmp_path / "build/gds/core16.gds"),
                           "--pitch", "8"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert ("row 5: 12 data columns between straps at x = 0.000 um and x = 35.990 um, more than the pitch of 8"

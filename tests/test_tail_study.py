@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from aketrack import tail_study
+from aketrack.study import tail_study
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from aketrack import tracking
-from aketrack.run_figures import Figure
+from aketrack.study import tracking
+from aketrack.benches.run_figures import Figure
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 TABLES = {1: FIXTURES / "tracking_table1.csv", 2: FIXTURES / "tracking_table2.csv",

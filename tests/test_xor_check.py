@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack import xor_check as check  # noqa: E402
+from aketrack.checks import xor_check as check  # noqa: E402
 
 CORE = ROOT / "build" / "gds" / "core16.gds"
 PATCH = ROOT / "tests" / "faults" / "tracking_poly_shift.patch"
@@ -75,7 +75,7 @@ def test_clean_pair_passes(capsys):
 
 
 def test_module_runs_on_the_default_gds():
-    run = subprocess.run([sys.executable, "-m", "aketrack.xor_check"], cwd=ROOT, capture_output=True, text=True)
+    run = subprocess.run([sys.executable, "-m", "aketrack.checks.xor_check"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "outline (0,0;2.33,3.105) um" in run.stderr
 
@@ -307,7 +307,7 @@ def test_planted_poly_shift_fails_with_the_shift_of_all_poly(tmp_path):
     assert build.returncode == 0, build.stdout + build.stderr
 
     gds = tmp_path / "build" / "gds" / "core16.gds"
-    run = subprocess.run([sys.executable, "-m", "aketrack.xor_check", str(gds)], cwd=ROOT,
+    run = subprocess.run([sys.executable, "-m", "aketrack.checks.xor_check", str(gds)], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 1
     assert "poly differs from bitcell" in run.stderr

@@ -4,9 +4,10 @@ import io
 import sys
 from pathlib import Path
 
-from aketrack import run_figures, tracking
+from aketrack.benches import run_figures
+from aketrack.study import tracking
 
-GENERATOR = "python3 -m aketrack.sink_table"
+GENERATOR = "python3 -m aketrack.benches.sink_table"
 
 # Magic numbers the extracted nodes afresh on every extraction, which moves
 # a median by about 0.1 uA, so a table within this share is still current.

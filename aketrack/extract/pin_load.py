@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from aketrack import ngspice, tail_study
+from aketrack import ngspice
+from aketrack.study import tail_study
 
 FOLDER = "build/pin_load"
 STEP_V = 0.1

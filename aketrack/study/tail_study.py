@@ -5,8 +5,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aketrack import rc_compare, tracking
-from aketrack.cells_bench import FIGURES_FILE
+from aketrack.extract import rc_compare
+from aketrack.study import tracking
+from aketrack.benches.cells_bench import FIGURES_FILE
 
 NETLIST = "build/reduced/core16.spice"
 FOLDER = "build/tail_study"
@@ -41,7 +42,7 @@ def header(corner, process, vdd, temp, sample, combined):
 def run_sample(folder, netlist, vdd):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=f"{vdd:g}")
-    done = subprocess.run([sys.executable, "-m", "aketrack.cells_bench"], env=env, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "aketrack.benches.cells_bench"], env=env, capture_output=True, text=True)
     (folder / "command.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not (folder / FIGURES_FILE).is_file():
         return f"{folder.name}: the cells bench failed, see {folder / 'command.log'}"

@@ -4,7 +4,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aketrack import ngspice, offset_bench, tail_study
+from aketrack import ngspice
+from aketrack.benches import offset_bench
+from aketrack.study import tail_study
 
 FOLDER = "build/offset_point"
 NETLIST = "build/extracted/sense_amp.spice"

@@ -270,7 +270,7 @@ def check(original, reduced, tolerance=NET_TOLERANCE, share=WHOLE_SHARE):
 
 
 def write(netlist, source):
-    lines = [f"* {netlist.name}, reduced RC netlist written by aketrack/rc_reduce.py from {source}",
+    lines = [f"* {netlist.name}, reduced RC netlist written by aketrack/extract/rc_reduce.py from {source}",
              f".subckt {netlist.name} " + " ".join(netlist.ports)]
     for device in netlist.devices:
         lines.append(" ".join([device.name, *device.nodes, *device.rest]))

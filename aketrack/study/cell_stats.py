@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from aketrack import cells_bench, run_figures
+from aketrack.benches import cells_bench, run_figures
 
 STEPS = tuple(k for k, _ in cells_bench.STEPS)
 

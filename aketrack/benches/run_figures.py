@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from aketrack import ngspice
-from aketrack.cells_bench import FIGURES_FILE
+from aketrack.benches.cells_bench import FIGURES_FILE
 
 RUNS = "build/signoff/sram16/spec/cells"
 

@@ -5,7 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from aketrack import ngspice, sink_table
+from aketrack import ngspice
+from aketrack.benches import sink_table
 
 DECK = Path("benches/offset.sp")
 SINKS = Path("benches/offset_sinks.csv")

@@ -29,13 +29,13 @@ make check    # runs the tests, then signoff run signoff/sram16.toml
 
 | Step | What it does |
 |---|---|
-| `aketrack.xor_check` | compares the poly and diffusion of trackcell with bitcell over the bitcell outline, with no tolerance |
-| `aketrack.strap_check` | checks that every row has a strap at each edge, at most 8 data columns between straps, and the cluster column in the centre segment |
-| `aketrack.sink_table` | checks that the offset bench's sink currents are the median read currents that the cells bench just measured |
-| `aketrack.offset_point` | runs the extracted sense amplifier 2 mV either side of the offset bench's decision splits at tt sample 1, and compares the bench's lag with the split at the latch's own inputs |
-| `aketrack.cell_current_check` | compares the median cell current with a DC operating point of one bitcell |
-| `aketrack.rc_compare` | compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners |
-| `aketrack.tracking` | applies the tracking arithmetic of the dynamic tracking cluster paper to the cell currents at every corner, into build/tracking/core16.rst |
+| `aketrack.checks.xor_check` | compares the poly and diffusion of trackcell with bitcell over the bitcell outline, with no tolerance |
+| `aketrack.checks.strap_check` | checks that every row has a strap at each edge, at most 8 data columns between straps, and the cluster column in the centre segment |
+| `aketrack.benches.sink_table` | checks that the offset bench's sink currents are the median read currents that the cells bench just measured |
+| `aketrack.benches.offset_point` | runs the extracted sense amplifier 2 mV either side of the offset bench's decision splits at tt sample 1, and compares the bench's lag with the split at the latch's own inputs |
+| `aketrack.benches.cell_current_check` | compares the median cell current with a DC operating point of one bitcell |
+| `aketrack.extract.rc_compare` | compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners |
+| `aketrack.study.tracking` | applies the tracking arithmetic of the dynamic tracking cluster paper to the cell currents at every corner, into build/tracking/core16.rst |
 
 signoff's faults check plants tracking_poly_shift and strap_removed, two patches under tests/faults, and expects the XOR and strap checks to fail on them.
 
@@ -44,9 +44,9 @@ signoff's faults check plants tracking_poly_shift and strap_removed, two patches
 Three studies stay outside `make check` because of their cost.
 
 ```
-python3 -m aketrack.rc_compare --step-study   # the read probe at 10, 5, 3, 2 and 1 ps
-python3 -m aketrack.pattern_probe             # a 20 ns write and read pattern on core16
-python3 -m aketrack.tail_study                # cells bench mismatch samples at three more corners
+python3 -m aketrack.extract.rc_compare --step-study   # the read probe at 10, 5, 3, 2 and 1 ps
+python3 -m aketrack.study.pattern_probe               # a 20 ns write and read pattern on core16
+python3 -m aketrack.study.tail_study                  # cells bench mismatch samples at three more corners
 ```
 
 ## Repository
@@ -56,7 +56,7 @@ python3 -m aketrack.tail_study                # cells bench mismatch samples at 
 | cells | Magic Tcl generators of the leaf cells, with the design rules they use |
 | tiler | Magic Tcl that places the cells into the array core, and the build script |
 | netlist | SPICE schematics of the leaf cells, written apart from the layouts |
-| aketrack | Python: the core's schematic writer, the netlist reduction, the cells bench, the layout checks, the tracking arithmetic and measurement scripts |
+| aketrack | Python in packages by role. checks holds the layout checks, extract the netlist reduction, its comparison with signoff's netlist and the bitline loads, benches the command benches and their second simulations, and study the tracking arithmetic and the studies run outside `make check`. The shared ngspice and GDS readers and the core's schematic writer stay at the top |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | cell descriptions, the budget table and the design review table |
 | tests | pytest. cases holds inputs written here, fixtures files taken from elsewhere, faults the planted patches |
