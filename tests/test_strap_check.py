@@ -270,6 +270,54 @@ def test_cluster_column_outside_the_centre_segment_fails(spec, message):
     assert message in failures(synthetic([ROW16, spec, ROW16]))
 
 
+@pytest.mark.parametrize("spec, segments, message", [
+    ("S 5 S 3 C 4 S 4 S", "5 7* 4", "row 1: the cluster column at x = 21.040 um has 3 data columns to its left "
+                                    "and 4 to its right within its strap segment, not the middle of its segment"),
+    ("S 4 S 4 C 3 S 5 S", "4 7* 5", "row 1: the cluster column at x = 21.040 um has 4 data columns to its left "
+                                    "and 3 to its right within its strap segment, not the middle of its segment"),
+])
+def test_inner_strap_swapped_with_the_column_beside_it_fails(spec, segments, message):
+    result = report(synthetic([ROW16, spec, ROW16]))
+    assert result.failures == [message]
+    assert result.failing_rows == {1}
+    assert result.lines[1].endswith(f"data columns {segments}")
+
+
+# A row one column short would leave the edge straps short of a full row's
+# edge, so every row of these cores is the same.
+@pytest.mark.parametrize("spec, message", [
+    ("S 4 S 3 C 4 S 4 S", "the cluster column at x = 18.710 um has 3 data columns to its left "
+                          "and 4 to its right within its strap segment, not the middle of its segment"),
+    ("S 4 S 4 C 3 S 4 S", "the cluster column at x = 21.040 um has 4 data columns to its left "
+                          "and 3 to its right within its strap segment, not the middle of its segment"),
+])
+def test_cluster_column_one_data_column_off_the_middle_fails(spec, message):
+    assert failures(synthetic([spec] * 2)) == [f"row 0: {message}", f"row 1: {message}"]
+
+
+def test_cluster_column_in_the_middle_of_a_short_segment_passes():
+    result = report(synthetic(["S 4 S 3 C 3 S 4 S"] * 2))
+    assert result.failures == []
+    assert result.lines[0].endswith("data columns 4 6* 4")
+
+
+def test_core16_with_an_inner_strap_swapped_fails(tmp_path, capsys):
+    layout = core16_layout()
+    top = layout.cell("core16")
+    row5 = [inst for inst in top.each_inst() if row_of(inst) == 5]
+    strap = next(inst for inst in row5 if inst.cell.name == "strap" and abs(inst.dbbox().left - 10.52) < 1e-6)
+    bitcell = next(inst for inst in row5 if inst.cell.name == "bitcell" and abs(inst.dbbox().left - 11.72) < 1e-6)
+    strap.transform(db.DTrans(2.33, 0))
+    bitcell.transform(db.DTrans(-1.2, 0))
+    path = write(layout, tmp_path / "core16.gds")
+    assert check.main([str(path), "--pitch", "8"]) == 1
+    out, err = capsys.readouterr()
+    assert "row 5: straps at x = 0.000 12.850 35.990 46.510 um, data columns 5 7* 4" in out
+    assert ("row 5: the cluster column at x = 21.040 um has 3 data columns to its left and 4 to its right "
+            "within its strap segment, not the middle of its segment") in err
+    assert "1 failure, 1 of 16 rows of core16 fail" in err
+
+
 def test_row_without_a_cluster_column_fails():
     messages = failures(synthetic([ROW16, "S 4 S 4 4 S 4 S"]))
     assert "row 1: no cluster column, no trackcell between x = 0.000 um and x = 47.710 um" in messages

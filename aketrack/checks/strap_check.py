@@ -14,6 +14,7 @@ KNOWN = (BITCELL, CLAMP, STRAP, TRACKCELL)
 PITCH_PHRASE = "more than the pitch of"
 EDGE_PHRASE = "no edge strap"
 CENTRE_PHRASE = "not the centre segment"
+MIDDLE_PHRASE = "not the middle of its segment"
 
 
 class CheckError(RuntimeError):
@@ -244,6 +245,16 @@ def check_cluster(result, core, um):
     if left != right:
         failures.append(f"the cluster column at x = {um(track.left)} um has {left} segments to its left "
                         f"and {right} to its right, {CENTRE_PHRASE}")
+        return failures
+
+    # Only the centre segment is balanced, so that a cluster column in the
+    # wrong segment gets one message and not two.
+    group = result.groups[index]
+    before = sum(item.name == BITCELL and item.left < track.left for item in group)
+    after = data_columns(group) - before
+    if before != after:
+        failures.append(f"the cluster column at x = {um(track.left)} um has {before} data columns to its left "
+                        f"and {after} to its right within its strap segment, {MIDDLE_PHRASE}")
     return failures
 
 
@@ -286,7 +297,8 @@ def check_core(core, pitch):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="check the straps of every row of a built core: a strap at "
                                                  "each edge, at most a pitch of data columns between straps, "
-                                                 "and the cluster column in the centre segment")
+                                                 "and the cluster column in the centre segment with as many "
+                                                 "data columns on its left as on its right")
     parser.add_argument("gds", help="built GDS of the core")
     parser.add_argument("--pitch", required=True, help="most data columns between neighbouring straps")
     parser.add_argument("--cell", default=CELL, help="core cell in the GDS")
@@ -313,7 +325,8 @@ def main(argv=None):
               f"fail the strap check with a pitch of {pitch}", file=sys.stderr)
         return 1
     print(f"strap_check: all {len(core.rows)} rows of {core.name} have a strap at each edge, at most {pitch} "
-          f"data columns between straps and the cluster column in the centre segment", file=sys.stderr)
+          f"data columns between straps and the cluster column in the middle of the centre segment",
+          file=sys.stderr)
     return 0
 
 
