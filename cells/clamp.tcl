@@ -74,5 +74,12 @@ namespace eval aketrack {
         cut nsc $tap_x $ntap_y
         rect li [expr {$tap_x - $half}] [expr {$ntap_y - $half - $end}] [expr {$tap_x + $half}] [expr {$supply_y + $half}]
         cut mcon $tap_x $supply_y
+
+        # The trackcell's access gates arrive in local interconnect at the
+        # left edge and go up to the enable stub here, so that no metal 1 of
+        # the enable passes under the dummy bitline.
+        set enable_x [expr {$half + [rule m1_mcon_end]}]
+        rect li 0 [expr {$pc_y - $half}] [expr {$enable_x + $half}] [expr {$wordline_y + $half}]
+        cut mcon $enable_x $wordline_y
     }
 }

@@ -201,9 +201,12 @@ namespace eval aketrack {
         sixt_wordline $g $p
     }
 
-    # The far node and the far bitline contact are tied to VDD in local
-    # interconnect, and the access gates leave on a metal 1 stub at the right
-    # edge for the cluster's enable line. The row wordline passes over in metal 3.
+    # The dummy bitline takes the right access device and bitline contact.
+    # The far node Q and the left bitline contact are tied to VDD, and the
+    # left contact's stack and metal 2 line form the shield between the dummy
+    # bitline and the data bitline to the left. The access gates leave in
+    # local interconnect at the right edge for the clamp to take up to the
+    # cluster's enable line, and the row wordline passes over in metal 3.
     proc trackcell {} {
         set g [sixt_geometry]
         new_cell trackcell
@@ -213,17 +216,22 @@ namespace eval aketrack {
         dict with g {}
         dict with p {}
         set half [expr {[rule contact] / 2.0}]
-
-        # far node and far bitline contact to VDD
-        rect li $middle [expr {$pdc_y - $half}] [expr {$qb_x + $half}] [expr {$pdc_y + $half}]
-        rect li $qb_x [expr {$contact_y - $half}] [expr {$width - $bitline_x}] [expr {$contact_y + $half}]
-
-        # enable stub
         set via [expr {[rule via1] / 2.0}]
-        set stub_end [rule via1_end]
-        set y $wordline_y
-        rect li [expr {$middle - $half}] [expr {$pc_y - $half}] [expr {$middle + $half}] [expr {$y + $half}]
-        cut mcon $middle $y
-        rect m1 [expr {$middle - $via - $stub_end}] [expr {$y - $via}] $width [expr {$y + $via}]
+
+        # dummy bitline
+        sixt_bitline $g [expr {$width - $bitline_x}]
+
+        # far node and shield to VDD
+        rect li [expr {$q_x - $half}] [expr {$pdc_y - $half}] $middle [expr {$pdc_y + $half}]
+        rect li $bitline_x [expr {$contact_y - $half}] $q_x [expr {$contact_y + $half}]
+
+        # The shield's via pad on the VDD rail runs on to the edge, where it
+        # meets the flipped row's pad, because two pads so close would leave
+        # a notch in metal 2.
+        via1 $bitline_x $supply_y
+        rect m2 [expr {$bitline_x - $via}] $supply_y [expr {$bitline_x + $via}] $height
+
+        # access gates to the clamp
+        rect li [expr {$x4 + [size length] / 2.0}] [expr {$pc_y - $half}] $width [expr {$pc_y + $half}]
     }
 }

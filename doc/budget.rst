@@ -109,9 +109,10 @@ five times on 8 cores and sixteen times on 2. One March C- run would take
 30 minutes allowed for one run.
 
 The read rows hold more than nine tenths of the sum, and their 2 ps step
-sets it. Column 7 of core16, whose reference bitline the dummy bitline drags
-down (design review finding C1), is what needs 2 ps rather than 3 ps, and
-without it a 5 ps step still moves the splits by up to 2.7 mV (run I). A
+sets it. Column 7 of core16, whose reference bitline the dummy bitline
+dragged down before it was shielded (design review finding C1), is what
+needs 2 ps rather than 3 ps, and without it a 5 ps step still moves the
+splits by up to 2.7 mV (run I). A
 tighter control of the truncation error under a longer cap is the lever left
 to try, and it has not been measured on the reduced netlist.
 
@@ -150,7 +151,7 @@ Timing budget
        median.
      - N, D
    * - Tracking current per enabled cell against the median cell current
-     - 1 (a trackcell reads as a bitcell storing 0)
+     - 1 (a trackcell reads as a bitcell)
      - 0.993 to 1.016 over the 21 corners and k = 4, 5, 6 and 8
      - N, D
    * - Median cell current with the cluster ground 100 mV up, tt

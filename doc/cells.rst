@@ -56,17 +56,90 @@ Trackcell
 
 The trackcell has the bitcell's outline, poly and diffusion, shape for
 shape, because both are drawn by the same procedure. Its metal differs in
-three places.
+four places.
 
-* The far storage node QB and the far bitline contact are tied to VDD in
-  local interconnect. The near node Q is then held low by its own pull-down,
-  so the dummy bitline current flows through an access device and a
-  pull-down in series, as in a bitcell reading 0. Neither storage node is
-  tied low directly, because that would short the pull-down and make the
-  tracking current the access device's alone.
-* The access gates leave on a metal 1 stub at the right edge, which the
-  tiler joins to one of the cluster's four enable lines.
+* The dummy bitline DBL takes the right bitline contact and the right
+  access device. The far storage node Q and the left bitline contact are
+  tied to VDD in local interconnect. The near node QB is then held low by
+  its own pull-down, so the dummy bitline current flows through an access
+  device and a pull-down in series, as in a bitcell discharging BLB.
+  Neither storage node is tied low directly, because that would short the
+  pull-down and make the tracking current the access device's alone.
+* The left bitline contact keeps the bitcell's contact stack and metal 2
+  line, which carry VDD and shield the dummy bitline.
+* The access gates leave in local interconnect at the right edge, and the
+  clamp takes them up to its metal 1 stub, which the tiler joins to one of
+  the cluster's four enable lines.
 * The row wordline passes over the cell in metal 3 without a via.
+
+Dummy bitline shield
+~~~~~~~~~~~~~~~~~~~~
+
+In a read the dummy bitline falls by the full supply while the reference
+bitline beside it must stay high, so any coupling between the two is taken
+straight from that column's split. The cluster column therefore holds a
+wire at a supply between DBL and each neighbouring data bitline in every
+layer that the two share.
+
+================ ========= ==================================================
+Line             x (um)    Layers
+================ ========= ==================================================
+BLB of column 7  -0.26     local interconnect, metal 1 and metal 2
+VDD shield       0.26      local interconnect, metal 1 and metal 2
+DBL              2.07      local interconnect, metal 1 and metal 2
+VSSC             2.68      local interconnect, metal 1 and metal 2
+BL of column 8   5.89      local interconnect, metal 1 and metal 2
+================ ========= ==================================================
+
+The x positions are taken from the trackcell's left edge. The shield is
+the trackcell's left bitline contact, tied to the far node, with its mcon,
+via1 and a metal 2 line over the full cell height. A second via1 joins the
+line to the VDD rail, and its metal 2 pad runs on to the row edge, where it
+merges with the flipped row's pad. On the other side, the clamp's first
+track, the cluster ground, has its via stack at the bitline contact height.
+The dummy bitline's via pad in metal 1 stays 0.21 um, corner to corner,
+from the clamp's enable stub in metal 1, and its metal 2 stays 0.35 um from
+the cluster ground's via pads, in flipped and unflipped rows alike.
+
+In core16 as built by ``make``, with ``signoff extract``, no extracted
+capacitor joins DBL to a data bitline. Before the shield, 4.47 fF joined it
+to BLB of column 7 and none to any other. The sum over every capacitor with
+one end on DBL and the other on BL[c] or BLB[c] is printed by::
+
+    python3 - build/extracted/core16.spice <<'EOF'
+    import sys
+    from collections import Counter
+    from aketrack.extract.rc_reduce import parse, net_of
+    core = parse(open(sys.argv[1]).read(), "core16")
+    pairs = Counter()
+    for c in core.capacitors:
+        pairs[" ".join(sorted({net_of(c.a), net_of(c.b)}))] += c.value * 1e15
+    print({p: round(v, 3) for p, v in pairs.items() if p.startswith("BL") and p.endswith(" DBL")})
+    EOF
+
+``python3 -m aketrack.extract.bitline_cap build/extracted/core16.spice
+--nets "DBL BLB[7] BL[8]"`` gives the totals at tt.
+
+======== ====================== ======================
+Net      Before the shield (fF) With the shield (fF)
+======== ====================== ======================
+DBL      14.59                  14.51
+BLB[7]   14.74                  14.75
+BL[8]    14.54                  14.53
+======== ====================== ======================
+
+These are the small-signal figures, of which the 16 access junctions are
+4.29 fF on each net. The coupling that BLB[7] lost now goes to VDD. The
+tracking current is unchanged, since ``signoff sim signoff/sram16.toml
+cells --corner tt --samples 0`` gives 545.55 uA at k = 4 against 545.51 uA
+before.
+
+The shield brings DBL closer to the cluster ground and the enables. DBL
+couples 2.57 fF into each of VSSC0 and VSSC1, against 1.12 fF before. It
+couples 0.04 fF into the enable line of each tracking cell, against
+0.02 fF before, so a cluster's four enable lines hold 0.32 fF together,
+against 0.16 fF. The access gates' local interconnect passes under DBL to
+the clamp. An enable stub in metal 1 in its place gave 0.08 fF a cell.
 
 Clamp
 -----
@@ -78,6 +151,10 @@ over the whole outline. It holds one diode-connected nfet_01v8_lvt of
 drain on a local p-tap and source on the cluster ground, and an n-tap in the
 row's n-well. The device conducts only when the cluster ground falls below
 the substrate.
+
+The clamp also takes the trackcell's access gates, which arrive in local
+interconnect at its left edge, up to the metal 1 enable stub through one
+mcon.
 
 The strip is 3.30 um wide because it also carries the cluster column's
 vertical tracks in metal 2: the cluster ground segment and the eight enable

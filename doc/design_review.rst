@@ -279,12 +279,14 @@ Found in the extracted core
        k = 8 on signoff's netlist, column 7's split 20 ps after the wordline
        rise is -103 mV, where its neighbours show 178 mV and 186 mV.
      - blocker
-     - Not mended yet. The cluster column must shield the dummy bitline
-       from BLB[7] before the read bench can pass, and the step study must
-       be repeated after it, because this column is what needs 2 ps rather
-       than 3 ps.
-     - Measured: run H. Open: the cluster column's layout and the read bench
-       (pending row split).
+     - Done in the layout. The dummy bitline takes the trackcell's right
+       bitline contact, and the left one carries VDD in local interconnect,
+       metal 1 and metal 2 between it and BLB[7]. No extracted capacitor
+       joins the dummy bitline to a data bitline. The step study must be
+       repeated, because this column is what needed 2 ps rather than 3 ps.
+     - Measured: run H before the shield, and the sums of extracted
+       capacitors in Leaf cells and the array core, Dummy bitline shield.
+       Open: the step study and the read bench (pending row split).
 
 Found by the tracking arithmetic
 --------------------------------

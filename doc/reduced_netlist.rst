@@ -171,4 +171,7 @@ k = 8, column 7's split 20 ps after the wordline rise is -103 mV on
 signoff's netlist, where its neighbours show 178 mV and 186 mV (run H).
 This is a fault of the cluster column's layout and not of the reduction,
 and design review finding C1 records it. It is also the figure that needs
-2 ps rather than 3 ps.
+2 ps rather than 3 ps. The cluster column has since been shielded, and no
+extracted capacitor joins the dummy bitline to BLB[7] (Leaf cells and the
+array core, Dummy bitline shield). The comparison has not been run on the
+shielded core.

@@ -196,7 +196,7 @@ namespace eval aketrack {
                 pin m2 [expr {$right - $line}] 0 [expr {$right + $line}] $pin_h "BLB\[$c\]"
             }
         }
-        set dbl [expr {$cluster_x + $bitline_x}]
+        set dbl [expr {$cluster_x + $cell_w - $bitline_x}]
         pin m2 [expr {$dbl - $line}] 0 [expr {$dbl + $line}] $pin_h DBL
         set strap_x [lindex [lsearch -inline -index 1 $items strap] 0]
         foreach {net track} {VSS vss VDD vdd} {
