@@ -101,21 +101,18 @@ The dummy bitline's via pad in metal 1 stays 0.21 um, corner to corner,
 from the clamp's enable stub in metal 1, and its metal 2 stays 0.35 um from
 the cluster ground's via pads, in flipped and unflipped rows alike.
 
-In core16 as built by ``make``, with ``signoff extract``, no extracted
-capacitor joins DBL to a data bitline. Before the shield, 4.47 fF joined it
-to BLB of column 7 and none to any other. The sum over every capacitor with
-one end on DBL and the other on BL[c] or BLB[c] is printed by::
-
-    python3 - build/extracted/core16.spice <<'EOF'
-    import sys
-    from collections import Counter
-    from aketrack.extract.rc_reduce import parse, net_of
-    core = parse(open(sys.argv[1]).read(), "core16")
-    pairs = Counter()
-    for c in core.capacitors:
-        pairs[" ".join(sorted({net_of(c.a), net_of(c.b)}))] += c.value * 1e15
-    print({p: round(v, 3) for p, v in pairs.items() if p.startswith("BL") and p.endswith(" DBL")})
-    EOF
+In core16 as built by ``make``, no capacitor of signoff's extraction joins
+DBL to a data bitline (run AA). Before the shield, 4.47 fF joined it to BLB
+of column 7 and none to any other. The coupling bench,
+``aketrack.checks.coupling``, sums every capacitor with one end on DBL and
+the other on BL[c] or BLB[c] and prints one figure for each data bitline.
+signoff runs it on core16's netlist, and the project's binding row
+dbl_coupling holds each figure at 0.1 fF or less. At 0.1 fF the dummy
+bitline, fallen by half of 1.98 V, takes 6.7 mV of split from a 14.7 fF
+reference bitline. The reduction keeps these couplings on the nodes that
+Magic gave them, and the bench prints the same sums from signoff's netlist
+and from the reduced one. Its tests compare one coupling with a hand sum of
+the capacitors in a small netlist.
 
 ``python3 -m aketrack.extract.bitline_cap build/extracted/core16.spice
 --nets "DBL BLB[7] BL[8]"`` gives the totals at tt.
@@ -226,8 +223,11 @@ Two checks of the project's own read the built GDS in ``make check``.
 trackcell with bitcell over the bitcell's bounding box, with origins aligned
 and no tolerance, and fails on any area of difference. ``aketrack.checks.strap_check``
 reads the cell instances of each row of the core and fails a row without a
-strap at each edge, with more than n data columns between two straps, or
-with the cluster column outside the centre segment. It scans each row from
+strap at each edge, with more than n data columns between two straps,
+with the cluster column outside the centre segment, or with unequal numbers
+of data columns on the two sides of the cluster column within its segment.
+The last rule catches an inner strap that has swapped places with the data
+column beside it, which leaves 5, 7 and 4 columns between straps. It scans each row from
 both ends and fails if the two scans disagree. It takes n as an argument and
 the row count from the core's bounding box, so a core of bare cells that
 lacked its top row would pass. This case is a listed miss in its tests.
@@ -235,7 +235,12 @@ lacked its top row would pass. This case is a listed miss in its tests.
 The planted faults tracking_poly_shift and strap_removed, under
 tests/faults, move the trackcell's poly by 5 nm and leave out the strap
 between columns 3 and 4 in row 5. signoff's faults check applies each to a
-copy of the project and expects these checks to fail.
+copy of the project and expects these checks to fail. A third,
+cluster_ground_open, leaves out the clamp's via from the row ground line to
+the cluster ground track in the layout only. The VSSC pins are then left
+with the clamp sources alone, and signoff's lvs of core16 fails with two
+unmatched nets of 272 pull-down sources each, the row grounds of the two
+clusters (run AA).
 
 Precharge
 ---------

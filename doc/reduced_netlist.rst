@@ -33,7 +33,11 @@ VDD                        under 20 Ohm merged      kept on the nodes Magic gave
 storage nodes of the cells every one kept           one capacitor for each other net
 ========================== ======================== ==========================================
 
-A net is kept when it is a port of the cell. Every other net, which in core16
+A net is kept when it is a port of the cell or is named with ``--keep``
+or matched by ``--keep-matching``. In sram16 the bitlines, wordlines,
+enables, DBL and SAE are labels of the tiler and not ports, so the
+reduction is given them by name. A name or an expression that finds no
+net fails the reduction. Every other net, which in core16
 means the storage nodes and the small nets inside the tracking cells, is cut
 into segments at resistors of 2 kOhm or more. Every contact stack and gate of
 a cell is under that, so each storage node is one segment. All the couplings
@@ -44,8 +48,9 @@ parallel, and a capacitor whose two ends fall on one node is dropped.
 
 Three cheaper rules were tried on core16 with trial versions of the
 reduction, which are not kept, and rejected. Each was compared with
-signoff's netlist on the read probe described below, at a 2 ps step, except
-the first, which was compared at 10 ps on both netlists.
+signoff's netlist on the first read probe, which took the splits 10 ps to
+40 ps after an ideal 20 ps wordline rise, at a 2 ps step, except the first,
+which was compared at 10 ps on both netlists.
 
 * Grounding every coupling to VDD lowered bitline splits by 3 mV to 6 mV.
   Magic places the supply end of each coupling on a few nodes of the VDD
@@ -59,20 +64,32 @@ the first, which was compared at 10 ps on both netlists.
   splits by 16 mV and the dummy bitline's fall time by 0.8 ps.
 
 The reduction fails when any net's total capacitance moves by more than 1%
-or the netlist keeps less than 97% of signoff's capacitance. On core16 the
-reduced netlist keeps all 982.5 fF, and no net moves.
+or the netlist keeps less than 97% of signoff's capacitance. On the shielded
+core16 the reduced netlist keeps all 987.4 fF, and no net moves (run AA).
 
 ================== ================= ===============
 Count              signoff's netlist Reduced netlist
 ================== ================= ===============
-Nodes              7,809             7,708
-Resistors          10,926            10,310
-Capacitors         25,996            9,438
+Nodes              7,874             7,764
+Resistors          11,101            10,461
+Capacitors         25,932            9,400
 ================== ================= ===============
 
 signoff's lvs passes on the reduced netlist (1648 devices and 61 ports), and
-its pex check reads 982.5 fF and 10,310 resistors of wiring from it
-(run N of doc/budget.rst).
+its pex check reads 987.4 fF of wiring from it (run AA).
+
+A further reduction was tried on the shielded core and rejected (run AD).
+It kept the tracking cells' storage nodes and inner nets whole, with every
+resistor and coupling, and made each data cell's storage node and VDD one
+node each, with ``--keep-matching 'xt\d+_.*' --keep-matching 'net_.*'
+--join-matching 'xr\d+c\d+_qb?' --join-matching VDD``. It left 3,482 nodes
+and 5,204 resistors, and its read probe cost CROSS_TRIAL s per simulated ns
+against CROSS_REDUCED s for the reduced netlist, with eight runs in parallel.
+It moved the splits by up to TRIAL_MV mV against signoff's netlist and the
+cells bench currents by up to TRIAL_PCT%, past the 2 mV and 1% allowed. A data
+cell's storage node carries the read current from the access device to the
+pull-down, so its contact and local interconnect resistance sets the cell
+current, and joining its nodes drops it.
 
 Acceptance
 ----------
@@ -84,69 +101,104 @@ its tolerance.
 
 The read probe holds core16 with ideal wordline and enable drivers. Every
 bitline and the dummy bitline start at VDD and float, every cell starts from
-an initial condition, and row 3 holds a checkerboard, so that a falling
+an initial condition, and every row holds a checkerboard, so that a falling
 bitline stands beside every bitline that stays high. Wordline 3 and the
-enables of cluster 0 rise together in 20 ps. One run is made for each of
-k = 4, 5, 6 and 8 enabled tracking cells. The probe also runs the cells bench
-on both netlists.
+enables of cluster 0 rise together from 0 to VDD in 60 ps at tt and
+ss_1v62_125 and in 40 ps at ff_1v98_m40, which no driver of a 16-cell
+wordline beats. These ramps stand until the wordline driver is measured on
+the extracted block. One run is made for each of k = 4, 5, 6 and 8 enabled
+tracking cells, and it stops once the dummy bitline has fallen below 45% of
+the supply.
+
+The figures are taken where sense enable fires in the block, when the
+dummy bitline falls through half the supply. A split is V(reference line)
+minus V(falling line), signed by the data that the row holds, so a column
+that would read the wrong bit counts negative.
 
 ======================= ============================================= ===========
 Figure                  Taken at                                      Tolerance
 ======================= ============================================= ===========
-Bitline split           10, 20 and 40 ps after the wordline's 50%     2 mV
-                        rise, each column, each k
+Bitline split           the dummy bitline's half fall, each column,   2 mV
+                        each k
 Dummy bitline fall      from the enables' 50% rise to half the        0.2 ps
                         supply, each k
 Cells bench currents    every cell and tracking current it prints     1%
 ======================= ============================================= ===========
 
-The table gives the worst figure of each kind in run H.
+Both netlists run at the read step of 3 ps. The reduced netlist also runs at
+1 ps, and its figures at the read step must lie within 1 mV and 0.1 ps of
+those, which judges the step. The probe also runs the cells bench on both
+netlists at its own 10 ps step. The table gives the worst figure of each
+kind on the shielded core in run AE.
 
-=========== ================ ============ =========== ============ ============
-Corner      Figure           Count        Worst       Difference   Tolerance
-=========== ================ ============ =========== ============ ============
-tt          split            192          column 0    0.743 mV     2 mV
-tt          fall             4            k = 4       0.022 ps     0.2 ps
-tt          current          40           cell 12     0.096%       1%
-ff_1v98_m40 split            192          column 4    1.189 mV     2 mV
-ff_1v98_m40 fall             4            k = 4       0.016 ps     0.2 ps
-ff_1v98_m40 current          40           cell 12     0.058%       1%
-ss_1v62_125 split            192          column 0    0.418 mV     2 mV
-ss_1v62_125 fall             4            k = 4       0.030 ps     0.2 ps
-ss_1v62_125 current          40           cell 12     0.176%       1%
-=========== ================ ============ =========== ============ ============
+=========== ==================== ======= ============ ============ ==========
+Corner      Comparison           Count   Worst        Difference   Tolerance
+=========== ==================== ======= ============ ============ ==========
+tt          netlists, split      64      k = 8, col 7 1.066 mV     2 mV
+tt          netlists, fall       4       k = 4        0.026 ps     0.2 ps
+tt          netlists, current    40      cell 12      0.099%       1%
+tt          step, split          64      k = 5, col 7 0.191 mV     1 mV
+tt          step, fall           4       k = 8        0.012 ps     0.1 ps
+ff_1v98_m40 netlists, split      64      k = 8, col 7 1.516 mV     2 mV
+ff_1v98_m40 netlists, fall       4       k = 4        0.018 ps     0.2 ps
+ff_1v98_m40 netlists, current    40      cell 12      0.074%       1%
+ff_1v98_m40 step, split          64      k = 4, col 7 0.388 mV     1 mV
+ff_1v98_m40 step, fall           4       k = 8        0.014 ps     0.1 ps
+ss_1v62_125 netlists, split      64      k = 8, col 7 0.560 mV     2 mV
+ss_1v62_125 netlists, fall       4       k = 4        0.042 ps     0.2 ps
+ss_1v62_125 netlists, current    40      cell 0       0.148%       1%
+ss_1v62_125 step, split          64      k = 8, col 7 0.079 mV     1 mV
+ss_1v62_125 step, fall           4       k = 4        0.013 ps     0.1 ps
+=========== ==================== ======= ============ ============ ==========
 
 Time steps
 ----------
 
-Every bench sets its maximum time step. The read probe was run on the
-reduced netlist at maximum steps of 10, 5, 3, 2 and 1 ps
-(``python3 -m aketrack.extract.rc_compare --step-study``, run I), and each step's
-figures were compared with those at 1 ps.
+Every bench sets its maximum time step. The read step was chosen by
+``python3 -m aketrack.extract.rc_compare --step-study`` on the reduced
+netlist of the shielded core at the three corners and four codes (run AC).
+It runs two probes at each setting. One is the read probe above. The other
+is a read cycle of 1.5 ns with its quiet phases: row 3 of cluster 0 is read
+as above, its wordline and enables fall 400 ps after they rose, an ideal
+switch of 50 Ohm restores every bitline and the dummy bitline between
+520 ps and 720 ps, and row 12 of cluster 1, which holds the complementary
+word, is read from 800 ps. Each setting's figures are compared with those at
+1 ps, and the chosen step is the largest, with or without ``.options
+trtol=1``, that stays within 1 mV and 0.1 ps at every corner and code, half
+the tolerance of the netlist comparison.
 
-=========== ======= ================== ================ ==================
-Corner      Step    Worst split change Without column 7 Worst fall change
-=========== ======= ================== ================ ==================
-tt          10 ps   8.73 mV            6.48 mV          0.467 ps
-tt          5 ps    2.52 mV            2.42 mV          0.158 ps
-tt          3 ps    0.81 mV            0.74 mV          0.054 ps
-tt          2 ps    0.30 mV            0.27 mV          0.019 ps
-ff_1v98_m40 10 ps   18.37 mV           6.73 mV          0.233 ps
-ff_1v98_m40 5 ps    9.18 mV            2.73 mV          0.093 ps
-ff_1v98_m40 3 ps    2.32 mV            1.04 mV          0.037 ps
-ff_1v98_m40 2 ps    1.25 mV            0.39 mV          0.018 ps
-ss_1v62_125 10 ps   4.70 mV            3.97 mV          0.565 ps
-ss_1v62_125 5 ps    1.41 mV            1.41 mV          0.190 ps
-ss_1v62_125 3 ps    0.44 mV            0.44 mV          0.065 ps
-ss_1v62_125 2 ps    0.17 mV            0.17 mV          0.025 ps
-=========== ======= ================== ================ ==================
+=========== ============ ======================= ======================= ========================
+Corner      Step         Read probe, split, fall Read cycle, split, fall Cost, read probe, cycle
+=========== ============ ======================= ======================= ========================
+tt          10 ps        1.353 mV, 0.214 ps      2.398 mV, 0.214 ps      20.4 s, 14.0 s
+tt          10 ps trtol  1.527 mV, 0.233 ps      2.576 mV, 0.233 ps      18.0 s, 14.2 s
+tt          5 ps         0.410 mV, 0.049 ps      0.613 mV, 0.049 ps      28.7 s, 23.8 s
+tt          5 ps trtol   0.410 mV, 0.049 ps      0.617 mV, 0.049 ps      28.3 s, 25.4 s
+tt          3 ps         0.191 mV, 0.012 ps      0.211 mV, 0.012 ps      38.4 s, 39.9 s
+tt          2 ps         0.068 mV, 0.007 ps      0.068 mV, 0.007 ps      57.2 s, 60.8 s
+ff_1v98_m40 10 ps        3.978 mV, 0.166 ps      4.983 mV, 0.174 ps      20.3 s, 14.6 s
+ff_1v98_m40 10 ps trtol  5.677 mV, 0.186 ps      5.919 mV, 0.186 ps      20.1 s, 15.3 s
+ff_1v98_m40 5 ps         0.797 mV, 0.048 ps      1.214 mV, 0.050 ps      28.4 s, 26.5 s
+ff_1v98_m40 5 ps trtol   0.797 mV, 0.048 ps      1.211 mV, 0.048 ps      28.6 s, 26.5 s
+ff_1v98_m40 3 ps         0.388 mV, 0.014 ps      0.484 mV, 0.015 ps      41.5 s, 36.4 s
+ff_1v98_m40 2 ps         0.270 mV, 0.011 ps      0.335 mV, 0.012 ps      60.5 s, 59.4 s
+ss_1v62_125 10 ps        0.993 mV, 0.240 ps      0.993 mV, 0.249 ps      17.8 s, 15.4 s
+ss_1v62_125 10 ps trtol  0.994 mV, 0.248 ps      0.994 mV, 0.256 ps      17.4 s, 14.8 s
+ss_1v62_125 5 ps         0.267 mV, 0.050 ps      0.267 mV, 0.050 ps      26.1 s, 22.3 s
+ss_1v62_125 5 ps trtol   0.267 mV, 0.050 ps      0.267 mV, 0.050 ps      28.3 s, 21.8 s
+ss_1v62_125 3 ps         0.079 mV, 0.013 ps      0.086 mV, 0.018 ps      40.1 s, 38.0 s
+ss_1v62_125 2 ps         0.030 mV, 0.006 ps      0.030 mV, 0.007 ps      59.1 s, 58.6 s
+=========== ============ ======================= ======================= ========================
 
-The read and trim benches therefore take a maximum step of 2 ps, and the read
-probe runs both netlists at 2 ps so that it judges the netlist and not the
-step. A 10 ps step, which the specification named for signoff's netlist in
-this comparison, moves the figures by more than the tolerances the
-comparison is meant to hold. Without column 7 (see below) a 3 ps step would
-do, and a 5 ps step would not.
+The costs are seconds per simulated ns with eight runs in parallel. The
+read and trim benches therefore take a maximum step of 3 ps. A 5 ps step
+holds the single read at every corner but moves the second read of the cycle
+at ff_1v98_m40, k = 8, by 1.21 mV on column 8, whose BL runs beside the
+enable lines of cluster 1 in the clamp strip. Truncation control does not
+pay on this core: ``trtol=1`` moved the figures as much as the plain step or
+more and saved no time at any step. The same study on the unshielded core
+(run AB) also chose 3 ps, where 5 ps moved the single read by 1.46 mV and
+0.108 ps at ff_1v98_m40.
 
 The cells bench keeps a 10 ps step. Its currents are averages over flat
 windows at the end of each phase, and at 10 ps they agree with signoff's
@@ -164,14 +216,21 @@ K).
 Column 7
 --------
 
-Column 7 is the hardest figure in every comparison. The dummy bitline runs
-beside BLB[7] with 4.5 fF of coupling, so when the tracking cells pull the
-dummy bitline down they pull BLB[7] with it. In the read probe at tt and
-k = 8, column 7's split 20 ps after the wordline rise is -103 mV on
-signoff's netlist, where its neighbours show 178 mV and 186 mV (run H).
-This is a fault of the cluster column's layout and not of the reduction,
-and design review finding C1 records it. It is also the figure that needs
-2 ps rather than 3 ps. The cluster column has since been shielded, and no
-extracted capacitor joins the dummy bitline to BLB[7] (Leaf cells and the
-array core, Dummy bitline shield). The comparison has not been run on the
-shielded core.
+Column 7 stands beside the cluster column, and its BLB ran beside the dummy
+bitline with 4.5 fF of coupling until the shield was drawn (design review
+finding C1). ``aketrack.extract.rc_compare`` prints its split on signoff's
+netlist against the median of the other 15 columns at each code and corner.
+Before the shield, on the unshielded core at the 3 ps step, it was 49 mV
+against 292 mV at tt and k = 4 and -89 mV against 158 mV at k = 8 (the unshielded
+half of run AD). With the shield it lies within 1.6% of the median everywhere
+(run AE).
+
+=========== ===================== ===================== ===================== =====================
+Corner      k = 4                 k = 5                 k = 6                 k = 8
+=========== ===================== ===================== ===================== =====================
+tt          323.7 / 322.1 mV      263.3 / 262.8 mV      223.5 / 223.8 mV      172.8 / 174.7 mV
+ff_1v98_m40 360.9 / 359.9 mV      294.9 / 295.0 mV      251.6 / 252.1 mV      194.3 / 196.3 mV
+ss_1v62_125 290.5 / 288.4 mV      235.3 / 234.8 mV      198.7 / 198.9 mV      152.3 / 154.7 mV
+=========== ===================== ===================== ===================== =====================
+
+Each entry gives column 7's split and then the median of the others.

@@ -13,102 +13,161 @@ PROBE_LOG = CASES / "rc_probe_tt_k4_ngspice.txt"
 LIMITS = ROOT / "signoff" / "sram16.limits.toml"
 
 # measured on core16 by the bitline capacitance script and the cells bench at tt
-DBL_FF = 14.59
-BL_FF = 14.74
+DBL_FF = 14.51
+BL_FF = 14.75
 TRACK_K4_UA = 545.5
 CELL_UA = 135.2
 VDD = 1.8
 
 
-def synthetic_log(fall_ps=30.0, split_mv=60.0, change=None, extra=""):
-    mid = (rc.RISE_PS + rc.RAMP_PS / 2) * 1e-12
-    values = {"t_wl": mid, "t_en": mid, "t_dbl": mid + fall_ps * 1e-12}
-    for after in rc.SPLIT_PS:
+RAMP = rc.RAMP_PS["tt"]
+
+
+def synthetic_log(fall_ps=30.0, split_mv=60.0, change=None, extra="", rows=rc.CYCLE_ROWS[:1], simulated="1.5e-10"):
+    values = {}
+    for order, row in enumerate(rows, start=1):
+        start = rc.half_time(RAMP) + (rc.CYCLE_READ_PS[order - 1] - rc.RISE_PS) * 1e-12
+        values.update({f"t_wl{order}": start, f"t_en{order}": start, f"t_dbl{order}": start + fall_ps * 1e-12})
         for c in range(rc.COLUMNS):
             low, high = 1.8 - split_mv * 1e-3, 1.8
             # the bitline on the side that stores 0 falls
-            values[f"bl{c}_{after}"], values[f"blb{c}_{after}"] = (high, low) if rc.stored(rc.READ_ROW, c) else (low, high)
+            values[f"bl{c}_{order}"], values[f"blb{c}_{order}"] = (high, low) if rc.stored(row, c) else (low, high)
     values.update(change or {})
     lines = ["Note: Compatibility modes selected: hs a", extra, "  Measurements for Transient Analysis", ""]
     lines += [f"{name:<20}=  {value:e}" if isinstance(value, float) else f"{name:<20}=  {value}"
               for name, value in values.items()]
-    lines += ["", "", "Transient analysis time = 2.0", "ngspice-45 done"]
+    lines += ["", "", "Transient analysis time = 2.0", f"simulated_to = {simulated}", "ngspice-45 done"]
     return "\n".join(lines) + "\n"
+
+
+def read(text, rows=rc.CYCLE_ROWS[:1]):
+    return rc.read_probe(text, "probe", RAMP, rows)
 
 
 # reading the probe
 
 def test_probe_figures_from_a_synthetic_run():
-    figures = rc.read_probe(synthetic_log(), "probe")
+    figures = read(synthetic_log())
     assert figures["dbl_fall_ps"] == pytest.approx(30.0)
-    assert figures["split_10ps_0_mv"] == pytest.approx(60.0)
-    assert figures["split_40ps_15_mv"] == pytest.approx(60.0)
-    assert len(figures) == 1 + len(rc.SPLIT_PS) * rc.COLUMNS
+    assert figures["split_0_mv"] == pytest.approx(60.0)
+    assert figures["split_15_mv"] == pytest.approx(60.0)
+    assert len(figures) == 1 + rc.COLUMNS
+
+
+def test_cycle_figures_name_each_read():
+    figures = read(synthetic_log(rows=rc.CYCLE_ROWS), rc.CYCLE_ROWS)
+    assert figures["read2_dbl_fall_ps"] == pytest.approx(30.0)
+    assert figures["read1_split_7_mv"] == pytest.approx(60.0)
+    assert figures["read2_split_7_mv"] == pytest.approx(60.0)
+    assert len(figures) == 2 * (1 + rc.COLUMNS)
 
 
 def test_split_is_negative_when_the_wrong_bitline_falls():
     column = 4
-    bl, blb = ("blb", "bl") if rc.stored(rc.READ_ROW, column) else ("bl", "blb")
-    change = {f"{bl}{column}_20": 1.8, f"{blb}{column}_20": 1.75}
-    assert rc.read_probe(synthetic_log(change=change), "probe")["split_20ps_4_mv"] == pytest.approx(-50.0)
+    bl, blb = ("blb", "bl") if rc.stored(rc.CYCLE_ROWS[0], column) else ("bl", "blb")
+    change = {f"{bl}{column}_1": 1.8, f"{blb}{column}_1": 1.75}
+    assert read(synthetic_log(change=change))["split_4_mv"] == pytest.approx(-50.0)
+
+
+def test_the_two_reads_of_the_cycle_hold_complementary_words():
+    for c in range(rc.COLUMNS):
+        assert rc.stored(rc.CYCLE_ROWS[0], c) != rc.stored(rc.CYCLE_ROWS[1], c)
+
+
+def test_split_sign_follows_the_row_read_second():
+    column = 7
+    # in the second read the line that fell in the first is the reference
+    bl, blb = ("blb", "bl") if rc.stored(rc.CYCLE_ROWS[0], column) else ("bl", "blb")
+    change = {f"{bl}{column}_2": 1.75, f"{blb}{column}_2": 1.8}
+    assert read(synthetic_log(rows=rc.CYCLE_ROWS, change=change), rc.CYCLE_ROWS)["read2_split_7_mv"] == pytest.approx(-50.0)
 
 
 def test_missing_figure_fails():
     text = "\n".join(l for l in synthetic_log().splitlines() if not l.startswith("t_dbl"))
-    with pytest.raises(rc.CompareError, match="1 measurements missing from the ngspice output, first t_dbl"):
-        rc.read_probe(text, "probe")
+    with pytest.raises(rc.CompareError, match="1 measurements missing from the ngspice output, first t_dbl1"):
+        read(text)
 
 
 def test_failed_measurement_fails():
-    text = synthetic_log(extra="meas tran t_dbl when v(dbl)=0.9 fall=1 failed!")
+    text = synthetic_log(extra="meas tran t_dbl1 when v(dbl)=0.9 fall=1 failed!")
     with pytest.raises(rc.CompareError, match="failed"):
-        rc.read_probe(text, "probe")
+        read(text)
 
 
 def test_ignored_initial_condition_fails():
     text = synthetic_log(extra="Warning: IC on non-existent node xcore.xr3c5_q is ignored")
     with pytest.raises(rc.CompareError, match="non-existent node"):
-        rc.read_probe(text, "probe")
+        read(text)
 
 
 def test_garbled_value_fails():
     with pytest.raises(rc.CompareError, match="not a number"):
-        rc.read_probe(synthetic_log(change={"bl3_10": "1.7.9"}), "probe")
+        read(synthetic_log(change={"bl3_1": "1.7.9"}))
 
 
 def test_late_wordline_fails():
-    mid = (rc.RISE_PS + rc.RAMP_PS / 2) * 1e-12
-    with pytest.raises(rc.CompareError, match="cross half the supply"):
-        rc.read_probe(synthetic_log(change={"t_wl": mid + 1e-12}), "probe")
+    with pytest.raises(rc.CompareError, match="t_wl1 crosses half the supply"):
+        read(synthetic_log(change={"t_wl1": rc.half_time(RAMP) + 1e-12}))
+
+
+def test_late_enables_fail():
+    with pytest.raises(rc.CompareError, match="t_en1 crosses half the supply"):
+        read(synthetic_log(change={"t_en1": rc.half_time(RAMP) + 1e-12}))
+
+
+def test_run_at_another_ramp_fails():
+    with pytest.raises(rc.CompareError, match="crosses half the supply"):
+        rc.read_probe(synthetic_log(), "probe", rc.RAMP_PS["ff_1v98_m40"], rc.CYCLE_ROWS[:1])
 
 
 def test_no_measurement_section_fails():
     with pytest.raises(rc.CompareError, match="found 0"):
-        rc.read_probe("ngspice-45 done\n", "probe")
+        read("ngspice-45 done\n")
+
+
+def test_cost_per_nanosecond():
+    assert rc.cost(synthetic_log(), "probe") == (2.0, pytest.approx(0.15))
+
+
+def test_cost_without_the_simulated_time_fails():
+    text = "\n".join(l for l in synthetic_log().splitlines() if not l.startswith("simulated_to"))
+    with pytest.raises(rc.CompareError, match="found 0"):
+        rc.cost(text, "probe")
+
+
+def test_cost_with_a_garbled_simulated_time_fails():
+    with pytest.raises(rc.CompareError, match="not a number"):
+        rc.cost(synthetic_log(simulated="1.2.3"), "probe")
 
 
 # real output of the reduced netlist, against a hand calculation
 
 def test_real_probe_reads_every_figure():
-    figures = rc.read_probe(PROBE_LOG.read_text(), "probe")
-    assert len(figures) == 1 + len(rc.SPLIT_PS) * rc.COLUMNS
+    figures = read(PROBE_LOG.read_text())
+    assert len(figures) == 1 + rc.COLUMNS
 
 
+# The tracking current rises as a line from the threshold, taken as 0.45 V,
+# to the end of the ramp, and then stays at its cells bench value.
 def test_dummy_bitline_falls_as_its_charge_and_current_say():
-    figures = rc.read_probe(PROBE_LOG.read_text(), "probe")
-    hand_ps = DBL_FF * (VDD / 2) / TRACK_K4_UA * 1e3
-    # the enables take half their ramp to reach the threshold, so the fall starts late
+    figures = read(PROBE_LOG.read_text())
+    threshold_ps = RAMP * 0.45 / VDD
+    charge_ps = DBL_FF * (VDD / 2) / TRACK_K4_UA * 1e3
+    ramp_charge_ps = (RAMP - threshold_ps) / 2
+    hand_ps = RAMP + (charge_ps - ramp_charge_ps) - RAMP / 2
+    # the rising enables kick the dummy bitline up through their coupling, so the fall comes late
     assert 1.0 < figures["dbl_fall_ps"] / hand_ps < 1.5
 
 
-def test_split_grows_as_the_cell_current_says():
-    figures = rc.read_probe(PROBE_LOG.read_text(), "probe")
-    hand_mv_per_ps = CELL_UA / BL_FF
-    for c in range(rc.COLUMNS):
-        if c == 7:
-            continue
-        rate = (figures[f"split_40ps_{c}_mv"] - figures[f"split_20ps_{c}_mv"]) / 20
-        assert 0.8 < rate / hand_mv_per_ps < 1.5
+# The wordline ramp acts on both lines alike, so at the dummy bitline's half
+# fall a data bitline has lost the charge share of its cell current.
+def test_split_at_the_half_fall_is_the_current_and_load_ratio():
+    figures = read(PROBE_LOG.read_text())
+    hand_mv = (CELL_UA / TRACK_K4_UA) * (DBL_FF / BL_FF) * (VDD / 2) * 1e3
+    others = sorted(figures[f"split_{c}_mv"] for c in range(rc.COLUMNS) if c != 7)
+    # Neighbours that fall together spare part of each other's load, and the
+    # enables' kick delays the dummy bitline, so the split runs high.
+    assert 1.0 < others[len(others) // 2] / hand_mv < 1.6
 
 
 # comparing
@@ -183,42 +242,109 @@ def test_corners_come_from_the_limits():
 
 
 def test_probe_deck_starts_every_cell_and_sets_the_step():
-    text = rc.probe_deck(".lib models tt\n", "core.spice", ["BL[0]", "VDD"], 1.8, 5, 2)
+    text = rc.probe_deck(".lib models tt\n", "core.spice", ["BL[0]", "VDD"], 1.8, 5, rc.Step(10, 1), 60)
     levels = [word for line in text.splitlines() if line.startswith(".ic ") for word in line.split()[1:]]
     assert len(levels) == rc.COLUMNS * 2 + 1 + rc.ROWS * rc.COLUMNS * 2
     assert "v(xcore.xr3c0_q)=1.8" in levels and "v(xcore.xr3c1_q)=0" in levels
-    assert f"tran 2p {rc.STOP_PS}p 0 2p" in text
+    assert f"tran 10p {rc.GUARD_PS}p 0 10p" in text and ".options trtol=1" in text
+    assert "stop when v(dbl) < 0.81" in text
+    assert "vwl3 wl3 0 pwl(0 0 50p 0 110p 1.8)" in text
     assert "ven00 en00 0 pwl" in text and "ven01 en01 0 pwl" in text and "ven02 en02 0 0" in text
+
+
+def test_cycle_deck_reads_both_clusters_and_precharges_between():
+    text = rc.cycle_deck(".lib models tt\n", "core.spice", ["BL[0]", "VDD"], 1.8, 4, rc.Step(5), 60)
+    assert "vwl3 wl3 0 pwl(0 0 50p 0 110p 1.8 450p 1.8 510p 0)" in text
+    assert "vwl12 wl12 0 pwl(0 0 800p 0 860p 1.8 1200p 1.8 1260p 0)" in text
+    assert "ven10 en10 0 pwl(0 0 800p 0" in text and "ven11 en11 0 0" in text
+    assert "vpch pch 0 pwl(0 0 520p 0 580p 1.8 720p 1.8 780p 0)" in text
+    assert "sdbl dbl vdd pch 0 precharge" in text
+    assert "trtol" not in text and f"tran 5p {rc.CYCLE_STOP_PS}p 0 5p" in text
 
 
 # step study
 
-def study(shift_mv, shift_ps):
-    base = rc.read_probe(synthetic_log(), "probe")
-    moved = rc.read_probe(synthetic_log(fall_ps=30.0 + shift_ps, split_mv=60.0 + shift_mv), "probe")
-    return {corner: {1: base, 2: moved, 10: moved} for corner in rc.CORNERS}
+def study(shift_mv, shift_ps, finest=True):
+    base = read(synthetic_log())
+    moved = read(synthetic_log(fall_ps=30.0 + shift_ps, split_mv=60.0 + shift_mv))
+    far = read(synthetic_log(fall_ps=31.0, split_mv=65.0))
+    found, costs = {}, {}
+    for corner in rc.CORNERS:
+        for probe in ("read", "cycle"):
+            for step, figures in ((rc.Step(1), base), (rc.Step(5), moved), (rc.Step(10, 1), moved), (rc.Step(10), far)):
+                if step == rc.Step(1) and not finest:
+                    continue
+                found[(corner, "reduced", probe, step)] = figures
+                costs[(corner, "reduced", probe, step)] = [(30.0 / step.max_ps, 1.0)]
+    return found, costs
 
 
-def test_read_step_just_inside_the_tolerance_passes():
-    table, failed = rc.study_report(study(1.99, 0.19), steps=(10, 2, 1), chosen=2)
-    assert failed == []
-    assert "| tt | 10 ps | 1.990 mV" in table
+STUDY = (rc.Step(10), rc.Step(5), rc.Step(1), rc.Step(10, 1))
 
 
-def test_read_step_just_past_the_tolerance_fails():
-    _, failed = rc.study_report(study(2.01, 0.0), steps=(10, 2, 1), chosen=2)
-    assert len(failed) == 3 * len(rc.SPLIT_PS) * rc.COLUMNS
-    _, failed = rc.study_report(study(0.0, 0.21), steps=(10, 2, 1), chosen=2)
-    assert len(failed) == 3 and "dbl_fall_ps at 2 ps" in failed[0]
+def test_largest_step_within_the_tolerance_is_chosen():
+    table, chosen = rc.study_report(*study(0.99, 0.09), steps=STUDY)
+    assert chosen == rc.Step(10, 1)
+    assert "| tt | read | 5ps | 0.990 mV" in table
 
 
-def test_coarser_steps_than_the_read_step_are_only_reported():
-    _, failed = rc.study_report(study(5.0, 0.5), steps=(10, 2, 1), chosen=1)
-    assert failed == []
+def test_step_just_past_the_split_tolerance_is_not_chosen():
+    _, chosen = rc.study_report(*study(1.01, 0.0), steps=STUDY)
+    assert chosen is None
+
+
+def test_step_just_past_the_fall_tolerance_is_not_chosen():
+    _, chosen = rc.study_report(*study(0.0, 0.11), steps=STUDY)
+    assert chosen is None
+
+
+def test_the_cheaper_of_two_settings_of_one_step_is_chosen():
+    found, costs = study(0.5, 0.05)
+    steps = (rc.Step(5), rc.Step(5, 1), rc.Step(1))
+    for key in list(found):
+        if key[3] == rc.Step(5):
+            found[key[:3] + (rc.Step(5, 1),)] = found[key]
+            costs[key[:3] + (rc.Step(5, 1),)] = [(9.0, 1.0)]
+            costs[key] = [(12.0, 1.0)]
+    assert rc.study_report(found, costs, steps)[1] == rc.Step(5, 1)
+    for key in list(costs):
+        if key[3] == rc.Step(5, 1):
+            costs[key] = [(15.0, 1.0)]
+    assert rc.study_report(found, costs, steps)[1] == rc.Step(5)
 
 
 def test_study_without_the_finest_step_fails():
-    found = study(0.0, 0.0)
-    del found["ss_1v62_125"][1]
-    with pytest.raises(rc.CompareError, match="no run at 1 ps at ss_1v62_125"):
-        rc.study_report(found, steps=(10, 2, 1), chosen=2)
+    with pytest.raises(rc.CompareError, match="no read run at 1ps at tt"):
+        rc.study_report(*study(0.0, 0.0, finest=False), steps=STUDY)
+
+
+# column 7 against the others
+
+def neighbours(column_split, median_split):
+    found = {}
+    for corner in rc.CORNERS:
+        figures = {}
+        for k, _ in rc.STEPS:
+            for c in range(rc.COLUMNS):
+                figures[f"k{k}_split_{c}_mv"] = median_split + (c % 3 - 1) * 5.0
+            figures[f"k{k}_split_7_mv"] = column_split
+        found[(corner, "reference", "read", rc.READ_STEP)] = figures
+    return found
+
+
+def test_column_7_share_of_the_median():
+    rows = rc.neighbour_rows(neighbours(95.0, 100.0))
+    assert len(rows) == 3 * len(rc.STEPS)
+    assert rows[0][3] == pytest.approx(100.0) and rows[0][4] == pytest.approx(-5.0)
+
+
+def test_negative_column_7_is_kept_negative():
+    rows = rc.neighbour_rows(neighbours(-89.0, 160.0))
+    assert rows[0][2] == pytest.approx(-89.0) and rows[0][4] < -100
+
+
+def test_neighbours_without_a_run_fail():
+    found = neighbours(95.0, 100.0)
+    del found[("ss_1v62_125", "reference", "read", rc.READ_STEP)]
+    with pytest.raises(rc.CompareError, match="ss_1v62_125"):
+        rc.neighbour_rows(found)

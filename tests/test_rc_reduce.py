@@ -68,6 +68,54 @@ def test_nets_named_as_kept_keep_their_nodes():
     assert len(net.capacitors) == 2
 
 
+def test_kept_net_that_is_not_a_port_keeps_its_nodes(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(netlist("R1 SAE SAE__a 400", "R2 SAE__a SAE__b 400",
+                              "C1 SAE__a BL[0] 0.2f", "C2 SAE__b BL[0] 0.3f"))
+    assert rc.main([str(source), str(tmp_path / "kept.spice"), "--cell", "core", "--keep", "SAE"]) == 0
+    kept = rc.parse((tmp_path / "kept.spice").read_text(), "core")
+    assert capacitors(kept) == {("BL[0]", "SAE__a"): pytest.approx(0.2e-15), ("BL[0]", "SAE__b"): pytest.approx(0.3e-15)}
+    assert rc.main([str(source), str(tmp_path / "plain.spice"), "--cell", "core"]) == 0
+    plain = rc.parse((tmp_path / "plain.spice").read_text(), "core")
+    assert capacitors(plain) == {("BL[0]", "SAE__b"): pytest.approx(0.5e-15)}
+
+
+def test_nets_kept_by_expression(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(netlist("R1 xt3_q xt3_q__a 80", "C1 xt3_q BL[0] 0.1f", "C2 xt3_q__a BL[0] 0.3f"))
+    assert rc.main([str(source), str(tmp_path / "out.spice"), "--cell", "core", "--keep-matching", r"xt\d+_q"]) == 0
+    assert len(rc.parse((tmp_path / "out.spice").read_text(), "core").capacitors) == 2
+
+
+def test_joined_nets_become_one_node():
+    net = reduced("R1 VDD VDD__far 2900", "R2 xr0c0_q xr0c0_q__b 2500", "C1 BL[0] VDD__far 1.3f",
+                  "C2 xr0c0_q WL[0] 0.1f", "C3 xr0c0_q__b WL[0] 0.4f", joined={"VDD", "xr0c0_q"})
+    assert net.resistors == []
+    assert capacitors(net) == {("BL[0]", "VDD"): pytest.approx(1.3e-15), ("WL[0]", "xr0c0_q"): pytest.approx(0.5e-15)}
+
+
+def test_kept_net_that_is_missing_fails(tmp_path, capsys):
+    source = tmp_path / "in.spice"
+    source.write_text(netlist("C1 BL[0] VSS 1f"))
+    assert rc.main([str(source), str(tmp_path / "out.spice"), "--cell", "core", "--keep", "SAE"]) == 1
+    assert "no net SAE in core" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_expression_that_matches_nothing_fails(tmp_path, capsys):
+    source = tmp_path / "in.spice"
+    source.write_text(netlist("C1 BL[0] VSS 1f"))
+    assert rc.main([str(source), str(tmp_path / "out.spice"), "--cell", "core", "--join-matching", r"xt\d+_q"]) == 1
+    assert "no net of core matches" in capsys.readouterr().err
+
+
+def test_garbled_expression_fails(tmp_path, capsys):
+    source = tmp_path / "in.spice"
+    source.write_text(netlist("C1 BL[0] VSS 1f"))
+    assert rc.main([str(source), str(tmp_path / "out.spice"), "--cell", "core", "--keep-matching", "BL[0"]) == 1
+    assert "not a regular expression" in capsys.readouterr().err
+
+
 # resistors
 
 def test_short_vdd_segments_merge_and_devices_follow():

@@ -187,13 +187,18 @@ def seats(netlist, nodes, segments):
     return {node: best[segments.find(node)] for node in load}
 
 
-# Ports are kept: their couplings to one another stay on the nodes that
+# Ports and the nets named with them are kept: their couplings to one another stay on the nodes that
 # Magic gave them. Couplings to VDD are not grounded, because Magic puts the
 # supply end of each on a few nodes of the VDD network up to 2.9 kOhm from
 # the port, and grounding them lowered bitline splits by 3 mV to 6 mV.
-def reduce(netlist, kept=None, merged=MERGED_NETS, short_ohms=SHORT_OHMS, segment_ohms=SEGMENT_OHMS):
+# A joined net becomes one node whatever its resistors. If it is also kept,
+# its couplings all land on that node.
+def reduce(netlist, kept=None, merged=MERGED_NETS, short_ohms=SHORT_OHMS, segment_ohms=SEGMENT_OHMS,
+           joined=()):
     kept = set(netlist.ports if kept is None else kept)
+    joined = set(joined)
     nodes = merge(netlist, short_ohms, lambda net: net in merged)
+    nodes = merge(netlist, math.inf, lambda net: net in joined, nodes)
     segments = merge(netlist, segment_ohms, lambda net: net not in kept, nodes.copy())
     seat = seats(netlist, nodes, segments)
 
@@ -291,11 +296,46 @@ def node_count(netlist):
     return len(nodes)
 
 
+def nets(netlist):
+    found = {net_of(n) for device in netlist.devices for n in device.nodes}
+    for element in netlist.resistors + netlist.capacitors:
+        found.update((net_of(element.a), net_of(element.b)))
+    return found
+
+
+# Nets named whole or by a regular expression over their whole name. A name
+# or an expression that finds no net fails, so that a misspelt kept net
+# cannot fall back to a storage node's treatment.
+def chosen_nets(netlist, names=(), patterns=()):
+    present = nets(netlist)
+    chosen = set()
+    for name in names:
+        if name not in present:
+            raise ReduceError(f"no net {name} in {netlist.name}")
+        chosen.add(name)
+    for pattern in patterns:
+        try:
+            expression = re.compile(pattern)
+        except re.error as error:
+            raise ReduceError(f"'{pattern}' is not a regular expression: {error}") from None
+        found = {net for net in present if expression.fullmatch(net)}
+        if not found:
+            raise ReduceError(f"no net of {netlist.name} matches '{pattern}'")
+        chosen |= found
+    return chosen
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reduce an extracted RC netlist for the array benches")
     parser.add_argument("input", help="netlist written by signoff extract")
     parser.add_argument("output")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--keep", action="append", default=[], metavar="NET",
+                        help="a net kept whole besides the ports, such as a label of the tiler")
+    parser.add_argument("--keep-matching", action="append", default=[], metavar="REGEX",
+                        help="nets kept whole whose full name matches")
+    parser.add_argument("--join-matching", action="append", default=[], metavar="REGEX",
+                        help="nets made one node each whose full name matches")
     args = parser.parse_args(argv)
     try:
         try:
@@ -303,7 +343,9 @@ def main(argv=None):
         except OSError as error:
             raise ReduceError(f"cannot read {args.input}: {error}") from None
         original = parse(text, args.cell)
-        reduced = reduce(original)
+        kept = set(original.ports) | chosen_nets(original, args.keep, args.keep_matching)
+        joined = chosen_nets(original, patterns=args.join_matching)
+        reduced = reduce(original, kept=kept, joined=joined)
         (deviation, net, _, _), whole_before, whole_after = check(original, reduced)
     except ReduceError as error:
         print(f"rc_reduce: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 aketrack is a library of hand-drawn SKY130 SRAM leaf cells, written in Magic Tcl, and a tiler that builds self-timed arrays from them. The sense timing of an array comes from a dynamic tracking cluster in the middle of the row. Its tracking cells share the ground of the rows they serve, so they see the accessed row's ground bounce and slow down with it. The first macro is sram16, a 16 word by 16 bit single-port memory for microcontroller designs that sit beside noisy logic.
 
-The array core, core16, is built and signed off in drc, lvs and pex. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. Of the column periphery, the precharge cell and the latch sense amplifier are drawn and signed off, the amplifier with its offset bench. The row periphery, the timing controller, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
+The array core, core16, is built and signed off in drc, lvs and pex, with the dummy bitline shielded from the data bitlines. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. Of the column periphery, the precharge cell and the latch sense amplifier are drawn and signed off, the amplifier with its offset bench. The row periphery, the timing controller, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
 
 ## Requirements
 
@@ -30,21 +30,23 @@ make check    # runs the tests, then signoff run signoff/sram16.toml
 | Step | What it does |
 |---|---|
 | `aketrack.checks.xor_check` | compares the poly and diffusion of trackcell with bitcell over the bitcell outline, with no tolerance |
-| `aketrack.checks.strap_check` | checks that every row has a strap at each edge, at most 8 data columns between straps, and the cluster column in the centre segment |
+| `aketrack.checks.strap_check` | checks that every row has a strap at each edge, at most 8 data columns between straps, and the cluster column in the middle of the centre segment, with as many data columns on each side |
 | `aketrack.benches.sink_table` | checks that the offset bench's sink currents are the median read currents that the cells bench just measured |
 | `aketrack.benches.offset_point` | runs the extracted sense amplifier 2 mV either side of the offset bench's decision splits at tt sample 1, and compares the bench's lag with the split at the latch's own inputs |
 | `aketrack.benches.cell_current_check` | compares the median cell current with a DC operating point of one bitcell |
-| `aketrack.extract.rc_compare` | compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners |
+| `aketrack.extract.rc_compare` | compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners, holds the read step to a 1 ps run, and prints column 7's split against the other columns |
 | `aketrack.study.tracking` | applies the tracking arithmetic of the dynamic tracking cluster paper to the cell currents at every corner, into build/tracking/core16.rst |
 
-signoff's faults check plants tracking_poly_shift and strap_removed, two patches under tests/faults, and expects the XOR and strap checks to fail on them.
+signoff's faults check plants three patches under tests/faults. It expects the XOR check to fail on tracking_poly_shift, the strap check on strap_removed, and signoff's own lvs of core16 on cluster_ground_open.
+
+signoff also runs `aketrack.checks.coupling` as the bench of the row dbl_coupling. It sums the extracted capacitors between the dummy bitline and each data bitline of core16.
 
 `.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. doc/budget.rst gives the time of a whole `make check`.
 
 Three studies stay outside `make check` because of their cost.
 
 ```
-python3 -m aketrack.extract.rc_compare --step-study   # the read probe at 10, 5, 3, 2 and 1 ps
+python3 -m aketrack.extract.rc_compare --step-study   # the read probe and a read cycle at seven steps
 python3 -m aketrack.study.pattern_probe               # a 20 ns write and read pattern on core16
 python3 -m aketrack.study.tail_study                  # cells bench mismatch samples at three more corners
 ```
