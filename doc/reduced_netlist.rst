@@ -83,10 +83,10 @@ It kept the tracking cells' storage nodes and inner nets whole, with every
 resistor and coupling, and made each data cell's storage node and VDD one
 node each, with ``--keep-matching 'xt\d+_.*' --keep-matching 'net_.*'
 --join-matching 'xr\d+c\d+_qb?' --join-matching VDD``. It left 3,482 nodes
-and 5,204 resistors, and its read probe cost CROSS_TRIAL s per simulated ns
-against CROSS_REDUCED s for the reduced netlist, with eight runs in parallel.
-It moved the splits by up to TRIAL_MV mV against signoff's netlist and the
-cells bench currents by up to TRIAL_PCT%, past the 2 mV and 1% allowed. A data
+and 5,204 resistors, and its read probe cost 30.9 s to 34.2 s per simulated ns
+against 36.8 s to 39.9 s for the reduced netlist, with eight runs in parallel.
+It moved the splits by up to 9.8 mV against signoff's netlist and the
+cells bench currents by up to 1.6%, past the 2 mV and 1% allowed. A data
 cell's storage node carries the read current from the access device to the
 pull-down, so its contact and local interconnect resistance sets the cell
 current, and joining its nodes drops it.
