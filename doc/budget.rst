@@ -17,11 +17,16 @@ and 24.3 s to 36.5 s over its 61 runs (run N). That misses the 20 s per ns
 aimed at for eight runs in parallel, and it is six times the 4 s per ns at
 which the specification asks for the bench set to be revisited.
 
-The read benches cost more than the cells bench, because they need a 2 ps
+The read benches cost more than the cells bench, because they need a 3 ps
 maximum step where the cells bench takes 10 ps (doc/reduced_netlist.rst,
-Time steps). The cells bench's deck at a 2 ps step costs 74.8 s per ns alone
-(run O). The pattern benches take a 200 ps step, and a 20 ns write and read
-pattern on core16 costs 3.7 s per ns alone (run J).
+Time steps). At 3 ps the read probe on the reduced netlist of the shielded
+core costs 36.8 s to 41.5 s per simulated ns with eight runs in parallel,
+and the read cycle 36.4 s to 39.9 s (runs AC and AE). A 5 ps step would cost
+26 s to 29 s, but it moved a split of the read cycle by 1.21 mV at
+ff_1v98_m40, past the 1 mV that the step may take. Truncation control
+(``trtol=1``) saved nothing at any step. The pattern benches take a 200 ps
+step, and a 20 ns write and read pattern on core16 costs 3.7 s per ns alone
+(run J).
 
 A whole ``signoff run`` of the configuration took 6.1 minutes on 8 cores
 with the cells bench alone (run N), where it took 32.5 minutes on
@@ -32,89 +37,81 @@ Projected cost of the sram16 rows
 ---------------------------------
 
 sram16 does not exist yet, so its cost per simulated ns is taken as 1.5 times
-core16's, for about 2,500 devices against core16's 1648. The reads start
-precharged, and the plain read, the noise read and the four trim codes run
-back to back in one transient of 9 ns at each corner and sample (six reads
-of 1.5 ns). The checkerboard is 64 cycles and March C- is 160 cycles, both at
-2 ns. The costs for eight runs in parallel are run N's median ratio of 1.27
-over the cost alone.
+core16's, for about 2,500 devices against core16's 1648. The simulated time
+is the specification's: reads start precharged and last about 0.75 ns, the
+read bench reads rows 0, 7, 8 and 15 plainly and under the noise step back to
+back, and the trim bench reads one row at the four codes, about 820 ns of
+read-type runs in all. The checkerboard is 128 ns and March C- 320 ns, at
+three corners each. The read-type cost is run AC's and AE's 39 s per ns on
+core16 at the 3 ps step with eight runs in parallel, and the cost alone is
+taken as that divided by run N's ratio of 1.27.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 12 10 14 14 14
+   :widths: 30 10 10 10 14 13 13
 
    * - Rows
      - Runs
-     - ns a run
+     - Simulated ns
      - Step
-     - s per ns on sram16, alone / eight in parallel
-     - Processor-minutes, alone
+     - s per ns on sram16, eight in parallel / alone
      - Processor-minutes, eight in parallel
-   * - read and trim (split, access, read_energy, trim, and their mc rows)
-     - 61
-     - 9
-     - 2 ps
-     - 112 / 143
-     - 1,027
-     - 1,304
-   * - tracking_access_doubled fault (split_mc again)
-     - 40
-     - 9
-     - 2 ps
-     - 112 / 143
-     - 673
-     - 855
-   * - edge_read
-     - 21
-     - 3
-     - 2 ps
-     - 112 / 143
-     - 118
-     - 150
-   * - checker
-     - 3
-     - 128
+     - Processor-minutes, alone
+   * - read, trim, the doubled-width fault and edge_read
+     - 183
+     - 820
+     - 3 ps
+     - 58.5 / 46
+     - 800
+     - 630
+   * - checker and march
+     - 6
+     - 1,344
      - 200 ps
-     - 5.6 / 7.0
-     - 36
+     - 7.0 / 5.6
+     - 157
+     - 125
+   * - reduced netlist against signoff's on sram16
      - 45
-   * - march
-     - 3
-     - 320
-     - 200 ps
-     - 5.6 / 7.0
-     - 89
-     - 113
+     - single reads
+     - 3 ps and 1 ps
+     - (estimate of the specification)
+     - 75
+     - 59
    * - cells on core16 (measured, run N)
      - 61
-     - 1.23
+     - 75
      - 10 ps
-     - 23.4 / 29.7
-     - 29
+     - 29.7 / 23.4
      - 37
+     - 29
+   * - reduced netlist against signoff's on core16 (measured, run AE)
+     - 42
+     - 6
+     - 3 ps, 1 ps, 10 ps
+     - mixed
+     - 19
+     - 19
    * - offset on sense_amp (measured, runs W and Z)
      - 120
-     - 20
+     - 2,400
      - 1 ps
      - 0.27 / 0.27
      - 11
      - 11
 
-The sum is about 2,500 processor-minutes with eight runs in parallel, which
-is about 310 minutes of CI on 8 cores. On 2 cores, where two runs share the
-machine and the cost alone applies, the sum of about 1,970 processor-minutes
-is about 990 minutes. Both are far past the 60 minutes of the CI budget, by
-five times on 8 cores and sixteen times on 2. One March C- run would take
-30 minutes alone and 38 minutes with eight runs in parallel, at or past the
-30 minutes allowed for one run.
-
-The read rows hold more than nine tenths of the sum, and their 2 ps step
-sets it. Column 7 of core16, whose reference bitline the dummy bitline
-dragged down before it was shielded (design review finding C1), is what
-needs 2 ps rather than 3 ps, and without it a 5 ps step still moves the
-splits by up to 2.7 mV (run I). A
-tighter control of the truncation error under a longer cap is the lever left
-to try, and it has not been measured on the reduced netlist.
+The sum is about 1,100 processor-minutes with eight runs in parallel, about
+137 minutes of CI on 8 cores. On 2 cores, where two runs share the machine
+and the cost alone applies, the sum of about 870 processor-minutes is about
+435 minutes. Both are past the 60 minutes of the CI budget, by 2.3 times on
+8 cores and 7 times on 2. For 60 minutes on 8 cores the read-type rows may
+take about 180 processor-minutes, which is 13 s per simulated ns on sram16,
+or about 9 s per ns on core16 at the read step. The reduction that kept the
+tracking cells' storage nodes whole and joined the data cells' storage nodes
+and VDD saved 15% and failed the comparison (run AD), and truncation control
+saved nothing, so shorter reads are the lever left. One March C- run would
+take 30 minutes alone and 38 minutes with eight runs in parallel, at or past
+the 30 minutes allowed for one run.
 
 Timing budget
 -------------
@@ -136,10 +133,10 @@ Timing budget
      - C, X
    * - Dummy bitline capacitance
      - tracking junctions at most a tenth
-     - 14.6 fF, of which 4.3 fF (29%) are the 16 tracking junctions. The
-       periphery must add at least 28 fF of fixed load to bring the
-       junctions down to a tenth.
-     - C
+     - 14.5 fF with the shield, of which 4.3 fF (30%) are the 16 tracking
+       junctions. The periphery must add at least 28 fF of fixed load to
+       bring the junctions down to a tenth.
+     - C, AA
    * - Cell current, median, tt
      - 80 uA to 150 uA
      - 135.2 uA over the 16 cells of row 3, 135.6 uA over 40 mismatch
@@ -160,8 +157,9 @@ Timing budget
      - N, D
    * - Dummy bitline fall to half the supply, k = 4, tt
      - not estimated
-     - 29.8 ps from the enables' 50% rise, with no periphery load
-     - H
+     - 41.3 ps from the enables' 50% rise on the shielded core, with
+       60 ps ramps and no periphery load
+     - AE
    * - Wordline to sense enable, tt
      - 20 ps to 60 ps
      - not measured, no periphery yet
@@ -226,10 +224,10 @@ Cost budget
      - 5 s per simulated ns on sram16
      - 3.7 s per ns alone at a 200 ps step, 14.3 s per ns at 10 ps
      - J, K
-   * - Reduced netlist against signoff's, three corners (30 runs)
+   * - Reduced netlist against signoff's, three corners (42 runs)
      - not set
-     - 4.8 minutes on 8 cores
-     - H
+     - 2.6 minutes on 8 cores, 19 processor-minutes
+     - AE
    * - ``make check`` from a clean clone
      - under 15 minutes on 8 cores
      - 9.7 minutes for the whole of ``.ci/run``, which calls ``make check``,
@@ -240,8 +238,9 @@ Runs
 ----
 
 Runs A to G were made before the reduced netlist existed, on signoff's own
-netlist of core16. Runs H to T and W were made with the reduced netlist,
-and runs U, V, X, Y and Z need none.
+netlist of core16. Runs H to T, W and AB to AE were made with the reduced
+netlist, and runs U, V, X, Y, Z and AA need none. Runs A to Z and AB were
+made on the core before the dummy bitline was shielded.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +350,27 @@ and runs U, V, X, Y and Z need none.
      - ngspice on the offset decks of run W, tt, ss_1v62_m40 and
        ff_1v98_125 sample 1 alone, then tt samples 1 to 8 together
      - 8 cores
+   * - AA
+     - ``make`` with the shield, ``make layout_check``, ``signoff run
+       signoff/sram16.toml --only drc,lvs,pex,faults``, and ``python3 -m
+       aketrack.checks.coupling`` on signoff's netlist and the reduced one
+       before and after the shield
+     - drc, lvs and pex of core16 clean, the three faults caught
+   * - AB
+     - ``python3 -m aketrack.extract.rc_compare --step-study --jobs 6`` on
+       the unshielded core
+     - 168 runs, 20 minutes on 8 cores
+   * - AC
+     - ``python3 -m aketrack.extract.rc_compare --step-study --jobs 8`` on
+       the shielded core
+     - 168 runs, 16 minutes on 8 cores, 123 processor-minutes
+   * - AD
+     - ``python3 -m aketrack.extract.rc_reduce`` with the options of the
+       further reduction (doc/reduced_netlist.rst), then ``python3 -m
+       aketrack.extract.rc_compare --reduced`` on its output, on the
+       unshielded and the shielded core
+     - 42 runs each, eight in parallel, 2.5 minutes each
+   * - AE
+     - ``python3 -m aketrack.extract.rc_compare --jobs 8`` on the shielded
+       core, then ``make check`` in the working tree
+     - 8 cores, 9.8 minutes and 66 processor-minutes for ``make check``

@@ -6,7 +6,8 @@ to R10, and a second review added three more, S1 to S3. A review of the
 cost revision of the specification found five, E1 to E5, and the comparison of the
 reduced netlist found one fault in the drawn core, C1. The tracking arithmetic
 on core16's own currents found one more, T1, and the column periphery's
-benches found three, A1 to A3. Each row gives the case,
+benches found three, A1 to A3. A review of the read path plan found five,
+P1 to P5. Each row gives the case,
 its severity, the fix or the reason there is none yet, and the test or run
 that covers it. A row marked open names the part that will cover it. The
 runs are named in doc/budget.rst.
@@ -98,22 +99,24 @@ Findings of the first review
        3.7 s per simulated ns alone and reads all 80 bits back. Scaled to
        sram16, one March C- run would take 30 minutes alone and 38 minutes
        with eight runs in parallel, at or past the 30 minutes allowed for
-       one run. The severity stands until the march bench is measured on
-       sram16.
+       one run. The patterns are about 157 of the 1,100 processor-minutes
+       projected with the read step of 3 ps. The severity stands until the
+       march bench is measured on sram16.
      - Measured: the pattern probe and the cells bench on the reduced
-       netlist (doc/budget.rst, runs J, K, L and N). Open: the checker and
-       march benches.
+       netlist (doc/budget.rst, runs J, K, L and N), and the projection
+       from runs AC and AE. Open: the checker and march benches.
    * - R8
      - The planned bench load is several times the CI limit on a 2-core
        machine.
      - major
      - Bench minutes are counted from measured cost for 8 and 2 cores. The
        whole signoff run of core16 fell from 32.5 to 6.1 minutes on
-       8 cores. The projection for every locked sram16 row is about 310
-       minutes of CI on 8 cores and 990 on 2, because the read benches need
-       a 2 ps step. The severity stands.
-     - Measured: the projection in doc/budget.rst, from runs L, N, O and J.
-       Open: the read, trim, edge and pattern benches on sram16.
+       8 cores. The read benches now take a 3 ps step, judged at the dummy
+       bitline's half fall, and the projection for every locked sram16 row
+       is about 137 minutes of CI on 8 cores and 435 on 2. The severity
+       stands.
+     - Measured: the projection in doc/budget.rst, from runs AC, AE, N and
+       J. Open: the read, trim, edge and pattern benches on sram16.
    * - R9
      - Under a layout fault signoff lets a bench probe only nets labelled in
        the top cell, so a bench that probes inner bitlines would be void.
@@ -218,13 +221,14 @@ Cases of the review of the cost revision
      - major
      - Done for core16. The netlist is accepted on transient figures as
        in E1. The step was studied on its own: against a 1 ps run, the read
-       probe's figures move by up to 18.4 mV and 0.57 ps at a 10 ps step and
-       by 1.25 mV and 0.025 ps at 2 ps, so the read and trim benches take 2 ps and the comparison runs
-       both netlists at 2 ps. The cells bench keeps 10 ps, at which its
+       probe's figures are now taken at the dummy bitline's half fall with
+       60 ps and 40 ps ramps, and the study of a single read and a read
+       cycle chose 3 ps (run AC). The comparison runs both netlists at 3 ps
+       and holds the reduced one at 3 ps to a 1 ps run. The cells bench keeps 10 ps, at which its
        currents agree within 0.18%. The pattern benches take 200 ps, at which
        the pattern probe read all 80 bits right and its bitlines moved by
        0.02 mV against a 10 ps run.
-     - Runs H, I, J and K in doc/budget.rst. Open: the same comparison on
+     - Runs AC, AE, J and K in doc/budget.rst. Open: the same comparison on
        sram16's read and trim figures.
    * - E3
      - The CI rows add up to about 2,800 simulated ns, which at 5 s per ns
@@ -233,10 +237,12 @@ Cases of the review of the cost revision
      - blocker
      - Simulated time is cut first and every row is counted from measured
        cost. The measured cost does not support the specification's budget.
-       With the read rows at their 2 ps step the projection is about
-       310 minutes on 8 cores and 990 on 2. The severity stands.
-     - The projection in doc/budget.rst. Open: the cost measured on
-       sram16, and the step study repeated after C1 is mended.
+       The step study was repeated after C1 was mended and chose 3 ps, at
+       39 s per simulated ns on core16 with eight runs in parallel. With
+       that the projection is about 137 minutes on 8 cores and 435 on 2.
+       The severity stands.
+     - The projection in doc/budget.rst, from runs AC and AE. Open: the
+       cost measured on sram16.
    * - E4
      - A one-polarity offset bench prints the isolation lag plus the latch
        offset, and a three-sigma figure about the mean drops the lag.
@@ -279,14 +285,18 @@ Found in the extracted core
        k = 8 on signoff's netlist, column 7's split 20 ps after the wordline
        rise is -103 mV, where its neighbours show 178 mV and 186 mV.
      - blocker
-     - Done in the layout. The dummy bitline takes the trackcell's right
-       bitline contact, and the left one carries VDD in local interconnect,
-       metal 1 and metal 2 between it and BLB[7]. No extracted capacitor
-       joins the dummy bitline to a data bitline. The step study must be
-       repeated, because this column is what needed 2 ps rather than 3 ps.
-     - Measured: run H before the shield, and the sums of extracted
-       capacitors in Leaf cells and the array core, Dummy bitline shield.
-       Open: the step study and the read bench (pending row split).
+     - Done. The dummy bitline takes the trackcell's right bitline
+       contact, and the left one carries VDD in local interconnect, metal 1
+       and metal 2 between it and BLB[7]. No extracted capacitor joins the
+       dummy bitline to a data bitline. With the split taken at the dummy
+       bitline's half fall, column 7 read 49 mV against a median of 292 mV
+       at tt and k = 4 before the shield and -89 mV against 158 mV at
+       k = 8. With it, column 7 lies within 1.6% of the median of the other
+       columns at every code and at the three corners.
+     - The coupling bench and its binding row dbl_coupling at 0.1 fF
+       (run AA), and column 7's table of ``aketrack.extract.rc_compare``
+       in ``make check`` (runs AD and AE, doc/reduced_netlist.rst,
+       Column 7).
 
 Found by the tracking arithmetic
 --------------------------------
@@ -362,3 +372,74 @@ Found in the column periphery
        right way by half the supply 400 ps after SAE's 50% rise, in the
        search and in the plain runs alike.
      - ``aketrack.benches.offset_point`` in run W, and the bench's tests.
+
+Cases of the review of the read path plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At the specification's simulated times, read-type runs at 40 s per
+       simulated ns and patterns at 5 s per ns come to about 92 minutes of
+       CI on 8 cores, past the 60 minutes that .ci/run is held to.
+     - blocker
+     - Open. The step study chose 3 ps, at 39 s per ns on core16, and the
+       two levers tried did not close the gap. Truncation control saved
+       nothing, and the reduction that kept the tracking cells' storage
+       nodes whole and joined the data cells' storage nodes and VDD saved
+       15% but moved splits by 9.8 mV against signoff's netlist. The
+       projection is about 137 minutes on 8 cores. Shorter reads on sram16
+       are the lever left.
+     - The step study (run AC), the further reduction (run AD) and the
+       projection in doc/budget.rst. Open: the read benches on sram16 and
+       their measured CI time.
+   * - P2
+     - The comparison on sram16 against signoff's netlist at 1 ps would
+       take about 49 minutes for one 6 ns read transient, past the
+       30 minutes allowed for one run.
+     - blocker
+     - Done on core16 and open on sram16. The comparison runs single reads
+       from the precharged state. Both netlists run at the read step, and
+       the reduced one also at 1 ps, so signoff's netlist never runs at
+       1 ps. On core16 the longest such run took under 20 s.
+     - ``aketrack.extract.rc_compare`` in ``make check`` (run AE). Open:
+       the same comparison on sram16.
+   * - P3
+     - A worst tt sample at the centre of the old split window puts the
+       nominal split at ff_1v98_m40 near 79 mV, so the split row fails
+       there.
+     - major
+     - Open. The window is dropped in the specification, and the
+       calibrated code must hold every sample at ff_1v98_m40 too, with its
+       own 40 samples there.
+     - Open: the calibration report and the read path bench of the timing
+       controller (pending rows calibration and timing_controller).
+   * - P4
+     - A split taken as the smallest |V(BL) - V(BLB)| reports column 7's
+       negative split as positive and passes while the latch reads the
+       wrong bit.
+     - major
+     - Done for the probe. Every split is V(reference line) minus
+       V(falling line), signed by the data the row holds. The read cycle
+       reads two rows with complementary words, so both lines beside the
+       dummy bitline serve as reference.
+     - tests/test_rc_compare.py (a negative split in each read, and the
+       complementary words), and the unshielded column 7's -89 mV kept
+       negative in run AD. Open: the read bench and its tests.
+   * - P5
+     - The reduction kept only a cell's ports whole, and in sram16 the
+       bitlines, wordlines, enables, dummy bitline and SAE are labels, so
+       their couplings would be gathered like a storage node's.
+     - major
+     - Done. ``aketrack.extract.rc_reduce`` takes the kept nets by name
+       (``--keep``) or by expression (``--keep-matching``) besides the
+       ports, and fails on a name that finds no net.
+     - tests/test_rc_reduce.py, with a kept net that is not a port. Open:
+       the comparison on sram16.
