@@ -230,9 +230,9 @@ Cost budget
      - AE
    * - ``make check`` from a clean clone
      - under 15 minutes on 8 cores
-     - 9.7 minutes for the whole of ``.ci/run``, which calls ``make check``,
-       and 65.6 processor-minutes, so at least 33 minutes on 2 cores
-     - P
+     - 9.4 minutes for the whole of ``.ci/run``, which calls ``make check``,
+       and 63.6 processor-minutes, so at least 32 minutes on 2 cores
+     - AF
 
 Runs
 ----
@@ -374,3 +374,7 @@ made on the core before the dummy bitline was shielded.
      - ``python3 -m aketrack.extract.rc_compare --jobs 8`` on the shielded
        core, then ``make check`` in the working tree
      - 8 cores, 9.8 minutes and 66 processor-minutes for ``make check``
+   * - AF
+     - ``git clone`` of main at the shield and step study change, then
+       ``.ci/run`` with an empty HOME
+     - 8 cores, exit 0, SIGNOFF OPEN
