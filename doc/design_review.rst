@@ -4,7 +4,7 @@ Design review table
 A design review of the sram16 specification found ten failing cases, R1
 to R10, and a second review added three more, S1 to S3. A review of the
 cost revision of the specification found five, E1 to E5, and the comparison of the
-reduced netlist found one fault in the drawn core, C1. The tracking arithmetic
+reduced netlist found two faults in the drawn core, C1 and C2. The tracking arithmetic
 on core16's own currents found one more, T1, and the column periphery's
 benches found three, A1 to A3. A review of the read path plan found five,
 P1 to P5. Each row gives the case,
@@ -297,6 +297,28 @@ Found in the extracted core
        (run AA), and column 7's table of ``aketrack.extract.rc_compare``
        in ``make check`` (runs AD and AE, doc/reduced_netlist.rst,
        Column 7).
+   * - C2
+     - The enable line EN1[3], the last metal 2 track of the clamp strip,
+       runs beside BL[8] with 3.9 fF of coupling. In the read cycle of the
+       step study, the second read reads row 12 of cluster 1, where BL[8]
+       is the falling line. At k = 8 EN1[3] rises with the wordline and
+       kicks BL[8] up, by 363 mV at tt in the run's 3 ps deck run again
+       with BL[8] saved, so column 8's split at the dummy
+       bitline's half fall is -297 mV at tt, -316 mV at ff_1v98_m40 and
+       -268 mV at ss_1v62_125, where the other columns hold 130 mV to
+       188 mV at tt. The single read of ``make check`` reads cluster 0 only
+       and does not see it. The other enable lines couple at most 0.03 fF
+       into a data bitline.
+     - blocker
+     - Not mended. The clamp strip needs a track held at a supply between
+       its last enable line and BL[8], as the dummy bitline has, and the
+       coupling bench should cover the enable lines too. The read bench
+       reads rows of both clusters with complementary words and will show
+       it.
+     - Measured: run AC, read cycle at 1 ps, and the extracted netlist of
+       run AE. The listed miss in tests/test_rc_compare.py on the run's
+       log. Open: the clamp strip's layout and the read bench (pending row
+       split).
 
 Found by the tracking arithmetic
 --------------------------------

@@ -200,6 +200,17 @@ more and saved no time at any step. The same study on the unshielded core
 (run AB) also chose 3 ps, where 5 ps moved the single read by 1.46 mV and
 0.108 ps at ff_1v98_m40.
 
+The read cycle also shows a fault of the layout that the single read of
+cluster 0 cannot. In its second read at k = 8, column 8 reads the wrong bit,
+because the enable line EN1[3] runs beside BL[8] with 3.9 fF of coupling
+and kicks it up as it rises (design review finding C2). The step study
+compares each setting with the 1 ps run of the same netlist, so the fault
+does not bear on the choice of step. With k = 4 and no enable beside a
+falling line, the columns whose falling line stands beside a strap or the
+cluster column develop about 240 mV at tt against about 330 mV for the
+others, because the lines inside a group fall in pairs and spare each
+other's coupling (run AC).
+
 The cells bench keeps a 10 ps step. Its currents are averages over flat
 windows at the end of each phase, and at 10 ps they agree with signoff's
 netlist within 0.18% (run H). A 20 ps step moved them by 0.2% and saved a

@@ -16,6 +16,7 @@ CORNERS = ("tt", "ff_1v98_m40", "ss_1v62_125")
 COLUMNS = cells_bench.COLUMNS
 ROWS = cells_bench.ROWS
 STEPS = cells_bench.STEPS
+CLUSTER_ROWS = ROWS // cells_bench.CLUSTERS
 
 # The wordline driver is not drawn yet. Until it is measured on the
 # extracted block, the wordline and the enables rise from 0 to VDD in these
@@ -24,7 +25,7 @@ RAMP_PS = {"tt": 60, "ff_1v98_m40": 40, "ss_1v62_125": 60}
 RISE_PS = 50
 
 
-@dataclass(frozen=True, order=True)
+@dataclass(frozen=True)
 class Step:
     max_ps: int
     trtol: int = 0
@@ -158,7 +159,7 @@ def control(step, stop_ps, stop_when=None):
 def read_measures(row, order, vdd):
     half = f"{vdd / 2:g}"
     lines = [f".meas tran t_wl{order} when v(wl{row})={half} rise=1",
-             f".meas tran t_en{order} when v(en{row // 8}0)={half} rise=1",
+             f".meas tran t_en{order} when v(en{row // CLUSTER_ROWS}0)={half} rise=1",
              f".meas tran t_dbl{order} when v(dbl)={half} fall={order}"]
     for c in range(COLUMNS):
         for line in ("bl", "blb"):
@@ -200,13 +201,13 @@ def cycle_deck(models, netlist, ports, vdd, k, step, ramp):
     lines += step.options
 
     # each read raises its row and its cluster's enables, which fall before the precharge
+    rows = {row: pulse([start, start + CYCLE_OFF_PS], ramp, vdd) for row, start in zip(CYCLE_ROWS, CYCLE_READ_PS)}
+    clusters = {row // CLUSTER_ROWS: drive for row, drive in rows.items()}
     for r in range(ROWS):
-        edges = [[start, start + CYCLE_OFF_PS] for row, start in zip(CYCLE_ROWS, CYCLE_READ_PS) if row == r]
-        lines.append(f"vwl{r} wl{r} 0 {pulse(edges[0], ramp, vdd) if edges else 0}")
-    for cluster in (0, 1):
-        start = CYCLE_READ_PS[cluster]
+        lines.append(f"vwl{r} wl{r} 0 {rows.get(r, 0)}")
+    for cluster in range(cells_bench.CLUSTERS):
         for g in range(4):
-            drive = pulse([start, start + CYCLE_OFF_PS], ramp, vdd) if g in groups(k) else "0"
+            drive = clusters.get(cluster, "0") if g in groups(k) else "0"
             lines.append(f"ven{cluster}{g} en{cluster}{g} 0 {drive}")
 
     # An ideal switch restores every bitline between the reads, because the
@@ -418,23 +419,29 @@ def table_rows(corner, what, rows):
     return lines
 
 
+def figures_of(found, corner, kind, probe, step):
+    key = (corner, kind, probe, step)
+    if key not in found:
+        raise CompareError(f"no {probe} run of the {kind} netlist at {step.name} at {corner}")
+    return found[key]
+
+
 def report(found, step=READ_STEP):
     lines = ["| Corner | Runs compared | Figure | Count | Worst | First | Second | Difference | Tolerance |",
              "|---|---|---|---|---|---|---|---|---|"]
     failed = []
+    cells_step = Step(cells_bench.MAX_STEP_PS)
     for corner in CORNERS:
-        def figures(kind, probe, at):
-            key = (corner, kind, probe, at)
-            if key not in found:
-                raise CompareError(f"no {probe} run of the {kind} netlist at {at.name} at {corner}")
-            return found[key]
-        cells = compare(figures("reference", "cells", Step(cells_bench.MAX_STEP_PS)),
-                        figures("reduced", "cells", Step(cells_bench.MAX_STEP_PS)))
-        netlist = compare(figures("reference", "read", step), figures("reduced", "read", step)) + cells
-        stepped = compare(figures("reduced", "read", FINE_STEP), figures("reduced", "read", step), STEP_MV, STEP_PS)
+        cells = compare(figures_of(found, corner, "reference", "cells", cells_step),
+                        figures_of(found, corner, "reduced", "cells", cells_step))
+        netlist = compare(figures_of(found, corner, "reference", "read", step),
+                          figures_of(found, corner, "reduced", "read", step)) + cells
+        stepped = compare(figures_of(found, corner, "reduced", "read", FINE_STEP),
+                          figures_of(found, corner, "reduced", "read", step), STEP_MV, STEP_PS)
         lines += table_rows(corner, f"netlists at {step.name}", netlist)
         lines += table_rows(corner, f"reduced, {step.name} against 1 ps", stepped)
-        failed += [f"{corner} {row[0]}: {row[1]:.4g} against {row[2]:.4g} (netlists)" for row in netlist if row[3] > row[4]]
+        failed += [f"{corner} {row[0]}: {row[1]:.4g} against {row[2]:.4g} (netlists)"
+                   for row in netlist if row[3] > row[4]]
         failed += [f"{corner} {row[0]}: {row[1]:.4g} at 1 ps against {row[2]:.4g} at {step.name}"
                    for row in stepped if row[3] > row[4]]
     return "\n".join(lines), failed
@@ -444,9 +451,7 @@ def report(found, step=READ_STEP):
 def neighbour_rows(found, kind="reference", step=READ_STEP, column=7):
     rows = []
     for corner in CORNERS:
-        figures = found.get((corner, kind, "read", step))
-        if figures is None:
-            raise CompareError(f"no read run of the {kind} netlist at {step.name} at {corner}")
+        figures = figures_of(found, corner, kind, "read", step)
         for k, _ in STEPS:
             others = [figures[f"k{k}_split_{c}_mv"] for c in range(COLUMNS) if c != column]
             median = statistics.median(others)
@@ -464,12 +469,15 @@ def neighbour_table(rows, column=7):
     return "\n".join(lines)
 
 
+def per_ns(spent):
+    return sum(s for s, _ in spent) / sum(ns for _, ns in spent)
+
+
 def cost_rows(costs):
     rows = []
-    for (corner, kind, probe, step), spent in sorted(costs.items(), key=lambda item: (item[0][2], item[0][3], item[0][0])):
-        seconds = sum(s for s, _ in spent)
-        simulated = sum(ns for _, ns in spent)
-        rows.append((corner, kind, probe, step, seconds / simulated, simulated / len(spent)))
+    order = sorted(costs.items(), key=lambda item: (item[0][2], item[0][3].max_ps, item[0][3].trtol, item[0][0]))
+    for (corner, kind, probe, step), spent in order:
+        rows.append((corner, kind, probe, step, per_ns(spent), sum(ns for _, ns in spent) / len(spent)))
     return rows
 
 
@@ -508,14 +516,15 @@ def study_report(found, costs, steps=STUDY_STEPS):
                 rows = compare(finest, found[(corner, "reduced", probe, step)], STEP_MV, STEP_PS)
                 split = worst([row for row in rows if row[5] == "mV"])
                 fall = worst([row for row in rows if row[5] == "ps"])
-                per_ns = [r[4] for r in cost_rows({k: v for k, v in costs.items()
-                                                   if k == (corner, "reduced", probe, step)})]
-                shown = f"{per_ns[0]:.1f}" if per_ns else "not measured"
+                spent_here = costs.get((corner, "reduced", probe, step))
+                seconds = per_ns(spent_here) if spent_here else None
+                shown = f"{seconds:.1f}" if seconds is not None else "not measured"
                 lines.append(f"| {corner} | {probe} | {step.name} | {split[3]:.3f} mV ({split[0]}) | "
                              f"{fall[3]:.3f} ps ({fall[0]}) | {shown} |")
                 if any(row[3] > row[4] for row in rows):
                     passing[step] = False
-                spent.setdefault(step, []).extend(per_ns)
+                if seconds is not None:
+                    spent.setdefault(step, []).append(seconds)
     good = [step for step, ok in passing.items() if ok]
     if not good:
         return "\n".join(lines), None
