@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
 
-all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(BUILD)/netlist/core16.spice $(BUILD)/reduced/core16.spice
+all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(BUILD)/netlist/core16.spice $(BUILD)/netlist/core16_rows.spice $(BUILD)/reduced/core16.spice
 
 $(BUILD)/gds/core16.gds: $(LAYOUT_SOURCES)
 	mkdir -p $(BUILD)
@@ -14,6 +14,9 @@ $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds: $(BUILD)/gds/core16.gds
 
 $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
 	$(PYTHON) -m aketrack.core_netlist --name core16 --rows 16 --columns 16 --cluster 8 --output $@
+
+$(BUILD)/netlist/core16_rows.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
+	$(PYTHON) -m aketrack.core_netlist --name core16_rows --core core16 --rows 16 --columns 16 --cluster 8 --output $@
 
 # signoff extract refuses a configuration whose reduced netlist is not built
 # yet, so the variable is emptied here to get signoff's own netlist.
