@@ -7,8 +7,8 @@ PERIPHERY_LEAVES = ("logic_inv", "logic_nand2", "delay_inv", "predecode", "row_d
 DEFAULT_GROUPS = (0, 1, 0, 2, 0, 3, 0, 3)
 
 # dummy load pairs on EN0[0..3] and EN1[0..3]
-DEFAULT_LOADS = (17, 20, 20, 19, 13, 16, 16, 15)
-DELAY_STAGES = 4
+DEFAULT_LOADS = (12, 27, 27, 21, 15, 25, 25, 18)
+DELAY_STAGES = 2
 ADDRESS_BITS = 4
 
 
