@@ -8,7 +8,8 @@ from pathlib import Path
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 
-MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?\s*$")
+# a maximum or minimum also prints the time it was found at, which is not kept
+MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+)|\s+at=\s*\S+)?\s*$")
 COST_LINE = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted).*$",
                         re.IGNORECASE | re.MULTILINE)

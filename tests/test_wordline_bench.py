@@ -1,0 +1,217 @@
+from pathlib import Path
+
+import pytest
+
+from aketrack.benches import wordline_bench as bench
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+# Crossing times in ps that give a 300 ps delay, a 60 ps wordline rise, 60 ps
+# enable rises and a 100 ps lead in every read, and 5 mV on every quiet line.
+def times():
+    values = {}
+    for read, start in zip(bench.READS, bench.read_starts()):
+        tag = read.name
+        wlen = start + bench.RAMP_PS / 2
+        values[f"wlen50_{tag}"] = wlen
+        values[f"wl10_{tag}"] = wlen + 270
+        values[f"wl50_{tag}"] = wlen + 300
+        values[f"wl90_{tag}"] = wlen + 330
+        values[f"middle50_{tag}"] = wlen + 280
+        for line in bench.enabled(read):
+            values[f"{bench.key(line)}_10_{tag}"] = wlen + 150
+            values[f"{bench.key(line)}_50_{tag}"] = wlen + 180
+            values[f"{bench.key(line)}_90_{tag}"] = wlen + 210
+    return values
+
+
+def peaks(mv=5.0):
+    return {name: mv for name in bench.peaks()}
+
+
+def log(crossings, quiet, seconds=60.0, drop=None, extra=""):
+    lines = ["Circuit: * wordline bench", "", "  Measurements for Transient Analysis", ""]
+    for name, ps in crossings.items():
+        if name != drop:
+            lines.append(f"{name} = {ps * 1e-12:.6e}")
+    for name, mv in quiet.items():
+        if name != drop:
+            lines.append(f"{name} = {mv * 1e-3:.6e} at= 1.0e-10")
+    lines += [extra, "", f"Transient analysis time = {seconds}", ""]
+    return "\n".join(lines)
+
+
+def figures(crossings=None, quiet=None, **kwargs):
+    lines, _ = bench.figures(log(crossings or times(), quiet or peaks(), **kwargs))
+    return dict(lines)
+
+
+def test_figures_of_an_even_run():
+    found = figures()
+    assert found["wl_delay_ps"] == pytest.approx(300)
+    assert found["wl_rise_ps"] == pytest.approx(60)
+    assert found["en_rise_match_pct"] == pytest.approx(0)
+    assert found["en_lead_ps"] == pytest.approx(100)
+    assert found["unselected_mv"] == pytest.approx(5)
+    assert found["cost_s_per_ns"] == pytest.approx(60 / (bench.stop_ps() / 1000))
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_slowest_read_sets_the_delay_and_rise(slow):
+    values = times()
+    tag = bench.READS[slow].name
+    values[f"wl50_{tag}"] += 25
+    values[f"wl90_{tag}"] += 10
+    found = figures(values)
+    assert found["wl_delay_ps"] == pytest.approx(325)
+    assert found["wl_rise_ps"] == pytest.approx(70)
+
+
+@pytest.mark.parametrize("line", ["EN1[0]", "EN1[3]"])
+def test_worst_enable_sets_the_match(line):
+    values = times()
+    tag = bench.READS[1].name
+    values[f"{bench.key(line)}_90_{tag}"] += 9.006
+    assert figures(values)["en_rise_match_pct"] == pytest.approx(15.01)
+
+
+def test_fast_enable_counts_as_a_mismatch():
+    values = times()
+    tag = bench.READS[0].name
+    values[f"en0_0_90_{tag}"] -= 9.006
+    assert figures(values)["en_rise_match_pct"] == pytest.approx(15.01)
+
+
+def test_enable_match_is_against_its_own_read():
+    values = times()
+    tag = bench.READS[0].name
+    values[f"wl90_{tag}"] += 30
+    values[f"en0_0_90_{tag}"] += 30
+    assert figures(values)["en_rise_match_pct"] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("line", ["EN0[0]", "EN1[2]"])
+def test_least_lead_is_taken(line):
+    values = times()
+    read = next(r for r in bench.READS if line in bench.enabled(r))
+    values[f"{bench.key(line)}_50_{read.name}"] += 100.5
+    assert figures(values)["en_lead_ps"] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("name", ["peak_wl_1_row0_code0", "peak_en0_3_row15_code3"])
+def test_highest_quiet_line_is_taken(name):
+    quiet = peaks()
+    quiet[name] = 150.1
+    assert figures(quiet=quiet)["unselected_mv"] == pytest.approx(150.1)
+
+
+def test_wordline_that_never_rises_fails():
+    values = times()
+    tag = bench.READS[0].name
+    values[f"wl90_{tag}"] = values[f"wl10_{tag}"] - 1
+    with pytest.raises(bench.BenchError, match="not positive"):
+        figures(values)
+
+
+def test_missing_measurement_fails():
+    with pytest.raises(bench.BenchError, match="missing"):
+        figures(drop="middle50_row15_code3")
+
+
+def test_failed_measurement_fails():
+    with pytest.raises(bench.BenchError, match="failed"):
+        figures(extra="measure wl50_row0_code0 failed!")
+
+
+def test_garbled_value_fails():
+    text = log(times(), peaks()).replace("wl50_row0_code0 = ", "wl50_row0_code0 = x")
+    with pytest.raises(bench.BenchError):
+        bench.figures(text)
+
+
+def test_missing_run_time_fails():
+    text = log(times(), peaks()).replace("Transient analysis time", "Transient time")
+    with pytest.raises(bench.BenchError, match="Transient analysis time"):
+        bench.figures(text)
+
+
+def test_log_with_no_measurements_fails(tmp_path, capsys):
+    empty = tmp_path / "empty.log"
+    empty.write_text("")
+    assert bench.main(["--log", str(empty)]) == 1
+    assert "measurement section" in capsys.readouterr().err
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    assert bench.main(["--log", str(tmp_path / "none.log")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+# probe finding on a small netlist: a driver pfet at WL[0]'s node a, gates at b and c
+def line_netlist(first, second):
+    ports = " ".join(bench.core_netlist.rows_ports(bench.COLUMNS) + ["VSSC0", "VSSC1"])
+    return "\n".join([
+        f".subckt {bench.CELL} {ports}",
+        "Xp WL[0] x VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        f"R1 WL[0] b {first}",
+        f"R2 WL[0] c {second}",
+        "Xb q1 b xr0c15_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "Xc q2 c xr0c8_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        ".ends",
+    ])
+
+
+@pytest.mark.parametrize("first, second, far", [(100, 40, "b"), (40, 100, "c")])
+def test_far_gate_is_the_most_resistance_from_the_driver(first, second, far):
+    _, body = bench.subcircuit(line_netlist(first, second))
+    assert bench.far_gate(bench.network(body), "WL[0]") == far
+
+
+def test_gate_beside_the_cluster_column_is_found_by_name():
+    _, body = bench.subcircuit(line_netlist(100, 40))
+    assert bench.column_gate(bench.network(body), "WL[0]", 0, 8) == "c"
+
+
+def test_line_without_a_driver_fails():
+    text = line_netlist(100, 40).replace("Xp WL[0]", "Xp other")
+    _, body = bench.subcircuit(text)
+    with pytest.raises(bench.BenchError, match="no pfet drives"):
+        bench.far_gate(bench.network(body), "WL[0]")
+
+
+def test_missing_line_fails():
+    _, body = bench.subcircuit(line_netlist(100, 40))
+    with pytest.raises(bench.BenchError, match="no node named WL\\[1\\]"):
+        bench.far_gate(bench.network(body), "WL[1]")
+
+
+def test_netlist_without_the_block_fails():
+    with pytest.raises(bench.BenchError, match="no complete subcircuit"):
+        bench.subcircuit(".subckt core16 a b\n.ends\n")
+
+
+def test_wrong_ports_fail():
+    text = line_netlist(100, 40).replace(" TRIM[1]", "")
+    with pytest.raises(bench.BenchError, match="ports"):
+        bench.probes(text)
+
+
+def test_deck_measures_only_saved_nodes():
+    names = [f"WL[{r}]" for r in range(bench.ROWS)] + [bench.enable_name(k, g) for k in range(2) for g in range(4)]
+    probes = bench.Probes({n: f"{n}_far" for n in names}, {0: "m0", 15: "m15"})
+    text = bench.deck("h.spice", "n.spice", bench.core_netlist.rows_ports(16) + ["VSSC0", "VSSC1"], probes, 1.8)
+    saved = set(next(l for l in text.splitlines() if l.startswith(".save")).split()[1:])
+    for line in text.splitlines():
+        if line.startswith(".meas"):
+            probe = line.split()[4].split("=")[0] if " when " in line else line.split()[4]
+            assert probe in saved, line
+    assert f"tran {bench.MAX_STEP_PS}p {bench.stop_ps()}p 0 {bench.MAX_STEP_PS}p" in text
