@@ -21,7 +21,8 @@ CELL_UA = 135.2
 VDD = 1.8
 
 
-RAMP = rc.RAMP_PS["tt"]
+# the ramp from 0 to VDD of the recorded runs
+RAMP = 60
 
 
 def synthetic_log(fall_ps=30.0, split_mv=60.0, change=None, extra="", rows=rc.CYCLE_ROWS[:1], simulated="1.5e-10"):
@@ -118,7 +119,7 @@ def test_late_enables_fail():
 
 def test_run_at_another_ramp_fails():
     with pytest.raises(rc.CompareError, match="crosses half the supply"):
-        rc.read_probe(synthetic_log(), "probe", rc.RAMP_PS["ff_1v98_m40"], rc.CYCLE_ROWS[:1])
+        rc.read_probe(synthetic_log(), "probe", 40, rc.CYCLE_ROWS[:1])
 
 
 def test_no_measurement_section_fails():
@@ -241,7 +242,7 @@ def test_no_figures_fail():
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(rc.CompareError, match="missing netlist"):
-        rc.simulate(tmp_path / "reference.spice", tmp_path / "reduced.spice", LIMITS, tmp_path, 1)
+        rc.simulate(tmp_path / "reference.spice", tmp_path / "reduced.spice", LIMITS, tmp_path, 1, RAMP)
 
 
 def test_missing_corner_fails(tmp_path):
@@ -364,3 +365,39 @@ def test_neighbours_without_a_run_fail():
     del found[("ss_1v62_125", "reference", "read", rc.READ_STEP)]
     with pytest.raises(rc.CompareError, match="ss_1v62_125"):
         rc.neighbour_rows(found)
+
+
+def rise_runs(folder, rises):
+    for corner, value in rises.items():
+        run = folder / corner
+        run.mkdir(parents=True)
+        (run / "figures.txt").write_text(f"wl_delay_ps = 300.000\n{rc.RISE_FIGURE} = {value}\n")
+    return folder
+
+
+@pytest.mark.parametrize("rises, corner", [({"tt": "60.000", "ff_1v98_m40": "48.000"}, "ff_1v98_m40"),
+                                           ({"tt": "48.000", "ff_1v98_m40": "60.000"}, "tt")])
+def test_ramp_is_the_fastest_rise(tmp_path, rises, corner):
+    assert rc.driver_ramp(rise_runs(tmp_path, rises)) == (60.0, corner)
+
+
+def test_missing_rise_runs_fail(tmp_path):
+    with pytest.raises(rc.CompareError, match="no bench folder"):
+        rc.driver_ramp(tmp_path / "none")
+
+
+def test_garbled_rise_fails(tmp_path):
+    with pytest.raises(rc.CompareError, match="not a number"):
+        rc.driver_ramp(rise_runs(tmp_path, {"tt": "fast"}))
+
+
+def test_runs_without_a_rise_fail(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "figures.txt").write_text("wl_delay_ps = 300.000\n")
+    with pytest.raises(rc.CompareError, match="print no wl_rise_ps"):
+        rc.driver_ramp(tmp_path)
+
+
+def test_zero_rise_fails(tmp_path):
+    with pytest.raises(rc.CompareError, match="is not a rise"):
+        rc.driver_ramp(rise_runs(tmp_path, {"tt": "0.000"}))

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from aketrack import ngspice
-from aketrack.benches import cells_bench
+from aketrack.benches import cells_bench, run_figures
 
 CELL = "core16"
 CORNERS = ("tt", "ff_1v98_m40", "ss_1v62_125")
@@ -18,10 +18,12 @@ ROWS = cells_bench.ROWS
 STEPS = cells_bench.STEPS
 CLUSTER_ROWS = ROWS // cells_bench.CLUSTERS
 
-# The wordline driver is not drawn yet. Until it is measured on the
-# extracted block, the wordline and the enables rise from 0 to VDD in these
-# times, which no driver of a 16-cell wordline beats.
-RAMP_PS = {"tt": 60, "ff_1v98_m40": 40, "ss_1v62_125": 60}
+# The wordline and the enables rise as the row driver does at its fastest
+# corner, measured at the far end of the wordline by the wordline bench. A
+# ramp from 0 to VDD spends 80% of its time between 10% and 90%.
+RISES = "build/signoff/sram16/spec/wordline"
+RISE_FIGURE = "wl_rise_ps"
+RISE_SHARE = 0.8
 RISE_PS = 50
 
 
@@ -321,6 +323,7 @@ class Job:
     probe: str
     netlist: Path
     step: Step
+    ramp: float
     k: int = 0
 
     @property
@@ -332,7 +335,7 @@ def run_one(job, settings, ports, folder):
     models, vdd = header(job.corner, settings)
     where = Path(folder) / job.folder
     what = f"{job.corner} {job.kind} {job.probe} k = {job.k} at {job.step.name}"
-    ramp = RAMP_PS[job.corner]
+    ramp = job.ramp
     if job.probe == "read":
         text = probe_deck(models, job.netlist, ports, vdd, job.k, job.step, ramp)
     elif job.probe == "cycle":
@@ -381,23 +384,38 @@ def netlist_ports(*paths):
     return ports[0]
 
 
-def read_jobs(corner, kind, netlist, step, probe="read"):
-    return [Job(corner, kind, probe, netlist, step, k) for k, _ in STEPS]
+def read_jobs(corner, kind, netlist, step, ramp, probe="read"):
+    return [Job(corner, kind, probe, netlist, step, ramp, k) for k, _ in STEPS]
+
+
+# the fastest wordline rise of the bench's runs, as a ramp from 0 to VDD
+def driver_ramp(folder=RISES):
+    try:
+        figures = run_figures.read(folder)
+    except run_figures.FiguresError as error:
+        raise CompareError(str(error)) from None
+    rises = [f for f in figures if f.name == RISE_FIGURE]
+    if not rises:
+        raise CompareError(f"the runs in {folder} print no {RISE_FIGURE}")
+    fastest = min(rises, key=lambda f: (f.value, f.corner, f.sample or 0))
+    if fastest.value <= 0:
+        raise CompareError(f"{RISE_FIGURE} of {fastest.value:g} ps at {fastest.corner} is not a rise")
+    return round(fastest.value / RISE_SHARE, 1), fastest.corner
 
 
 # signoff's netlist and the reduced one at the read step, the reduced one
 # also at 1 ps, and the cells bench on both
-def simulate(reference, reduced, limits, folder, workers, step=READ_STEP):
+def simulate(reference, reduced, limits, folder, workers, ramp, step=READ_STEP):
     ports = netlist_ports(reference, reduced)
     settings = corner_settings(limits)
     reference, reduced = Path(reference).resolve(), Path(reduced).resolve()
     jobs = []
     for corner in CORNERS:
-        jobs += read_jobs(corner, "reference", reference, step)
-        jobs += read_jobs(corner, "reduced", reduced, step)
-        jobs += read_jobs(corner, "reduced", reduced, FINE_STEP)
-        jobs += [Job(corner, "reference", "cells", reference, Step(cells_bench.MAX_STEP_PS)),
-                 Job(corner, "reduced", "cells", reduced, Step(cells_bench.MAX_STEP_PS))]
+        jobs += read_jobs(corner, "reference", reference, step, ramp)
+        jobs += read_jobs(corner, "reduced", reduced, step, ramp)
+        jobs += read_jobs(corner, "reduced", reduced, FINE_STEP, ramp)
+        jobs += [Job(corner, "reference", "cells", reference, Step(cells_bench.MAX_STEP_PS), ramp),
+                 Job(corner, "reduced", "cells", reduced, Step(cells_bench.MAX_STEP_PS), ramp)]
     return execute(jobs, settings, ports, folder, workers)
 
 
@@ -489,12 +507,12 @@ def cost_table(costs):
     return "\n".join(lines)
 
 
-def step_study(netlist, limits, folder, workers, steps=STUDY_STEPS):
+def step_study(netlist, limits, folder, workers, ramp, steps=STUDY_STEPS):
     ports = netlist_ports(netlist)
     settings = corner_settings(limits)
     path = Path(netlist).resolve()
     jobs = [job for corner in CORNERS for step in steps for probe in ("read", "cycle")
-            for job in read_jobs(corner, "reduced", path, step, probe)]
+            for job in read_jobs(corner, "reduced", path, step, ramp, probe)]
     return execute(jobs, settings, ports, folder, workers)
 
 
@@ -542,13 +560,16 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/sram16.limits.toml", help="file that names the corners")
     parser.add_argument("--folder", default="build/rc_compare")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--rises", default=RISES, help="the wordline bench's runs, which give the ramp")
     parser.add_argument("--step-study", action="store_true",
                         help="run the read probe and the read cycle on the reduced netlist alone at "
                              f"{', '.join(s.name for s in STUDY_STEPS)} and choose the read step")
     args = parser.parse_args(argv)
     try:
+        ramp, corner = driver_ramp(args.rises)
+        print(f"wordline and enable ramp: {ramp:g} ps from 0 to VDD, from the fastest rise, at {corner}")
         if args.step_study:
-            found, costs = step_study(args.reduced, args.limits, args.folder, args.jobs)
+            found, costs = step_study(args.reduced, args.limits, args.folder, args.jobs, ramp)
             table, chosen = study_report(found, costs)
             print(table)
             print()
@@ -558,7 +579,7 @@ def main(argv=None):
                 return 1
             print(f"\nchosen read step: {chosen.name}, in the module: {READ_STEP.name}")
             return 0 if chosen == READ_STEP else 1
-        found, costs = simulate(args.reference, args.reduced, args.limits, args.folder, args.jobs)
+        found, costs = simulate(args.reference, args.reduced, args.limits, args.folder, args.jobs, ramp)
         table, failed = report(found)
         neighbours = neighbour_table(neighbour_rows(found))
     except CompareError as error:
