@@ -3,14 +3,14 @@ PYTHON ?= python3
 BUILD := build
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
 
-all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(BUILD)/netlist/core16.spice $(BUILD)/netlist/core16_rows.spice $(BUILD)/reduced/core16.spice
+all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(BUILD)/gds/core16_rows.gds $(BUILD)/netlist/core16.spice $(BUILD)/netlist/core16_rows.spice $(BUILD)/reduced/core16.spice $(BUILD)/reduced/core16_rows.spice
 
 $(BUILD)/gds/core16.gds: $(LAYOUT_SOURCES)
 	mkdir -p $(BUILD)
 	AKETRACK_BUILD=$(abspath $(BUILD)) magic -dnull -noconsole -rcfile $(MAGICRC) tiler/build.tcl > $(BUILD)/magic.log 2>&1 || { cat $(BUILD)/magic.log; exit 1; }
 
 # one Magic run writes every cell
-$(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds: $(BUILD)/gds/core16.gds
+$(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(BUILD)/gds/core16_rows.gds: $(BUILD)/gds/core16.gds
 
 $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
 	$(PYTHON) -m aketrack.core_netlist --name core16 --rows 16 --columns 16 --cluster 8 --output $@
@@ -18,16 +18,23 @@ $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spi
 $(BUILD)/netlist/core16_rows.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
 	$(PYTHON) -m aketrack.core_netlist --name core16_rows --core core16 --rows 16 --columns 16 --cluster 8 --output $@
 
-# signoff extract refuses a configuration whose reduced netlist is not built
-# yet, so the variable is emptied here to get signoff's own netlist.
+# signoff extract refuses a configuration whose reduced netlists are not
+# built yet, so the variables are emptied here to get signoff's own netlist.
 $(BUILD)/extracted/core16.spice: $(BUILD)/gds/core16.gds $(BUILD)/netlist/core16.spice
-	signoff extract signoff/sram16.toml core16 -D reduced=
+	signoff extract signoff/sram16.toml core16 -D reduced= -D reduced_rows=
+
+$(BUILD)/extracted/core16_rows.spice: $(BUILD)/gds/core16_rows.gds $(BUILD)/netlist/core16_rows.spice
+	signoff extract signoff/sram16.toml core16_rows -D reduced= -D reduced_rows=
 
 $(BUILD)/extracted/sense_amp.spice: $(BUILD)/gds/sense_amp.gds netlist/sense_amp.spice
-	signoff extract signoff/sram16.toml sense_amp -D reduced=
+	signoff extract signoff/sram16.toml sense_amp -D reduced= -D reduced_rows=
 
 $(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/extract/rc_reduce.py
 	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16
+
+# The wordlines and enable lines are labels of the tiler, not ports.
+$(BUILD)/reduced/core16_rows.spice: $(BUILD)/extracted/core16_rows.spice aketrack/extract/rc_reduce.py
+	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16_rows --keep-matching 'WL\[[0-9]+\]' --keep-matching 'EN[0-9]+\[[0-3]\]'
 
 test: all
 	$(PYTHON) -m pytest -q tests
