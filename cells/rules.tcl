@@ -50,6 +50,26 @@ namespace eval aketrack {
     dict set sizes out_n_w 0.42
     dict set sizes out_p_w 0.84
 
+    # row periphery gates, widths per finger
+    dict set sizes logic_inv_n_w 0.65
+    dict set sizes logic_inv_p_w 1.0
+    dict set sizes logic_nand2_n_w 0.65
+    dict set sizes logic_nand2_p_w 0.65
+    dict set sizes delay_n_w 0.42
+    dict set sizes delay_p_w 0.63
+    dict set sizes delay_p_fingers 2
+    dict set sizes predecode_nand_n_w 0.65
+    dict set sizes predecode_nand_p_w 0.65
+    dict set sizes predecode_out_n_w 0.65
+    dict set sizes predecode_out_p_w 1.0
+    dict set sizes predecode_out_fingers 2
+    dict set sizes row_nand_n_w 0.65
+    dict set sizes row_nand_p_w 1.0
+    dict set sizes row_nand_stacks 2
+    dict set sizes row_driver_n_w 0.5
+    dict set sizes row_driver_p_w 1.0
+    dict set sizes row_driver_fingers 6
+
     proc rule {name} {
         variable rules
         return [dict get $rules $name]
@@ -71,6 +91,20 @@ namespace eval aketrack {
             lappend x [expr {0.35 + $i * $pitch}]
         }
         return $x
+    }
+
+    # Span of a column of contacts in a diffusion from bottom to top, as its
+    # lower and upper edge. The span holds a whole number of cuts, so that
+    # Magic's cut array fills it from end to end, and it is centred, so that
+    # the local interconnect ends at the same place on every device.
+    proc contact_span {bottom top} {
+        set contact [rule contact]
+        set pitch [expr {$contact + [rule contact_space]}]
+        set room [expr {$top - $bottom - 2 * [rule diff_contact_end]}]
+        set count [expr {int(($room + [rule contact_space]) / $pitch + 1e-6)}]
+        set length [expr {$count * $pitch - [rule contact_space]}]
+        set low [expr {($bottom + $top - $length) / 2.0}]
+        return [list $low [expr {$low + $length}]]
     }
 
     proc um {value} {

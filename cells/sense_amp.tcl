@@ -1,19 +1,5 @@
 namespace eval aketrack {
 
-    # Span of a column of contacts in a diffusion from bottom to top, as its
-    # lower and upper edge. The span holds a whole number of cuts, so that
-    # Magic's cut array fills it from end to end, and it is centred, so that
-    # the local interconnect ends at the same place on every device.
-    proc sense_amp_contact_span {bottom top} {
-        set contact [rule contact]
-        set pitch [expr {$contact + [rule contact_space]}]
-        set room [expr {$top - $bottom - 2 * [rule diff_contact_end]}]
-        set count [expr {int(($room + [rule contact_space]) / $pitch + 1e-6)}]
-        set length [expr {$count * $pitch - [rule contact_space]}]
-        set low [expr {($bottom + $top - $length) / 2.0}]
-        return [list $low [expr {$low + $length}]]
-    }
-
     # the same rectangle on the left and, mirrored about the cell's centre, on the right
     proc sense_amp_twin {layer x1 y1 x2 y2} {
         set width [dict get [sixt_geometry] width]
@@ -25,7 +11,7 @@ namespace eval aketrack {
     proc sense_amp_contacts {layer x bottom top} {
         set half [expr {[rule contact] / 2.0}]
         set end [rule li_contact_end]
-        lassign [sense_amp_contact_span $bottom $top] low high
+        lassign [contact_span $bottom $top] low high
         rect $layer [expr {$x - $half}] $low [expr {$x + $half}] $high
         rect li [expr {$x - $half}] [expr {$low - $end}] [expr {$x + $half}] [expr {$high + $end}]
     }
@@ -110,22 +96,22 @@ namespace eval aketrack {
         set out_p_top [expr {$out_p_bottom + [size out_p_w]}]
         set out_n_bottom [expr {$out_p_top + [rule nwell_pdiff] + [rule nwell_ndiff]}]
         set out_n_top [expr {$out_n_bottom + [size out_n_w]}]
-        set out_li_top [expr {[lindex [sense_amp_contact_span $out_n_bottom $out_n_top] 1] + $li_end}]
+        set out_li_top [expr {[lindex [contact_span $out_n_bottom $out_n_top] 1] + $li_end}]
         set out_gate_y [expr {max($out_n_top + [rule poly_contact_diff_space] + $half, $out_li_top + $li_space + $pad_li)}]
         set ground_y [expr {$out_gate_y + 2 * $pad_li + $li_space}]
         set tail_gate_y [expr {$ground_y + 2 * $pad_li + $li_space}]
-        set tail_inset [lindex [sense_amp_contact_span 0 $tail_finger] 0]
+        set tail_inset [lindex [contact_span 0 $tail_finger] 0]
         set tail_bottom [expr {max($tail_gate_y + $half + [rule poly_contact_diff_space], $tail_gate_y + $pad_li + $li_space + $li_end - $tail_inset)}]
         set tail_top [expr {$tail_bottom + $tail_finger}]
         set latch_n_bottom [expr {$tail_top + 2 * $endcap + [rule poly_space]}]
         set latch_n_top [expr {$latch_n_bottom + [size latch_n_w]}]
-        set latch_li_top [expr {[lindex [sense_amp_contact_span $latch_n_bottom $latch_n_top] 1] + $li_end}]
+        set latch_li_top [expr {[lindex [contact_span $latch_n_bottom $latch_n_top] 1] + $li_end}]
         set cross_y [expr {max($latch_n_top + [rule poly_contact_diff_space] + $half, $latch_li_top + $li_space + $pad_li)}]
         set run_near [expr {$half + $m1_end + [rule m1_space]}]
         set run_far [expr {$run_near + [rule m1_width]}]
         # The p-diffusion clears the gate contacts, the supply's local
         # interconnect above them and, by its drain pads, SL's metal 1 hook.
-        set latch_p_inset [lindex [sense_amp_contact_span 0 [size latch_p_w]] 0]
+        set latch_p_inset [lindex [contact_span 0 [size latch_p_w]] 0]
         set latch_p_bottom [expr {max($cross_y + $half + [rule poly_contact_pdiff_space], \
             $cross_y + $pad_li + $li_space + $li_end - $latch_p_inset, \
             $cross_y + $run_far + [rule m1_space] + $half + $m1_end - [size latch_p_w] / 2.0)}]
@@ -134,7 +120,7 @@ namespace eval aketrack {
         set supply_y [expr {$latch_p_top + [rule diff_space] + $tap_side}]
         set restore_bottom [expr {$supply_y + $tap_side + [rule diff_space]}]
         set restore_top [expr {$restore_bottom + $restore_w}]
-        set restore_li_top [expr {[lindex [sense_amp_contact_span $restore_bottom $restore_top] 1] + $li_end}]
+        set restore_li_top [expr {[lindex [contact_span $restore_bottom $restore_top] 1] + $li_end}]
         set restore_gate_y [expr {max($restore_top + [rule poly_contact_pdiff_space] + $half, $restore_li_top + $li_space + $pad_li)}]
         # The lower isolation row clears the restore row's gate contacts and,
         # by its gate ends, the poly bar that joins the restore gates.
@@ -187,7 +173,7 @@ namespace eval aketrack {
         }
 
         # the restore row's sources on the supply rail below
-        lassign [sense_amp_contact_span $restore_bottom $restore_top] restore_low
+        lassign [contact_span $restore_bottom $restore_top] restore_low
         foreach x [list $restore_supply_x [expr {$width - $restore_supply_x}]] {
             rect li [expr {$x - $half}] [expr {$supply_y - $pad_li}] [expr {$x + $half}] [expr {$restore_low - $li_end}]
             cut mcon $x $supply_y
@@ -196,8 +182,8 @@ namespace eval aketrack {
         # The contact columns of both rows are joined by one column of local
         # interconnect, metal 1 and contacts each, so that the far row's
         # current does not run along local interconnect.
-        lassign [sense_amp_contact_span $row_b [expr {$row_b + $isolation_w}]] column_low
-        lassign [sense_amp_contact_span $row_a $row_a_top] - column_high
+        lassign [contact_span $row_b [expr {$row_b + $isolation_w}]] column_low
+        lassign [contact_span $row_a $row_a_top] - column_high
         set m1_low [expr {$column_low - $m1_end}]
         set m1_high [expr {$column_high + $m1_end}]
         foreach x [list $bl_x $isolation_drain] {
@@ -235,7 +221,7 @@ namespace eval aketrack {
         set cross_x [expr {$middle - [rule poly_space] / 2.0 - [rule poly_contact_enclosure] - $half}]
         set strap_side [expr {$half + $m1_side}]
         set strap_end [expr {$half + $m1_end}]
-        lassign [sense_amp_contact_span $latch_n_bottom $latch_n_top] latch_n_low latch_n_high
+        lassign [contact_span $latch_n_bottom $latch_n_top] latch_n_low latch_n_high
         set latch_p_y [expr {($latch_p_bottom + $latch_p_top) / 2.0}]
         set lower_via_y [expr {$supply_y - $rail - [rule m1_space] - $via}]
         set upper_via_y [expr {$m1_low + $via}]
@@ -299,8 +285,8 @@ namespace eval aketrack {
         foreach x [list $outer_x $middle [expr {$width - $outer_x}]] {
             sense_amp_contacts ndc $x $tail_bottom $tail_top
         }
-        lassign [sense_amp_contact_span $tail_bottom $tail_top] tail_low tail_high
-        lassign [sense_amp_contact_span $latch_n_bottom $latch_n_top] - latch_high
+        lassign [contact_span $tail_bottom $tail_top] tail_low tail_high
+        lassign [contact_span $latch_n_bottom $latch_n_top] - latch_high
         rect li [expr {$middle - $half}] [expr {$tail_low - $li_end}] [expr {$middle + $half}] [expr {$latch_high + $li_end}]
         sense_amp_twin li [expr {$outer_x - $half}] $ground_y [expr {$outer_x + $half}] $tail_high
 
@@ -312,8 +298,8 @@ namespace eval aketrack {
             sense_amp_contacts ndc $x $out_n_bottom $out_n_top
             sense_amp_contacts pdc $x $out_p_bottom $out_p_top
         }
-        lassign [sense_amp_contact_span $out_n_bottom $out_n_top] out_n_low
-        lassign [sense_amp_contact_span $out_p_bottom $out_p_top] out_p_low out_p_high
+        lassign [contact_span $out_n_bottom $out_n_top] out_n_low
+        lassign [contact_span $out_p_bottom $out_p_top] out_p_low out_p_high
         sense_amp_twin li [expr {$outer_x - $half}] [expr {$out_p_low - $li_end}] [expr {$outer_x + $half}] $out_n_low
         set out_y [expr {($out_p_bottom + $out_p_top) / 2.0}]
         foreach x [list $outer_x [expr {$width - $outer_x}]] {
@@ -341,7 +327,7 @@ namespace eval aketrack {
                 sense_amp_rail_via $x $tap_y
             }
         }
-        lassign [sense_amp_contact_span $latch_p_bottom $latch_p_top] latch_p_low
+        lassign [contact_span $latch_p_bottom $latch_p_top] latch_p_low
         rect li [expr {$middle - $half}] [expr {$latch_p_low - $li_end}] [expr {$middle + $half}] $supply_y
         rect li [expr {$middle - $half}] $out_tap_y [expr {$middle + $half}] [expr {$out_p_high + $li_end}]
         sense_amp_twin m2 0 $out_tap_y [rule m2_width] $supply_y

@@ -5,13 +5,13 @@ set cores {{core16 16 16 8 8}}
 if {[info exists env(AKETRACK_CORES)]} {
     set cores $env(AKETRACK_CORES)
 }
-foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl tiler/core.tcl} {
+foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl cells/gates.tcl tiler/core.tcl} {
     source $file
 }
 drc off
 
 if {[catch {
-    set cells {bitcell trackcell clamp strap precharge sense_amp}
+    set cells {bitcell trackcell clamp strap precharge sense_amp logic_inv logic_nand2 delay_inv predecode row_driver}
     foreach cell $cells {
         aketrack::$cell
     }
