@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 BUILD := build
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
-ROW_CELLS := logic_inv logic_nand2 delay_inv predecode row_driver
+ROW_CELLS := logic_inv logic_nand2 delay_inv predecode row_driver row_periphery
 ROW_GDS := $(ROW_CELLS:%=$(BUILD)/gds/%.gds)
 
 all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(ROW_GDS) $(BUILD)/netlist/core16.spice $(BUILD)/netlist/core16_rows.spice $(BUILD)/reduced/core16.spice

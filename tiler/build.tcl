@@ -5,7 +5,7 @@ set cores {{core16 16 16 8 8}}
 if {[info exists env(AKETRACK_CORES)]} {
     set cores $env(AKETRACK_CORES)
 }
-foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl cells/gates.tcl tiler/core.tcl} {
+foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl cells/gates.tcl tiler/core.tcl tiler/rows.tcl} {
     source $file
 }
 drc off
@@ -19,6 +19,8 @@ if {[catch {
         aketrack::core {*}$core
         lappend cells [lindex $core 0]
     }
+    aketrack::row_periphery
+    lappend cells row_periphery
 } message]} {
     puts stderr $message
     exit 1
