@@ -93,10 +93,10 @@ namespace eval aketrack {
         if {[llength $inputs] ni $wanted} {
             error "gate: a $kind stage of $name takes [join $wanted { or }] inputs, not [llength $inputs]"
         }
-        set least [expr {[rule contact] + 2 * [rule diff_contact_end]}]
+        set least [expr {max([rule transistor_w], [rule contact] + 2 * [rule diff_contact_end])}]
         foreach {side value} [list n $n_w p $p_w] {
-            if {![string is double -strict $value] || $value < $least} {
-                error "gate: the $side width '$value' of $name cannot hold a diffusion contact, which needs $least um"
+            if {![string is double -strict $value] || $value < $least - 1e-9} {
+                error "gate: the $side width '$value' of $name is not a transistor width of [format %.2f $least] um or more"
             }
         }
         foreach {side value} [list n $n_fingers p $p_fingers] {
@@ -517,7 +517,8 @@ namespace eval aketrack {
             set m2_half [expr {[rule via2] / 2.0}]
             set m2_end [rule via2_m2_end]
             rect m2 [expr {$x - $m2_half - $m2_end}] [expr {$wordline_y - $m2_half}] [expr {$x + $m2_half + $m2_end}] [expr {$wordline_y + $m2_half}]
-            rect m3 [expr {$x - $m3_half}] [expr {$wordline_y - $m3_half}] $width [expr {$wordline_y + $m3_half}]
+            set m3_left [expr {min($x - $m3_half, $width - [rule m3_area] / (2 * $m3_half))}]
+            rect m3 [grid_down $m3_left] [expr {$wordline_y - $m3_half}] $width [expr {$wordline_y + $m3_half}]
         }
 
         # ports

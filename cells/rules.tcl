@@ -29,6 +29,8 @@ namespace eval aketrack {
     dict set rules via2_m2_end 0.045        ;# via2.4a less via2.4
     dict set rules m3_via2_enclosure 0.025  ;# met3.4 beyond the drawn via2
     dict set rules m3_space 0.30            ;# met3.2
+    dict set rules m3_area 0.24             ;# met3.6
+    dict set rules transistor_w 0.42        ;# difftap.2
     dict set rules nwell_pdiff 0.18         ;# difftap.8
     dict set rules nwell_ndiff 0.34         ;# difftap.9
     dict set rules nwell_ntap 0.18          ;# difftap.10

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from aketrack import gds
+
 ROOT = Path(__file__).resolve().parent.parent
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
@@ -60,3 +62,213 @@ def test_missing_leaf_cell_stops_and_writes_nothing(tmp_path):
     assert run.returncode != 0
     assert "the leaf cell strap is not loaded" in run.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def tcl(script, *args):
+    return subprocess.run(["tclsh", script, *[str(a) for a in args]], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def gate_plan(tile, **sizes):
+    run = tcl("tests/cases/gate_plan.tcl", tile, *[v for pair in sizes.items() for v in pair])
+    lines = dict(line.split(" ", 1) for line in run.stdout.splitlines())
+    return run, lines
+
+
+def test_gate_levels_follow_the_sizes():
+    run, plan = gate_plan("predecode", predecode_nand_n_w=0.65, predecode_nand_p_w=0.65)
+    assert run.returncode == 0, run.stderr
+    inputs = [line for line in run.stdout.splitlines() if line.startswith("input")]
+    assert inputs == ["input A 1.160", "input B 1.530", "input C 1.900"]
+    run, plan = gate_plan("predecode", predecode_nand_n_w=0.705, predecode_nand_p_w=0.65)
+    inputs = [line for line in run.stdout.splitlines() if line.startswith("input")]
+    assert inputs == ["input A 1.215", "input B 1.585", "input C 1.955"]
+
+
+def test_gate_width_grows_by_one_column_a_finger():
+    widths = [float(gate_plan("row_driver", row_driver_fingers=n)[1]["width"]) for n in (6, 7)]
+    assert widths[1] - widths[0] == pytest.approx(0.43)
+
+
+def test_row_driver_output_is_the_wordline_on_metal_3():
+    run, plan = gate_plan("row_driver")
+    assert plan["output"] == "WL 0.315 m3"
+
+
+# sizes just inside each limit of the row pitch, and just past it
+@pytest.mark.parametrize("tile, size, inside, past, message", [
+    ("predecode", "predecode_nand_p_w", 0.76, 0.77, "leave room for 2 of its 3 input levels"),
+    ("predecode", "predecode_nand_n_w", 0.705, 0.71, "leave room for 2 of its 3 input levels"),
+    ("row_driver", "row_nand_p_w", 1.16, 1.17, "leave room for 1 of its 2 input levels"),
+    ("logic_inv", "logic_inv_p_w", 1.39, 1.40, "leave no room for the gate contact"),
+    ("logic_nand2", "logic_nand2_p_w", 0.85, 0.86, "leave no room to set its gate contacts apart"),
+    ("delay_inv", "delay_n_w", 0.42, 0.415, "is not a transistor width of 0.42 um or more"),
+])
+def test_gate_sizes_at_the_limits_of_the_pitch(tile, size, inside, past, message):
+    run, plan = gate_plan(tile, **{size: inside})
+    assert run.returncode == 0, run.stderr
+    assert float(plan["width"]) > 0
+    run, plan = gate_plan(tile, **{size: past})
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert "width" not in plan
+
+
+def test_well_edge_between_two_stages_at_its_limit():
+    sizes = dict(predecode_nand_n_w=0.72, predecode_nand_p_w=0.42, predecode_out_n_w=0.42)
+    run, plan = gate_plan("predecode", predecode_out_p_w=1.39, **sizes)
+    assert run.returncode == 0, run.stderr
+    run, plan = gate_plan("predecode", predecode_out_p_w=1.40, **sizes)
+    assert run.returncode != 0
+    assert "leave no room for the n-well edge" in run.stderr
+
+
+@pytest.mark.parametrize("tile, sizes, message", [
+    ("delay_inv", {"delay_n_w": "wide"}, "the n width 'wide' of delay_inv is not a transistor width"),
+    ("delay_inv", {"delay_p_fingers": 0}, "the p finger count of delay_inv must be a positive whole number, got '0'"),
+    ("row_driver", {"row_driver_fingers": 1.5}, "must be a positive whole number, got '1.5'"),
+    ("row_driver", {"row_nand_stacks": 1}, "leave no room to set its gate contacts apart"),
+    ("nokit", {}, "no gate tile is named 'nokit'"),
+])
+def test_bad_gate_sizes_stop(tile, sizes, message):
+    run, plan = gate_plan(tile, **sizes)
+    assert run.returncode != 0
+    assert message in run.stderr
+
+
+def tracks(gap, pins, *points):
+    run = tcl("tests/cases/rows_tracks.tcl", gap, pins, *[v for point in points for v in point])
+    lines = run.stdout.splitlines()
+    return run, {line.split()[0]: line.split()[1:] for line in lines}
+
+
+@pytest.mark.parametrize("points", [
+    [("A", 0), ("A", 1.0), ("B", 1.46), ("B", 3)],
+    [("B", 3), ("B", 1.46), ("A", 1.0), ("A", 0)],
+])
+def test_line_a_gap_after_another_shares_its_track(points):
+    run, lines = tracks(0.46, "", *points)
+    assert run.returncode == 0, run.stderr
+    assert lines["A"] == ["0", "1.0", "0"]
+    assert lines["B"] == ["1.46", "3", "0"]
+    assert lines["tracks"] == ["1"]
+
+
+@pytest.mark.parametrize("points", [
+    [("A", 0), ("A", 1.0), ("B", 1.455), ("B", 3)],
+    [("B", 3), ("B", 1.455), ("A", 1.0), ("A", 0)],
+])
+def test_line_less_than_a_gap_after_another_takes_a_new_track(points):
+    run, lines = tracks(0.46, "", *points)
+    assert lines["A"][2] == "0"
+    assert lines["B"][2] == "1"
+    assert lines["tracks"] == ["2"]
+
+
+@pytest.mark.parametrize("points", [
+    [("A", 2.5), ("A", 4), ("A", 1.5)],
+    [("A", 1.5), ("A", 4), ("A", 2.5)],
+])
+def test_line_spans_its_lowest_to_its_highest_point(points):
+    run, lines = tracks(0.46, "", *points)
+    assert lines["A"][:2] == ["1.5", "4"]
+
+
+def test_pin_line_starts_at_the_foot():
+    run, lines = tracks(0.46, "A", ("A", 2.5), ("A", 4))
+    assert lines["A"][:2] == ["0", "4"]
+
+
+def test_pin_without_a_point_stops():
+    run, lines = tracks(0.46, "P", ("A", 2.5))
+    assert run.returncode != 0
+    assert "the pin P reaches no tile" in run.stderr
+
+
+def rows_tiler(build, rows, skip=""):
+    env = dict(os.environ, AKETRACK_BUILD=str(build), AKETRACK_ROWS=str(rows), AKETRACK_SKIP=skip)
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "tests/cases/rows_tiler.tcl"],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("rows, skip, message", [
+    (15, "", "the decoder takes 4 address bits into 16 rows, not 15"),
+    (32, "", "the decoder takes 4 address bits into 16 rows, not 32"),
+    ("x", "", "16 rows, not x"),
+    (16, "predecode", "the leaf cell predecode is not loaded"),
+])
+def test_row_periphery_bad_arguments_stop_and_write_nothing(tmp_path, rows, skip, message):
+    run = rows_tiler(tmp_path, rows, skip)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_row_periphery_builds_with_its_leaf_cells(tmp_path):
+    run = rows_tiler(tmp_path, 16)
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "mag" / "row_periphery.mag").is_file()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    run = magic("tiler/build.tcl", build)
+    assert run.returncode == 0, run.stderr
+    return build
+
+
+def abutment(build, shift=0):
+    env = dict(os.environ, AKETRACK_BUILD=str(build), AKETRACK_SHIFT=str(shift))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "tests/cases/rows_abutment.tcl"],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+
+
+def test_row_periphery_abuts_core16_clean(built):
+    run = abutment(built)
+    assert run.returncode == 0, run.stdout[-2000:]
+    assert "rows_abutment: 0 DRC errors" in run.stdout
+
+
+def test_core16_a_grid_step_away_fails(built):
+    run = abutment(built, 0.005)
+    assert run.returncode != 0
+    assert "rows_abutment: 0 DRC errors" not in run.stdout
+    assert "spacing" in run.stdout
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "no layout of core16"),
+    ("garbled", "row_periphery and core16 are not the same height"),
+])
+def test_abutment_without_a_readable_core_fails(built, tmp_path, damage, message):
+    (tmp_path / "mag").mkdir()
+    for cell in (built / "mag").iterdir():
+        (tmp_path / "mag" / cell.name).write_bytes(cell.read_bytes())
+    core = tmp_path / "mag" / "core16.mag"
+    if damage == "missing":
+        core.unlink()
+    else:
+        core.write_text("magic\nthis is not a layout\n")
+    run = abutment(tmp_path)
+    assert run.returncode != 0
+    assert message in run.stderr
+
+
+def wordline_labels(path):
+    layout = gds.read(path)
+    top = layout.top_cell()
+    labels = {}
+    for shape in top.shapes(layout.layer(70, 5)).each():
+        if shape.is_text() and shape.text.string.startswith("WL["):
+            labels[shape.text.string] = (shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+    return labels, top.bbox().width() * layout.dbu
+
+
+def test_wordline_pins_meet_core16s(built):
+    rows, width = wordline_labels(built / "gds" / "row_periphery.gds")
+    core, _ = wordline_labels(built / "gds" / "core16.gds")
+    assert sorted(rows) == sorted(core) == sorted(f"WL[{r}]" for r in range(16))
+    for name, (x, y) in rows.items():
+        assert y == pytest.approx(core[name][1], abs=1e-6)
+        assert width - x == pytest.approx(core[name][0], abs=1e-6)

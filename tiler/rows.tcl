@@ -39,7 +39,7 @@ namespace eval aketrack {
         foreach item [lsort -real -index 1 $order] {
             lassign $item net low
             set track 0
-            while {$track < [llength $ends] && [lindex $ends $track] + $gap > $low} {
+            while {$track < [llength $ends] && [lindex $ends $track] + $gap > $low + 1e-9} {
                 incr track
             }
             set high [lindex [dict get $spans $net] 1]
@@ -76,7 +76,7 @@ namespace eval aketrack {
     }
 
     proc rows_check {rows} {
-        if {$rows != 16} {
+        if {![string is integer -strict $rows] || $rows != 16} {
             error "row_periphery: the decoder takes 4 address bits into 16 rows, not $rows"
         }
         foreach cell {logic_inv delay_inv predecode row_driver} {
