@@ -1,13 +1,5 @@
 namespace eval aketrack {
 
-    # Static CMOS gates at the row pitch. A tile holds one or two stages of
-    # upright gates, each over an n-diffusion along the VSS rail and a
-    # p-diffusion along the VDD rail, with its own taps under the rails at its
-    # left end. Inputs arrive in metal 1 from the tile's left edge, each at
-    # its own level between the diffusions, and the output leaves in metal 1
-    # at the lowest level. A NAND joins its output columns in metal 1 over
-    # the diffusions, so that only gate contacts stand between them.
-
     proc gate_stage {kind inputs n_w p_w {n_fingers 1} {p_fingers 1}} {
         return [dict create kind $kind inputs $inputs n_w $n_w p_w $p_w n_fingers $n_fingers p_fingers $p_fingers]
     }
@@ -91,7 +83,7 @@ namespace eval aketrack {
         }
         set wanted [expr {$kind eq "inv" ? {1} : {2 3}}]
         if {[llength $inputs] ni $wanted} {
-            error "gate: a $kind stage of $name takes [join $wanted { or }] inputs, not [llength $inputs]"
+            error "gate: a $kind stage of $name has [llength $inputs] inputs, and it takes [join $wanted { or }]"
         }
         set least [expr {max([rule transistor_w], [rule contact] + 2 * [rule diff_contact_end])}]
         foreach {side value} [list n $n_w p $p_w] {
@@ -233,8 +225,11 @@ namespace eval aketrack {
         return $s
     }
 
-    # Places every stage of a tile and returns its width, input levels and
-    # output level, for the tile itself and for the tiler.
+    # Places every stage of a tile, each as upright gates over an
+    # n-diffusion along the VSS rail and a p-diffusion along the VDD rail,
+    # after the tile's taps at its left end. Returns the tile's width, the
+    # metal 1 level of each input at its left edge and of its output, as y in
+    # an unflipped row, for the tile itself and for the tiler.
     proc gate_plan {name} {
         set design [gate_design $name]
         set f [gate_frame]
@@ -282,16 +277,6 @@ namespace eval aketrack {
                     output [dict get $design output] output_level [snap [dict get $f low]] \
                     wordline [dict get $design wordline] wordline_y [dict get $f wordline_y] \
                     tap_x $tap_x tap_w $tap_w nwell_bottom [snap [expr {($low_well + $high_well) / 2.0}]]]
-    }
-
-    # width of a tile, for the tiler
-    proc gate_width {name} {
-        return [dict get [gate_plan $name] width]
-    }
-
-    # metal 1 level of each input, as y in an unflipped row
-    proc gate_inputs {name} {
-        return [dict get [gate_plan $name] inputs]
     }
 
     # contact column in a diffusion, with local interconnect from low to high
@@ -434,9 +419,11 @@ namespace eval aketrack {
             }
         }
 
-        # Outputs leave at the lowest level. A NAND's bars over both
-        # diffusions join at the next stage's first column, where a following
-        # stage takes its input; an inverter's bar runs on to that column too.
+        # Outputs leave at the lowest level. A NAND joins its output columns
+        # in metal 1 over both diffusions, so that only gate contacts stand
+        # between the diffusions, and the two bars meet at the next stage's
+        # first column, where a following stage takes its input. An
+        # inverter's bar runs on to that column too.
         set low_out [lsort -real $low_out]
         set run [expr {$half + [rule m1_mcon_enclosure]}]
         if {$last} {

@@ -1,8 +1,7 @@
-# Prints the plan of one gate tile, after setting the sizes given as name
-# value pairs: tclsh tests/cases/gate_plan.tcl TILE ?SIZE VALUE ...?
 foreach file {cells/rules.tcl cells/sixt.tcl cells/gates.tcl} {
     source $file
 }
+# tile name, then size names and values
 set argv [lassign $argv tile]
 foreach {name value} $argv {
     dict set aketrack::sizes $name $value

@@ -1,7 +1,6 @@
-# Places core16 against the row periphery's right edge, AKETRACK_SHIFT um
-# further right, in a scratch cell and counts Magic's DRC errors in it. Reads
-# the cells from AKETRACK_BUILD/mag and exits 1 unless the count is zero.
 set folder $env(AKETRACK_BUILD)/mag
+
+# core16 this far right of the abutment, in um
 set shift [expr {[info exists env(AKETRACK_SHIFT)] ? $env(AKETRACK_SHIFT) : 0}]
 foreach cell {row_periphery core16} {
     if {![file exists $folder/$cell.mag]} {
@@ -30,8 +29,13 @@ drc euclidean on
 drc style drc(full)
 select top cell
 expand
+
+# Markers lie beside their shapes, so those of the outermost shapes lie
+# outside the cell.
+box grow center 10um
 drc check
 drc catchup
+# a nonzero exit for any error
 set count [drc listall count total]
 puts "rows_abutment: $count DRC errors"
 foreach {why boxes} [drc listall why] {

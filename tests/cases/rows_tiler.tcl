@@ -1,5 +1,3 @@
-# Builds the row periphery with the row count in AKETRACK_ROWS and without
-# the leaf cell named in AKETRACK_SKIP, and saves it only if it builds.
 set out $env(AKETRACK_BUILD)
 foreach file {cells/rules.tcl cells/sixt.tcl cells/gates.tcl tiler/core.tcl tiler/rows.tcl} {
     source $file

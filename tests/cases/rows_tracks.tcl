@@ -1,6 +1,5 @@
-# Puts bus lines on tracks and prints each net's span and track:
-# tclsh tests/cases/rows_tracks.tcl GAP PINS ?NET Y ...?
 source tiler/rows.tcl
+# gap, pin nets, then net and y of each point
 set argv [lassign $argv gap pins]
 set points {}
 foreach {net y} $argv {
