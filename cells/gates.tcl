@@ -20,7 +20,7 @@ namespace eval aketrack {
             }
             predecode {
                 set fingers [size predecode_out_fingers]
-                set stages [list [gate_stage nand {A B C} [size predecode_nand_n_w] [size predecode_nand_p_w]] \
+                set stages [list [gate_stage nand {A B C} [size predecode_nand_n_w] [size predecode_nand_p_w] [size predecode_nand_stacks] 1] \
                                 [gate_stage inv X [size predecode_out_n_w] [size predecode_out_p_w] $fingers $fingers]]
             }
             row_driver {

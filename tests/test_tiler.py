@@ -185,27 +185,32 @@ def test_pin_without_a_point_stops():
     assert "the pin P reaches no tile" in run.stderr
 
 
-def rows_tiler(build, rows, skip=""):
-    env = dict(os.environ, AKETRACK_BUILD=str(build), AKETRACK_ROWS=str(rows), AKETRACK_SKIP=skip)
+def rows_tiler(build, rows, skip="", sizes=""):
+    env = dict(os.environ, AKETRACK_BUILD=str(build), AKETRACK_ROWS=str(rows), AKETRACK_SKIP=skip,
+               AKETRACK_SIZES=sizes)
     return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "tests/cases/rows_tiler.tcl"],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
 
-@pytest.mark.parametrize("rows, skip, message", [
-    (15, "", "the decoder takes 4 address bits into 16 rows, not 15"),
-    (32, "", "the decoder takes 4 address bits into 16 rows, not 32"),
-    ("x", "", "16 rows, not x"),
-    (16, "predecode", "the leaf cell predecode is not loaded"),
+@pytest.mark.parametrize("rows, skip, sizes, message", [
+    (15, "", "", "the decoder takes 4 address bits into 16 rows, not 15"),
+    (32, "", "", "the decoder takes 4 address bits into 16 rows, not 32"),
+    ("x", "", "", "16 rows, not x"),
+    (16, "predecode", "", "the leaf cell predecode is not loaded"),
+    (16, "", "delay_stages 5", "the column holds 4 delay stages beside the 12 other tiles, not 5"),
+    (16, "", "delay_stages 0", "the delay stage count must be a positive whole number, got '0'"),
+    (16, "", "delay_stages two", "the delay stage count must be a positive whole number, got 'two'"),
 ])
-def test_row_periphery_bad_arguments_stop_and_write_nothing(tmp_path, rows, skip, message):
-    run = rows_tiler(tmp_path, rows, skip)
+def test_row_periphery_bad_arguments_stop_and_write_nothing(tmp_path, rows, skip, sizes, message):
+    run = rows_tiler(tmp_path, rows, skip, sizes)
     assert run.returncode != 0
     assert message in run.stderr
     assert list(tmp_path.iterdir()) == []
 
 
-def test_row_periphery_builds_with_its_leaf_cells(tmp_path):
-    run = rows_tiler(tmp_path, 16)
+@pytest.mark.parametrize("sizes", ["", "delay_stages 1", "delay_stages 4"])
+def test_row_periphery_builds_with_its_leaf_cells(tmp_path, sizes):
+    run = rows_tiler(tmp_path, 16, sizes=sizes)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "mag" / "row_periphery.mag").is_file()
 

@@ -6,14 +6,18 @@ namespace eval aketrack {
 
     # Tile of each row of the left column and the net on each of its ports,
     # bottom row first: the address inverters, the wordline delay stage, and
-    # the two predecoders.
-    proc rows_slots {} {
+    # the two predecoders. Rows left over at the top stay empty.
+    proc rows_slots {stages} {
         set slots {}
         for {set i 0} {$i < 4} {incr i} {
             lappend slots [list logic_inv [dict create A "RA\[$i\]" Y "RAB\[$i\]"]]
         }
-        set chain {WLEN D1 D2 D3 WLEND}
-        for {set n 0} {$n < 4} {incr n} {
+        set chain WLEN
+        for {set n 1} {$n < $stages} {incr n} {
+            lappend chain D$n
+        }
+        lappend chain WLEND
+        for {set n 0} {$n < $stages} {incr n} {
             lappend slots [list delay_inv [dict create A [lindex $chain $n] Y [lindex $chain [expr {$n + 1}]]]]
         }
         for {set i 0} {$i < 4} {incr i} {
@@ -75,9 +79,15 @@ namespace eval aketrack {
         return $spans
     }
 
-    proc rows_check {rows} {
+    proc rows_check {rows stages} {
         if {![string is integer -strict $rows] || $rows != 16} {
             error "row_periphery: the decoder takes 4 address bits into 16 rows, not $rows"
+        }
+        if {![string is integer -strict $stages] || $stages < 1} {
+            error "row_periphery: the delay stage count must be a positive whole number, got '$stages'"
+        }
+        if {$stages > $rows - 12} {
+            error "row_periphery: the column holds [expr {$rows - 12}] delay stages beside the 12 other tiles, not $stages"
         }
         foreach cell {logic_inv delay_inv predecode row_driver} {
             if {[lsearch -exact [cellname list allcells] $cell] < 0} {
@@ -93,7 +103,8 @@ namespace eval aketrack {
     # outputs, and the row drivers, whose wordlines leave in metal 3 at the
     # right edge where the core's wordline pins are.
     proc row_periphery {{rows 16}} {
-        rows_check $rows
+        set stages [size delay_stages]
+        rows_check $rows $stages
         set f [gate_frame]
         set height [dict get $f height]
         set top [expr {$rows * $height}]
@@ -102,7 +113,7 @@ namespace eval aketrack {
         set pitch [expr {2 * $pad + [rule m1_space]}]
         set line [expr {[rule m2_width] / 2.0}]
         set wire [expr {[rule m1_width] / 2.0}]
-        set slots [rows_slots]
+        set slots [rows_slots $stages]
         set plans [dict create]
         foreach cell {logic_inv delay_inv predecode row_driver} {
             dict set plans $cell [gate_plan $cell]
@@ -137,6 +148,11 @@ namespace eval aketrack {
         set right {}
         set inputs [dict get $driver inputs]
         for {set row 0} {$row < $rows} {incr row} {
+            lappend right [list "PB\[[expr {$row / 4}]\]" [row_y $row $height [dict get $inputs A]] driver 0]
+            lappend right [list "PA\[[expr {$row % 4}]\]" [row_y $row $height [dict get $inputs B]] driver 0]
+            if {$row >= [llength $slots]} {
+                continue
+            }
             lassign [lindex $slots $row] cell nets
             set plan [dict get $plans $cell]
             dict for {port level} [dict get $plan inputs] {
@@ -148,8 +164,6 @@ namespace eval aketrack {
             } else {
                 lappend left [list [dict get $nets Y] $y column 0]
             }
-            lappend right [list "PB\[[expr {$row / 4}]\]" [row_y $row $height [dict get $inputs A]] driver 0]
-            lappend right [list "PA\[[expr {$row % 4}]\]" [row_y $row $height [dict get $inputs B]] driver 0]
         }
 
         set pins {VSS VDD RA[0] RA[1] RA[2] RA[3] WLEN}
@@ -170,7 +184,9 @@ namespace eval aketrack {
         for {set row 0} {$row < $rows} {incr row} {
             set flipped [expr {$row % 2}]
             set y [expr {($row + $flipped) * $height}]
-            place [lindex $slots $row 0] $column_x $y $flipped
+            if {$row < [llength $slots]} {
+                place [lindex $slots $row 0] $column_x $y $flipped
+            }
             place row_driver $driver_x $y $flipped
         }
 

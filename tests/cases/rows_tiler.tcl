@@ -3,11 +3,18 @@ foreach file {cells/rules.tcl cells/sixt.tcl cells/gates.tcl tiler/core.tcl tile
     source $file
 }
 drc off
+if {[info exists env(AKETRACK_SIZES)]} {
+    foreach {name value} $env(AKETRACK_SIZES) {
+        dict set aketrack::sizes $name $value
+    }
+}
 
 set skip [expr {[info exists env(AKETRACK_SKIP)] ? $env(AKETRACK_SKIP) : ""}]
+set cells {}
 foreach cell {logic_inv delay_inv predecode row_driver} {
     if {$cell ne $skip} {
         aketrack::$cell
+        lappend cells $cell
     }
 }
 if {[catch {aketrack::row_periphery $env(AKETRACK_ROWS)} message]} {
@@ -16,5 +23,8 @@ if {[catch {aketrack::row_periphery $env(AKETRACK_ROWS)} message]} {
 }
 file mkdir $out/mag
 cd $out/mag
-save row_periphery
+foreach cell [list {*}$cells row_periphery] {
+    load $cell
+    save $cell
+}
 quit -noprompt
