@@ -52,7 +52,8 @@ namespace eval aketrack {
     dict set sizes out_n_w 0.42
     dict set sizes out_p_w 0.84
 
-    # row periphery gates, widths per finger
+    # row periphery gates: widths per finger, finger and stack counts, and
+    # the number of inverters in the wordline delay stage
     dict set sizes logic_inv_n_w 0.65
     dict set sizes logic_inv_p_w 1.0
     dict set sizes logic_nand2_n_w 0.65
