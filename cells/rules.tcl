@@ -29,6 +29,8 @@ namespace eval aketrack {
     dict set rules via2_m2_end 0.045        ;# via2.4a less via2.4
     dict set rules m3_via2_enclosure 0.025  ;# met3.4 beyond the drawn via2
     dict set rules m3_space 0.30            ;# met3.2
+    dict set rules m3_area 0.24             ;# met3.6
+    dict set rules transistor_w 0.42        ;# difftap.2
     dict set rules nwell_pdiff 0.18         ;# difftap.8
     dict set rules nwell_ndiff 0.34         ;# difftap.9
     dict set rules nwell_ntap 0.18          ;# difftap.10
@@ -49,6 +51,29 @@ namespace eval aketrack {
     dict set sizes tail_w 2.0
     dict set sizes out_n_w 0.42
     dict set sizes out_p_w 0.84
+
+    # row periphery gates: widths per finger, finger and stack counts, and
+    # the number of inverters in the wordline delay stage
+    dict set sizes logic_inv_n_w 0.65
+    dict set sizes logic_inv_p_w 1.0
+    dict set sizes logic_nand2_n_w 0.65
+    dict set sizes logic_nand2_p_w 0.65
+    dict set sizes delay_n_w 0.42
+    dict set sizes delay_p_w 0.63
+    dict set sizes delay_p_fingers 2
+    dict set sizes delay_stages 2
+    dict set sizes predecode_nand_n_w 0.65
+    dict set sizes predecode_nand_p_w 0.65
+    dict set sizes predecode_nand_stacks 2
+    dict set sizes predecode_out_n_w 0.65
+    dict set sizes predecode_out_p_w 1.0
+    dict set sizes predecode_out_fingers 4
+    dict set sizes row_nand_n_w 0.65
+    dict set sizes row_nand_p_w 1.0
+    dict set sizes row_nand_stacks 3
+    dict set sizes row_driver_n_w 0.5
+    dict set sizes row_driver_p_w 1.0
+    dict set sizes row_driver_fingers 8
 
     proc rule {name} {
         variable rules
@@ -71,6 +96,20 @@ namespace eval aketrack {
             lappend x [expr {0.35 + $i * $pitch}]
         }
         return $x
+    }
+
+    # Span of a column of contacts in a diffusion from bottom to top, as its
+    # lower and upper edge. The span holds a whole number of cuts, so that
+    # Magic's cut array fills it from end to end, and it is centred, so that
+    # the local interconnect ends at the same place on every device.
+    proc contact_span {bottom top} {
+        set contact [rule contact]
+        set pitch [expr {$contact + [rule contact_space]}]
+        set room [expr {$top - $bottom - 2 * [rule diff_contact_end]}]
+        set count [expr {int(($room + [rule contact_space]) / $pitch + 1e-6)}]
+        set length [expr {$count * $pitch - [rule contact_space]}]
+        set low [expr {($bottom + $top - $length) / 2.0}]
+        return [list $low [expr {$low + $length}]]
     }
 
     proc um {value} {
