@@ -8,10 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def magic(script, build, cores=None):
+def magic(script, build, cores=None, loads=None, gap=None):
     env = dict(os.environ, AKETRACK_BUILD=str(build))
-    if cores is not None:
-        env["AKETRACK_CORES"] = cores
+    for name, value in (("AKETRACK_CORES", cores), ("AKETRACK_LOADS", loads), ("AKETRACK_GAP", gap)):
+        if value is not None:
+            env[name] = value
     return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
@@ -59,4 +60,20 @@ def test_missing_leaf_cell_stops_and_writes_nothing(tmp_path):
     run = magic("tests/cases/tiler_missing_cell.tcl", tmp_path)
     assert run.returncode != 0
     assert "the leaf cell strap is not loaded" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("loads, gap, message", [
+    ("17 20 20 19 13 16 16", None, "need 8 counts, EN0[0] first, got 7"),
+    ("17 20 20 19 13 16 16 15 14", None, "need 8 counts, EN0[0] first, got 9"),
+    ("17 20 20 19 0 16 16 15", None, "at least 1, got '0'"),
+    ("17 20 twenty 19 13 16 16 15", None, "at least 1, got 'twenty'"),
+    (None, "-0.005", "must be zero or more um, got '-0.005'"),
+    (None, "wide", "must be zero or more um, got 'wide'"),
+    (None, "1.002", "off the 0.005 um grid"),
+])
+def test_bad_enable_arguments_stop_and_write_nothing(tmp_path, loads, gap, message):
+    run = magic("tiler/build.tcl", tmp_path, loads=loads, gap=gap)
+    assert run.returncode != 0
+    assert message in run.stderr
     assert list(tmp_path.iterdir()) == []

@@ -1,16 +1,27 @@
-# Magic takes no script arguments, so the output folder and the cores to
-# build come in the environment. Nothing is written unless every cell builds.
+# Magic takes no script arguments, so the output folder, the cores to build,
+# the dummy loads of the enable lines and the gap under the core come in the
+# environment. Nothing is written unless every cell builds.
 set out $env(AKETRACK_BUILD)
 set cores {{core16 16 16 8 8}}
 if {[info exists env(AKETRACK_CORES)]} {
     set cores $env(AKETRACK_CORES)
 }
-foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl tiler/core.tcl} {
+foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl
+              cells/enable_load.tcl tiler/core.tcl tiler/enable.tcl} {
     source $file
+}
+set loads $aketrack::enable_loads
+if {[info exists env(AKETRACK_LOADS)]} {
+    set loads $env(AKETRACK_LOADS)
+}
+set gap 0
+if {[info exists env(AKETRACK_GAP)]} {
+    set gap $env(AKETRACK_GAP)
 }
 drc off
 
 if {[catch {
+    aketrack::core_rows_check $loads $gap
     set cells {bitcell trackcell clamp strap precharge sense_amp}
     foreach cell $cells {
         aketrack::$cell
@@ -18,6 +29,10 @@ if {[catch {
     foreach core $cores {
         aketrack::core {*}$core
         lappend cells [lindex $core 0]
+    }
+    foreach count [lsort -integer -unique $loads] {
+        aketrack::enable_load $count
+        lappend cells [aketrack::enable_load_name $count]
     }
 } message]} {
     puts stderr $message

@@ -88,6 +88,37 @@ namespace eval aketrack {
         }
     }
 
+    # items of the row with the x of their left edges
+    proc core_items {columns pitch} {
+        set x 0.0
+        set items {}
+        foreach item [core_plan $columns $pitch] {
+            lappend items [list $x $item]
+            set x [expr {$x + [core_width_of $item]}]
+        }
+        return $items
+    }
+
+    proc core_width {columns pitch} {
+        set width 0.0
+        foreach item [core_plan $columns $pitch] {
+            set width [expr {$width + [core_width_of $item]}]
+        }
+        return $width
+    }
+
+    # x of the enable lines at the core's foot, EN0[0] first
+    proc core_enable_x {columns pitch clusters} {
+        set cluster_x [lindex [lsearch -inline -index 1 [core_items $columns $pitch] cluster] 0]
+        set clamp_x [expr {$cluster_x + [dict get [sixt_geometry] width]}]
+        set tracks [clamp_tracks [expr {4 * $clusters}]]
+        set x {}
+        for {set j 0} {$j < 4 * $clusters} {incr j} {
+            lappend x [expr {$clamp_x + [lindex $tracks [expr {1 + $j}]]}]
+        }
+        return $x
+    }
+
     # y in the core of a height y within a row, on flipped rows too
     proc row_y {row height y} {
         if {$row % 2} {
@@ -112,19 +143,11 @@ namespace eval aketrack {
         set g [sixt_geometry]
         set height [dict get $g height]
         set cell_w [dict get $g width]
-        set plan [core_plan $columns $pitch]
         set clusters [expr {$rows / $cluster}]
         set top [expr {$rows * $height}]
+        set items [core_items $columns $pitch]
+        set width [core_width $columns $pitch]
         new_cell $name
-
-        # columns of the row and their x
-        set x 0.0
-        set items {}
-        foreach item $plan {
-            lappend items [list $x $item]
-            set x [expr {$x + [core_width_of $item]}]
-        }
-        set width $x
 
         # cells
         for {set row 0} {$row < $rows} {incr row} {
@@ -166,9 +189,10 @@ namespace eval aketrack {
         set cluster_x [lindex [lsearch -inline -index 1 $items cluster] 0]
         set clamp_x [expr {$cluster_x + $cell_w}]
         set tracks [clamp_tracks [expr {4 * $clusters}]]
+        set enable_x [core_enable_x $columns $pitch $clusters]
         for {set k 0} {$k < $clusters} {incr k} {
             for {set e 0} {$e < 4} {incr e} {
-                set x [expr {$clamp_x + [lindex $tracks [expr {1 + 4 * $k + $e}]]}]
+                set x [lindex $enable_x [expr {4 * $k + $e}]]
                 rect m2 [expr {$x - $line}] 0 [expr {$x + $line}] [expr {($k + 1) * $cluster * $height}]
                 pin m2 [expr {$x - $line}] 0 [expr {$x + $line}] [rule m2_width] "EN${k}\[$e\]" input
             }
