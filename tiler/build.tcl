@@ -7,7 +7,7 @@ if {[info exists env(AKETRACK_CORES)]} {
     set cores $env(AKETRACK_CORES)
 }
 foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl
-              cells/enable_load.tcl tiler/core.tcl tiler/enable.tcl} {
+              cells/gates.tcl cells/enable_load.tcl tiler/core.tcl tiler/enable.tcl} {
     source $file
 }
 set loads $aketrack::enable_loads
@@ -22,7 +22,7 @@ drc off
 
 if {[catch {
     aketrack::core_rows_check $loads $gap
-    set cells {bitcell trackcell clamp strap precharge sense_amp}
+    set cells {bitcell trackcell clamp strap precharge sense_amp logic_inv logic_nand2 delay_inv predecode row_driver}
     foreach cell $cells {
         aketrack::$cell
     }
