@@ -107,7 +107,7 @@ namespace eval aketrack {
         # driver's A up to VDD, on two metal 2 jumpers a bus pitch apart.
         set output_x [expr {$predecode_x + $predecode_w + [rule m1_space] + $pad}]
         set supply_x [expr {$output_x + $pitch}]
-        set driver_x [grid_up [expr {$supply_x + $pad + [rule m1_space] / 2.0}]]
+        set driver_x [grid_up [expr {$supply_x + $pad + [rule m1_space]}]]
         set load_x [expr {$driver_x + [dict get $plans row_driver width]}]
 
         # The enable tracks stand over the loads at the pitch of the core's
@@ -304,7 +304,8 @@ namespace eval aketrack {
                 set x [enable_track $nets $net $x0 $pitch]
                 if {$edge eq "pin"} {
                     enable_via2 $x $y
-                    pin m3 0 [expr {$y - $m3_half}] [expr {$x + [rule via2] / 2.0 + [rule m3_via2_enclosure]}] [expr {$y + $m3_half}] $net input
+                    set end [expr {max($x + [rule via2] / 2.0 + [rule m3_via2_enclosure], [grid_up [expr {[rule m3_area] / (2 * $m3_half)}]])}]
+                    pin m3 0 [expr {$y - $m3_half}] $end [expr {$y + $m3_half}] $net input
                 } else {
                     enable_tap $x $y $edge
                 }
