@@ -7,7 +7,7 @@ if {[info exists env(AKETRACK_CORES)]} {
     set cores $env(AKETRACK_CORES)
 }
 foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/precharge.tcl cells/sense_amp.tcl
-              cells/gates.tcl cells/enable_load.tcl tiler/core.tcl tiler/rows.tcl tiler/enable.tcl} {
+              cells/gates.tcl cells/enable_load.tcl tiler/core.tcl tiler/rows.tcl tiler/enable.tcl tiler/core_rows.tcl} {
     source $file
 }
 set loads $aketrack::enable_loads
@@ -30,7 +30,7 @@ if {[catch {
         aketrack::core {*}$core
         lappend cells [lindex $core 0]
     }
-    aketrack::row_periphery
+    set periphery [aketrack::row_periphery]
     lappend cells row_periphery
     foreach count [lsort -integer -unique $loads] {
         aketrack::enable_load $count
@@ -38,6 +38,8 @@ if {[catch {
     }
     aketrack::enable_drivers enable_drivers $loads
     lappend cells enable_drivers
+    aketrack::core_rows core16_rows {*}[lindex $cores 0] $loads $gap $periphery
+    lappend cells core16_rows
 } message]} {
     puts stderr $message
     exit 1

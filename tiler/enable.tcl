@@ -163,10 +163,19 @@ namespace eval aketrack {
         rect m2 [expr {$x - $half}] [expr {$y - $half - [rule via2_m2_end]}] [expr {$x + $half}] [expr {$y + $half + [rule via2_m2_end]}]
     }
 
+    # y in the block of a height y within row j. Even rows are flipped, so
+    # that the top row turns its VDD rail and n-well to the core: a tap on
+    # that edge would stand too near the gate contacts of the core's first row.
+    proc enable_row_y {j height y} {
+        if {$j % 2 == 0} {
+            return [expr {($j + 1) * $height - $y}]
+        }
+        return [expr {$j * $height + $y}]
+    }
+
     # Builds the eight enable line drivers and the cluster select and trim
     # decode, to stand under the core's cluster column. Row j holds the
-    # driver of enable line j, EN0[0] at the bottom, with odd rows flipped as
-    # in the core, so that the top row's VSS rail faces the core.
+    # driver of enable line j, EN0[0] at the bottom.
     proc enable_drivers {name loads} {
         set floor [enable_floor $loads]
         dict with floor {}
@@ -189,7 +198,7 @@ namespace eval aketrack {
 
         # tiles
         for {set j 0} {$j < 8} {incr j} {
-            set flipped [expr {$j % 2}]
+            set flipped [expr {($j + 1) % 2}]
             set y [expr {($j + $flipped) * $row_h}]
             foreach tile [lindex $slots $j] {
                 lassign $tile cell nets x
@@ -215,11 +224,11 @@ namespace eval aketrack {
             if {[llength $row]} {
                 lassign [lindex $row 0] cell nets x
                 dict for {port level} [dict get $plans $cell inputs] {
-                    lappend left [list [dict get $nets $port] [row_y $j $row_h $level] [expr {$column_x + $x}]]
+                    lappend left [list [dict get $nets $port] [enable_row_y $j $row_h $level] [expr {$column_x + $x}]]
                 }
                 lassign [lindex $row end] cell nets x
                 set output [dict get $nets Y]
-                set y [row_y $j $row_h $low]
+                set y [enable_row_y $j $row_h $low]
                 if {$output in $left_nets} {
                     if {$cell ne "logic_inv" || [llength $row] > 1} {
                         error "enable_drivers: $output leaves its tile only on the right, where the column's inputs cannot take it"
@@ -232,7 +241,7 @@ namespace eval aketrack {
             }
             set code [expr {$j % 4 ? "T[expr {$j % 4}]" : "VDD"}]
             foreach port {A B C} net [list "SEL[expr {$j / 4}]" $code WLEN] {
-                lappend right [list $net [row_y $j $row_h [dict get $inputs $port]] $predecode_x]
+                lappend right [list $net [enable_row_y $j $row_h [dict get $inputs $port]] $predecode_x]
             }
         }
 
@@ -246,22 +255,20 @@ namespace eval aketrack {
             set bar_x [expr {$column_x + $x + [dict get [lindex [dict get $plans $cell stages] end] next_x]}]
             set right_edge [expr {$column_x + $x + [dict get $plans $cell width]}]
             lassign [lindex $row 1] second - x
-            set y [row_y $j $row_h [dict get $plans $second inputs A]]
+            set y [enable_row_y $j $row_h [dict get $plans $second inputs A]]
             rect m1 $bar_x [expr {$y - $run}] [expr {$column_x + $x}] [expr {$y + $run}]
 
             # the two n-wells are too close to stand apart
-            set well [row_y $j $row_h [tcl::mathfunc::max [dict get $plans $cell nwell_bottom] [dict get $plans $second nwell_bottom]]]
-            set edge [row_y $j $row_h $row_h]
+            set well [enable_row_y $j $row_h [tcl::mathfunc::max [dict get $plans $cell nwell_bottom] [dict get $plans $second nwell_bottom]]]
+            set edge [enable_row_y $j $row_h $row_h]
             rect nwell $right_edge [expr {min($well, $edge)}] [expr {$column_x + $x}] [expr {max($well, $edge)}]
         }
 
-        # input pins at the left edge in metal 3, in the top row
+        # input pins at the left edge
         set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
-        set m3_pitch [expr {2 * $m3_half + [rule m3_space]}]
-        set pins {}
+        set pins [enable_pins]
         foreach net {WLEN RA[3] TRIM[0] TRIM[1]} {
-            set y [expr {$height - [rule m3_space] - $m3_pitch * ([llength $pins] + 0.5)}]
-            lappend pins [list $net $y]
+            set y [dict get $pins $net]
             if {$net in $left_nets} {
                 lappend left [list $net $y pin]
             } else {
@@ -290,7 +297,7 @@ namespace eval aketrack {
 
                 # The supply's track takes a via on each VDD rail it passes.
                 if {$net eq "VDD"} {
-                    for {set k 1} {$k < 8} {incr k 2} {
+                    for {set k 0} {$k <= 8} {incr k 2} {
                         set y [expr {$k * $row_h}]
                         if {$y > $a && $y < $b} {
                             via1 $x $y
@@ -315,27 +322,30 @@ namespace eval aketrack {
         # link: the predecoder's output to the driver's B, the driver's A to VDD
         set well_low [tcl::mathfunc::max [dict get $predecode nwell_bottom] [dict get $driver nwell_bottom]]
         for {set j 0} {$j < 8} {incr j} {
-            set y_out [row_y $j $row_h $low]
-            set y_b [row_y $j $row_h [dict get $driver_inputs B]]
-            set y_a [row_y $j $row_h [dict get $driver_inputs A]]
-            set y_supply [row_y $j $row_h $row_h]
+            set y_out [enable_row_y $j $row_h $low]
+            set y_b [enable_row_y $j $row_h [dict get $driver_inputs B]]
+            set y_a [enable_row_y $j $row_h [dict get $driver_inputs A]]
+            set y_supply [enable_row_y $j $row_h $row_h]
             enable_tap $output_x $y_out [expr {$predecode_x + [dict get $predecode width]}]
             enable_tap $output_x $y_b $driver_x
             rect m2 [expr {$output_x - $via}] [expr {min($y_out, $y_b) - $via}] [expr {$output_x + $via}] [expr {max($y_out, $y_b) + $via}]
+            # The via to VDD hangs below the rail, so that its pad stays a
+            # spacing inside the row for the core's lines above the top row.
             enable_tap $supply_x $y_a $driver_x
-            via1 $supply_x [row_y $j $row_h [dict get $frame supply_y]]
-            rect m2 [expr {$supply_x - $via}] [expr {min($y_a, $y_supply)}] [expr {$supply_x + $via}] [expr {max($y_a, $y_supply)}]
-            set well [row_y $j $row_h $well_low]
+            set y_via [enable_row_y $j $row_h [expr {$row_h - [rule m2_space] - $via - [rule via1_end]}]]
+            via1 $supply_x $y_via
+            rect m2 [expr {$supply_x - $via}] [expr {min($y_a, $y_via)}] [expr {$supply_x + $via}] [expr {max($y_a, $y_via)}]
+            set well [enable_row_y $j $row_h $well_low]
             rect nwell [expr {$predecode_x + [dict get $predecode width]}] [expr {min($well, $y_supply)}] $driver_x [expr {max($well, $y_supply)}]
         }
 
-        # supply lines over the loads, on every rail
-        set ground_y [dict get $frame ground_y]
-        rect m2 [expr {$ground_x - $line}] $ground_y [expr {$ground_x + $line}] [expr {$height - $ground_y}]
-        rect m2 [expr {$supply_line_x - $line}] $row_h [expr {$supply_line_x + $line}] [expr {7 * $row_h}]
+        # supply lines over the loads, VSS on the odd rails and VDD on the even ones
+        set edge_y [dict get $frame ground_y]
+        rect m2 [expr {$ground_x - $line}] $row_h [expr {$ground_x + $line}] [expr {7 * $row_h}]
+        rect m2 [expr {$supply_line_x - $line}] $edge_y [expr {$supply_line_x + $line}] [expr {$height - $edge_y}]
         for {set k 0} {$k <= 8} {incr k} {
-            set y [expr {min(max($k * $row_h, $ground_y), $height - $ground_y)}]
-            via1 [expr {$k % 2 ? $supply_line_x : $ground_x}] $y
+            set y [expr {min(max($k * $row_h, $edge_y), $height - $edge_y)}]
+            via1 [expr {$k % 2 ? $ground_x : $supply_line_x}] $y
         }
 
         # enable tracks from the top edge down to the metal 3 line of their row
@@ -343,7 +353,7 @@ namespace eval aketrack {
         set half [expr {[rule via2] / 2.0}]
         for {set j 0} {$j < 8} {incr j} {
             set x [lindex $enable_x $j]
-            set y [row_y $j $row_h $m3_y]
+            set y [enable_row_y $j $row_h $m3_y]
             rect m2 [expr {$x - $line}] $y [expr {$x + $line}] $height
 
             # The via stands out from the bundle on the side whose track has
@@ -355,9 +365,24 @@ namespace eval aketrack {
         }
 
         # supply pins on the rails at the left edge
-        pin m1 0 [expr {6 * $row_h - $rail_h}] $pitch [expr {6 * $row_h + $rail_h}] VSS inout ground
-        pin m1 0 [expr {7 * $row_h - $rail_h}] $pitch [expr {7 * $row_h + $rail_h}] VDD inout power
-        return [dict create width $width height $height enable_x $enable_x pins $pins \
-                    vss_y [expr {6 * $row_h}] vdd_y [expr {7 * $row_h}]]
+        foreach net {VSS VDD} key {vss_y vdd_y} use {ground power} {
+            set y [dict get $pins $key]
+            pin m1 0 [expr {$y - $rail_h}] $pitch [expr {$y + $rail_h}] $net inout $use
+        }
+        return [dict create width $width height $height enable_x $enable_x]
+    }
+
+    # Heights of the pins at the left edge: the inputs in metal 3 in the top
+    # row, which holds no decode tile, and the supplies on the rails below it.
+    proc enable_pins {} {
+        set row_h [dict get [gate_frame] height]
+        set m3_pitch [expr {[rule via2] + 2 * [rule m3_via2_enclosure] + [rule m3_space]}]
+        set pins [dict create vss_y [expr {7 * $row_h}] vdd_y [expr {6 * $row_h}]]
+        set i 0
+        foreach net {WLEN RA[3] TRIM[0] TRIM[1]} {
+            dict set pins $net [expr {8 * $row_h - [rule m3_space] - $m3_pitch * ($i + 0.5)}]
+            incr i
+        }
+        return $pins
     }
 }
