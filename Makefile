@@ -4,15 +4,17 @@ BUILD := build
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
 ROW_CELLS := logic_inv logic_nand2 delay_inv predecode row_driver row_periphery
 ROW_GDS := $(ROW_CELLS:%=$(BUILD)/gds/%.gds)
+ENABLE_CELLS := enable_drivers core16_rows
+ENABLE_GDS := $(ENABLE_CELLS:%=$(BUILD)/gds/%.gds)
 
-all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(ROW_GDS) $(BUILD)/netlist/core16.spice $(BUILD)/netlist/core16_rows.spice $(BUILD)/reduced/core16.spice
+all: $(BUILD)/gds/core16.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(ROW_GDS) $(ENABLE_GDS) $(BUILD)/netlist/core16.spice $(BUILD)/netlist/core16_rows.spice $(BUILD)/reduced/core16.spice
 
 $(BUILD)/gds/core16.gds: $(LAYOUT_SOURCES)
 	mkdir -p $(BUILD)
 	AKETRACK_BUILD=$(abspath $(BUILD)) magic -dnull -noconsole -rcfile $(MAGICRC) tiler/build.tcl > $(BUILD)/magic.log 2>&1 || { cat $(BUILD)/magic.log; exit 1; }
 
 # one Magic run writes every cell
-$(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(ROW_GDS): $(BUILD)/gds/core16.gds
+$(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(ROW_GDS) $(ENABLE_GDS): $(BUILD)/gds/core16.gds
 
 $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
 	$(PYTHON) -m aketrack.core_netlist --name core16 --rows 16 --columns 16 --cluster 8 --output $@

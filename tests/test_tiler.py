@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+import klayout.db as db
+
 from aketrack import gds
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -289,3 +291,125 @@ def test_wordline_pins_meet_core16s(built):
     for name, (x, y) in rows.items():
         assert y == pytest.approx(core[name][1], abs=1e-6)
         assert width - x == pytest.approx(core[name][0], abs=1e-6)
+
+
+LOADS = (17, 20, 20, 19, 13, 16, 16, 15)
+LINES = [f"EN{k}[{e}]" for k in range(2) for e in range(4)]
+
+
+def enable_floor(*loads):
+    run = tcl("tests/cases/enable_floor.tcl", *loads)
+    values = {}
+    for line in run.stdout.splitlines():
+        key, value = line.rsplit(" ", 1) if line.startswith("load ") else line.split(" ", 1)
+        values[key] = [float(v) for v in value.split()] if key == "enable_x" else float(value)
+    return run, values
+
+
+@pytest.mark.parametrize("index", [0, 7])
+def test_load_reaches_its_track_from_10_pairs(index):
+    loads = list(LOADS)
+    loads[index] = 10
+    run, floor = enable_floor(*loads)
+    assert run.returncode == 0, run.stderr
+    loads[index] = 9
+    run, floor = enable_floor(*loads)
+    assert run.returncode != 0
+    assert f"a load of 9 pairs on {LINES[index]} is 4.67 um wide and does not reach" in run.stderr
+    assert floor == {}
+
+
+def test_block_width_follows_the_widest_load_in_either_order():
+    run, first = enable_floor(20, 13, 13, 13, 13, 13, 13, 13)
+    assert run.returncode == 0, run.stderr
+    run, last = enable_floor(13, 13, 13, 13, 13, 13, 13, 20)
+    assert run.returncode == 0, run.stderr
+    assert first["width"] == last["width"] == pytest.approx(first["load_x"] + first["load 20"])
+
+
+def test_enable_tracks_keep_the_clamp_strip_pitch():
+    run, floor = enable_floor(*LOADS)
+    assert run.returncode == 0, run.stderr
+    steps = [b - a for a, b in zip(floor["enable_x"], floor["enable_x"][1:])]
+    assert steps == pytest.approx([0.34] * 7)
+
+
+@pytest.mark.parametrize("skip, message", [
+    ("logic_nand2", "enable_drivers: the leaf cell logic_nand2 is not loaded"),
+    ("row_periphery", "core_rows: the cell row_periphery is not built"),
+])
+def test_enable_drivers_without_a_cell_stop_and_write_nothing(tmp_path, skip, message):
+    env = dict(os.environ, AKETRACK_BUILD=str(tmp_path), AKETRACK_SKIP=skip)
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "tests/cases/enable_missing_cell.tcl"],
+                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# labels of a cell as name: (layer, x, y, port), a port being a label over a pin shape
+def cell_labels(layout, cell):
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 5:
+            continue
+        pins = layout.find_layer(info.layer, 16)
+        shapes = layout.cell(cell).shapes(pins) if pins is not None else []
+        boxes = [s.dbox for s in shapes if not s.is_text()]
+        for shape in layout.cell(cell).shapes(index).each():
+            if shape.is_text():
+                point = shape.dtext.trans.disp
+                port = any(box.contains(point) for box in boxes)
+                found[shape.dtext.string] = (info.layer, point.x, point.y, port)
+    return found
+
+
+def placements(layout, top):
+    return {inst.cell.name: inst.dcplx_trans for inst in layout.cell(top).each_inst()}
+
+
+def test_core16_rows_ports_and_labels(built):
+    layout = gds.read(built / "gds" / "core16_rows.gds")
+    found = cell_labels(layout, "core16_rows")
+    ports = {name for name, label in found.items() if label[3]}
+    plain = {name for name, label in found.items() if not label[3]}
+    expected = ({f"BL[{c}]" for c in range(16)} | {f"BLB[{c}]" for c in range(16)}
+                | {"DBL", "RA[0]", "RA[1]", "RA[2]", "RA[3]", "WLEN", "TRIM[0]", "TRIM[1]", "VDD", "VSS", "VSSC0", "VSSC1"})
+    assert ports == expected
+    assert plain == {f"WL[{r}]" for r in range(16)} | set(LINES)
+
+
+def enable_placement(build):
+    layout = gds.read(build / "gds" / "core16_rows.gds")
+    place = placements(layout, "core16_rows")
+    core = cell_labels(layout, "core16")
+    drivers = cell_labels(layout, "enable_drivers")
+    lines_x = []
+    offsets = []
+    for line in LINES:
+        a = place["core16"] * db.DPoint(*core[line][1:3])
+        b = place["enable_drivers"] * db.DPoint(*drivers[line][1:3])
+        lines_x.append(a.x)
+        offsets.append(b.x - a.x)
+    core_foot = (place["core16"] * layout.cell("core16").dbbox()).bottom
+    drivers_top = (place["enable_drivers"] * layout.cell("enable_drivers").dbbox()).top
+    return layout, lines_x, offsets, core_foot - drivers_top
+
+
+def test_enable_drivers_meet_core16_enable_pins(built):
+    layout, lines_x, offsets, gap = enable_placement(built)
+    assert offsets == pytest.approx([0] * 8)
+    assert gap == pytest.approx(0)
+
+
+def test_gap_sets_the_enable_drivers_down_and_the_tracks_cross_it(tmp_path):
+    run = magic("tiler/build.tcl", tmp_path, gap="2.5")
+    assert run.returncode == 0, run.stderr
+    layout, lines_x, offsets, gap = enable_placement(tmp_path)
+    assert offsets == pytest.approx([0] * 8)
+    assert gap == pytest.approx(2.5)
+    metal2 = db.Region(layout.cell("core16_rows").shapes(layout.find_layer(69, 20)))
+    for x in lines_x:
+        track = db.Region(db.DBox(x - 0.07, -2.5, x + 0.07, 0).to_itype(layout.dbu))
+        assert (track - metal2).is_empty()
