@@ -81,11 +81,12 @@ namespace eval aketrack {
         set left_nets {RA[3] TRIM[0] TRIM[1]}
         set right_nets {WLEN}
         foreach row $slots {
-            foreach tile [lrange $row 0 0] {
-                foreach {port net} [lindex $tile 1] {
-                    if {$port ne "Y" && $net ni $left_nets} {
-                        lappend left_nets $net
-                    }
+            if {![llength $row]} {
+                continue
+            }
+            dict for {port net} [lindex $row 0 1] {
+                if {$port ne "Y" && $net ni $left_nets} {
+                    lappend left_nets $net
                 }
             }
         }
@@ -238,6 +239,9 @@ namespace eval aketrack {
                 if {$output in $right_nets} {
                     lappend right [list $output $y [expr {$column_x + $x + [dict get $plans $cell width]}]]
                 }
+                if {$output ni $left_nets && $output ni $right_nets} {
+                    error "enable_drivers: the decode output $output reaches no input"
+                }
             }
             set code [expr {$j % 4 ? "T[expr {$j % 4}]" : "VDD"}]
             foreach port {A B C} net [list "SEL[expr {$j / 4}]" $code WLEN] {
@@ -329,8 +333,10 @@ namespace eval aketrack {
             enable_tap $output_x $y_out [expr {$predecode_x + [dict get $predecode width]}]
             enable_tap $output_x $y_b $driver_x
             rect m2 [expr {$output_x - $via}] [expr {min($y_out, $y_b) - $via}] [expr {$output_x + $via}] [expr {max($y_out, $y_b) + $via}]
-            # The via to VDD hangs below the rail, so that its pad stays a
-            # spacing inside the row for the core's lines above the top row.
+
+            # The via to VDD sits below the rail's centre, so that its pad
+            # keeps a metal 2 spacing from the row's edge, where the core's
+            # bitlines end above the top row.
             enable_tap $supply_x $y_a $driver_x
             set y_via [enable_row_y $j $row_h [expr {$row_h - [rule m2_space] - $via - [rule via1_end]}]]
             via1 $supply_x $y_via
