@@ -6,7 +6,7 @@ import pytest
 
 import klayout.db as db
 
-from aketrack import gds
+from aketrack import core_netlist, gds
 
 ROOT = Path(__file__).resolve().parent.parent
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -418,3 +418,38 @@ def test_gap_sets_the_enable_drivers_down_and_the_tracks_cross_it(tmp_path):
     for x in lines_x:
         track = db.Region(db.DBox(x - 0.07, -2.5, x + 0.07, 0).to_itype(layout.dbu))
         assert (track - metal2).is_empty()
+
+
+@pytest.mark.parametrize("past, fails", [(0, False), (0.005, True)])
+def test_routes_from_the_row_periphery_keep_clear_of_the_enable_drivers(tmp_path, past, fails):
+    env = dict(os.environ, AKETRACK_BUILD=str(tmp_path), AKETRACK_PAST=str(past))
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "tests/cases/core_rows_routes.tcl"],
+                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    if fails:
+        assert run.returncode != 0
+        assert "would come within a metal 3 spacing of the routes from the row periphery's foot" in run.stderr
+        assert list(tmp_path.iterdir()) == []
+    else:
+        assert run.returncode == 0, run.stderr
+        assert (tmp_path / "mag" / "core16_rows.mag").is_file()
+
+
+def test_tiler_loads_match_the_schematic():
+    run = subprocess.run(["tclsh"], input="source tiler/enable.tcl\nputs $aketrack::enable_loads\n", cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert tuple(int(n) for n in run.stdout.split()) == core_netlist.DEFAULT_LOADS
+
+
+# Where the enable drivers reach under the row periphery, nothing of theirs
+# comes within a spacing of its foot, whose first row has its VSS rail there.
+def test_enable_drivers_keep_clear_of_the_row_periphery_foot(built):
+    layout = gds.read(built / "gds" / "core16_rows.gds")
+    place = placements(layout, "core16_rows")
+    foot = (place["row_periphery"] * layout.cell("row_periphery").dbbox()).left
+    drivers = layout.cell("enable_drivers")
+    for layer, space in ((67, 0.17), (68, 0.14), (69, 0.14), (70, 0.3)):
+        index = layout.find_layer(layer, 20)
+        shapes = db.Region(drivers.begin_shapes_rec(index)).transformed(place["enable_drivers"].to_itrans(layout.dbu))
+        near = db.Region(db.DBox(foot, -space, 0, 0).to_itype(layout.dbu))
+        assert (shapes & near).is_empty(), f"layer {layer}"

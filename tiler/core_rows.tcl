@@ -28,8 +28,11 @@ namespace eval aketrack {
         set core_enable [core_enable_x $columns $pitch $clusters]
         set drivers_x [expr {[lindex $core_enable 0] - [lindex [dict get $drivers enable_x] 0]}]
         set drivers_y [expr {-$gap - [dict get $drivers height]}]
-        if {$drivers_x < 0} {
-            error "core_rows: the enable drivers would reach [format %.3f [expr {-$drivers_x}]] um past the core's left edge, under the row periphery's routes"
+        set tracks [dict get $periphery tracks]
+        set route_x [tcl::mathfunc::max {*}[lmap net {WLEN RA[3] VDD VSS} {dict get $tracks $net}]]
+        set clear [expr {$periphery_x + $route_x + $m3_half + [rule m3_space]}]
+        if {$drivers_x < $clear - 1e-6} {
+            error "core_rows: the enable drivers' left edge at [format %.3f $drivers_x] um would come within a metal 3 spacing of the routes from the row periphery's foot, which need it at [format %.3f $clear] um or more"
         }
         new_cell $name
 
@@ -45,7 +48,6 @@ namespace eval aketrack {
         }
 
         # WLEN and RA[3] on metal 3 to the enable drivers' pins
-        set tracks [dict get $periphery tracks]
         set floor [enable_pins]
         foreach net {WLEN RA[3]} {
             set x [expr {$periphery_x + [dict get $tracks $net]}]

@@ -1,7 +1,7 @@
 namespace eval aketrack {
 
     # dummy load pairs on EN0[0..3] and EN1[0..3]
-    variable enable_loads {17 20 20 19 13 16 16 15}
+    variable enable_loads {12 27 27 21 15 25 25 18}
 
     proc enable_check {loads} {
         if {[llength $loads] != 8} {
@@ -210,11 +210,21 @@ namespace eval aketrack {
             place [enable_load_name [lindex $loads $j]] $load_x $y $flipped
         }
 
-        # Rails run through the buses and the link, and VSS over the gap that
-        # the driver leaves at its right edge.
+        # Rails run through the middle bus and the link, and VSS over the gap
+        # that the driver leaves at its right edge. Only the two rails of the
+        # supply pins cross the first bus, which may stand under the row
+        # periphery's foot in the top cell, where its VSS rail runs.
+        set pins [enable_pins]
+        set pin_rails [list [dict get $pins vss_y] [dict get $pins vdd_y]]
         for {set k 0} {$k <= 8} {incr k} {
             set y [expr {$k * $row_h}]
-            rect m1 0 [expr {max(0, $y - $rail_h)}] [expr {$load_x + [rule m1_space]}] [expr {min($height, $y + $rail_h)}]
+            set start $column_x
+            foreach pin_y $pin_rails {
+                if {abs($pin_y - $y) < 1e-6} {
+                    set start 0
+                }
+            }
+            rect m1 $start [expr {max(0, $y - $rail_h)}] [expr {$load_x + [rule m1_space]}] [expr {min($height, $y + $rail_h)}]
         }
 
         # points of each bus as net, y and the edge its wire runs to
@@ -270,7 +280,6 @@ namespace eval aketrack {
 
         # input pins at the left edge
         set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
-        set pins [enable_pins]
         foreach net {WLEN RA[3] TRIM[0] TRIM[1]} {
             set y [dict get $pins $net]
             if {$net in $left_nets} {
