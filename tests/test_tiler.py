@@ -4,16 +4,19 @@ from pathlib import Path
 
 import pytest
 
-from aketrack import gds
+import klayout.db as db
+
+from aketrack import core_netlist, gds
 
 ROOT = Path(__file__).resolve().parent.parent
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def magic(script, build, cores=None):
+def magic(script, build, cores=None, loads=None, gap=None):
     env = dict(os.environ, AKETRACK_BUILD=str(build))
-    if cores is not None:
-        env["AKETRACK_CORES"] = cores
+    for name, value in (("AKETRACK_CORES", cores), ("AKETRACK_LOADS", loads), ("AKETRACK_GAP", gap)):
+        if value is not None:
+            env[name] = value
     return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
 
@@ -61,6 +64,22 @@ def test_missing_leaf_cell_stops_and_writes_nothing(tmp_path):
     run = magic("tests/cases/tiler_missing_cell.tcl", tmp_path)
     assert run.returncode != 0
     assert "the leaf cell strap is not loaded" in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("loads, gap, message", [
+    ("17 20 20 19 13 16 16", None, "need 8 counts, EN0[0] first, got 7"),
+    ("17 20 20 19 13 16 16 15 14", None, "need 8 counts, EN0[0] first, got 9"),
+    ("17 20 20 19 0 16 16 15", None, "at least 1, got '0'"),
+    ("17 20 twenty 19 13 16 16 15", None, "at least 1, got 'twenty'"),
+    (None, "-0.005", "must be zero or more um, got '-0.005'"),
+    (None, "wide", "must be zero or more um, got 'wide'"),
+    (None, "1.002", "off the 0.005 um grid"),
+])
+def test_bad_enable_arguments_stop_and_write_nothing(tmp_path, loads, gap, message):
+    run = magic("tiler/build.tcl", tmp_path, loads=loads, gap=gap)
+    assert run.returncode != 0
+    assert message in run.stderr
     assert list(tmp_path.iterdir()) == []
 
 
@@ -277,3 +296,160 @@ def test_wordline_pins_meet_core16s(built):
     for name, (x, y) in rows.items():
         assert y == pytest.approx(core[name][1], abs=1e-6)
         assert width - x == pytest.approx(core[name][0], abs=1e-6)
+
+
+LOADS = (17, 20, 20, 19, 13, 16, 16, 15)
+LINES = [f"EN{k}[{e}]" for k in range(2) for e in range(4)]
+
+
+def enable_floor(*loads):
+    run = tcl("tests/cases/enable_floor.tcl", *loads)
+    values = {}
+    for line in run.stdout.splitlines():
+        key, value = line.rsplit(" ", 1) if line.startswith("load ") else line.split(" ", 1)
+        values[key] = [float(v) for v in value.split()] if key == "enable_x" else float(value)
+    return run, values
+
+
+@pytest.mark.parametrize("index", [0, 7])
+def test_load_reaches_its_track_from_10_pairs(index):
+    loads = list(LOADS)
+    loads[index] = 10
+    run, floor = enable_floor(*loads)
+    assert run.returncode == 0, run.stderr
+    loads[index] = 9
+    run, floor = enable_floor(*loads)
+    assert run.returncode != 0
+    assert f"a load of 9 pairs on {LINES[index]} is 4.67 um wide and does not reach" in run.stderr
+    assert floor == {}
+
+
+def test_block_width_follows_the_widest_load_in_either_order():
+    run, first = enable_floor(20, 13, 13, 13, 13, 13, 13, 13)
+    assert run.returncode == 0, run.stderr
+    run, last = enable_floor(13, 13, 13, 13, 13, 13, 13, 20)
+    assert run.returncode == 0, run.stderr
+    assert first["width"] == last["width"] == pytest.approx(first["load_x"] + first["load 20"])
+
+
+def test_enable_tracks_keep_the_clamp_strip_pitch():
+    run, floor = enable_floor(*LOADS)
+    assert run.returncode == 0, run.stderr
+    steps = [b - a for a, b in zip(floor["enable_x"], floor["enable_x"][1:])]
+    assert steps == pytest.approx([0.34] * 7)
+
+
+@pytest.mark.parametrize("skip, message", [
+    ("logic_nand2", "enable_drivers: the leaf cell logic_nand2 is not loaded"),
+    ("row_periphery", "core_rows: the cell row_periphery is not built"),
+])
+def test_enable_drivers_without_a_cell_stop_and_write_nothing(tmp_path, skip, message):
+    env = dict(os.environ, AKETRACK_BUILD=str(tmp_path), AKETRACK_SKIP=skip)
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "tests/cases/enable_missing_cell.tcl"],
+                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# labels of a cell as name: (layer, x, y, port), a port being a label over a pin shape
+def cell_labels(layout, cell):
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 5:
+            continue
+        pins = layout.find_layer(info.layer, 16)
+        shapes = layout.cell(cell).shapes(pins) if pins is not None else []
+        boxes = [s.dbox for s in shapes if not s.is_text()]
+        for shape in layout.cell(cell).shapes(index).each():
+            if shape.is_text():
+                point = shape.dtext.trans.disp
+                port = any(box.contains(point) for box in boxes)
+                found[shape.dtext.string] = (info.layer, point.x, point.y, port)
+    return found
+
+
+def placements(layout, top):
+    return {inst.cell.name: inst.dcplx_trans for inst in layout.cell(top).each_inst()}
+
+
+def test_core16_rows_ports_and_labels(built):
+    layout = gds.read(built / "gds" / "core16_rows.gds")
+    found = cell_labels(layout, "core16_rows")
+    ports = {name for name, label in found.items() if label[3]}
+    plain = {name for name, label in found.items() if not label[3]}
+    expected = ({f"BL[{c}]" for c in range(16)} | {f"BLB[{c}]" for c in range(16)}
+                | {"DBL", "RA[0]", "RA[1]", "RA[2]", "RA[3]", "WLEN", "TRIM[0]", "TRIM[1]", "VDD", "VSS", "VSSC0", "VSSC1"})
+    assert ports == expected
+    assert plain == {f"WL[{r}]" for r in range(16)} | set(LINES)
+
+
+def enable_placement(build):
+    layout = gds.read(build / "gds" / "core16_rows.gds")
+    place = placements(layout, "core16_rows")
+    core = cell_labels(layout, "core16")
+    drivers = cell_labels(layout, "enable_drivers")
+    lines_x = []
+    offsets = []
+    for line in LINES:
+        a = place["core16"] * db.DPoint(*core[line][1:3])
+        b = place["enable_drivers"] * db.DPoint(*drivers[line][1:3])
+        lines_x.append(a.x)
+        offsets.append(b.x - a.x)
+    core_foot = (place["core16"] * layout.cell("core16").dbbox()).bottom
+    drivers_top = (place["enable_drivers"] * layout.cell("enable_drivers").dbbox()).top
+    return layout, lines_x, offsets, core_foot - drivers_top
+
+
+def test_enable_drivers_meet_core16_enable_pins(built):
+    layout, lines_x, offsets, gap = enable_placement(built)
+    assert offsets == pytest.approx([0] * 8)
+    assert gap == pytest.approx(0)
+
+
+def test_gap_sets_the_enable_drivers_down_and_the_tracks_cross_it(tmp_path):
+    run = magic("tiler/build.tcl", tmp_path, gap="2.5")
+    assert run.returncode == 0, run.stderr
+    layout, lines_x, offsets, gap = enable_placement(tmp_path)
+    assert offsets == pytest.approx([0] * 8)
+    assert gap == pytest.approx(2.5)
+    metal2 = db.Region(layout.cell("core16_rows").shapes(layout.find_layer(69, 20)))
+    for x in lines_x:
+        track = db.Region(db.DBox(x - 0.07, -2.5, x + 0.07, 0).to_itype(layout.dbu))
+        assert (track - metal2).is_empty()
+
+
+@pytest.mark.parametrize("past, fails", [(0, False), (0.005, True)])
+def test_routes_from_the_row_periphery_keep_clear_of_the_enable_drivers(tmp_path, past, fails):
+    env = dict(os.environ, AKETRACK_BUILD=str(tmp_path), AKETRACK_PAST=str(past))
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "tests/cases/core_rows_routes.tcl"],
+                         cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    if fails:
+        assert run.returncode != 0
+        assert "would come within a metal 3 spacing of the routes from the row periphery's foot" in run.stderr
+        assert list(tmp_path.iterdir()) == []
+    else:
+        assert run.returncode == 0, run.stderr
+        assert (tmp_path / "mag" / "core16_rows.mag").is_file()
+
+
+def test_tiler_loads_match_the_schematic():
+    run = subprocess.run(["tclsh"], input="source tiler/enable.tcl\nputs $aketrack::enable_loads\n", cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert tuple(int(n) for n in run.stdout.split()) == core_netlist.DEFAULT_LOADS
+
+
+# Where the enable drivers reach under the row periphery, nothing of theirs
+# comes within a spacing of its foot, whose first row has its VSS rail there.
+def test_enable_drivers_keep_clear_of_the_row_periphery_foot(built):
+    layout = gds.read(built / "gds" / "core16_rows.gds")
+    place = placements(layout, "core16_rows")
+    foot = (place["row_periphery"] * layout.cell("row_periphery").dbbox()).left
+    drivers = layout.cell("enable_drivers")
+    for layer, space in ((67, 0.17), (68, 0.14), (69, 0.14), (70, 0.3)):
+        index = layout.find_layer(layer, 20)
+        shapes = db.Region(drivers.begin_shapes_rec(index)).transformed(place["enable_drivers"].to_itrans(layout.dbu))
+        near = db.Region(db.DBox(foot, -space, 0, 0).to_itype(layout.dbu))
+        assert (shapes & near).is_empty(), f"layer {layer}"
