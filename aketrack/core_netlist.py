@@ -3,12 +3,12 @@ import sys
 from pathlib import Path
 
 LEAVES = ("bitcell", "trackcell", "clamp", "strap")
-PERIPHERY_LEAVES = ("logic_inv", "logic_nand2", "delay_inv", "predecode", "row_driver", "load_pair")
+PERIPHERY_LEAVES = ("logic_inv", "logic_nand2", "delay_inv", "buffer_inv", "predecode", "row_driver", "load_pair")
 DEFAULT_GROUPS = (0, 1, 0, 2, 0, 3, 0, 3)
 
 # dummy load pairs on EN0[0..3] and EN1[0..3]
 DEFAULT_LOADS = (12, 27, 27, 21, 15, 25, 25, 18)
-DELAY_STAGES = 2
+DELAY_PAIRS = 1
 ADDRESS_BITS = 4
 
 
@@ -78,9 +78,12 @@ def row_periphery(rows):
     for i in range(ADDRESS_BITS):
         lines.append(f"xa{i} RA[{i}] RAB[{i}] VDD VSS logic_inv")
 
-    chain = ["WLEN"] + [f"D{n}" for n in range(1, DELAY_STAGES)] + ["WLEND"]
-    for n in range(DELAY_STAGES):
-        lines.append(f"xd{n} {chain[n]} {chain[n + 1]} VDD VSS delay_inv")
+    # each pair of the delay stage is a copy of the detector and a buffer,
+    # so that the last drives the predecoders' enable line quickly both ways
+    chain = ["WLEN"] + [f"D{n}" for n in range(1, 2 * DELAY_PAIRS)] + ["WLEND"]
+    for n in range(2 * DELAY_PAIRS):
+        cell = "buffer_inv" if n % 2 else "delay_inv"
+        lines.append(f"xd{n} {chain[n]} {chain[n + 1]} VDD VSS {cell}")
 
     def bit(line, index):
         return f"RA[{index}]" if line else f"RAB[{index}]"
@@ -96,8 +99,10 @@ def row_periphery(rows):
 
 
 # Cluster k's group e is on for code c when e <= c (T0 is VDD), and only in
-# the cluster that A[3] selects. Each enable path is a copy of the gated
-# predecoder and the row driver, so that it lacks only the delay stage.
+# the cluster that A[3] selects. Each cluster has one gated predecoder that
+# drives the NAND2 inputs of its four enable drivers, as PA[i] does those
+# of four rows, and the thermometer bits stand where PB does, so that the
+# enable path lacks only the delay stage.
 def enable_drivers(clusters, loads):
     if clusters != 2:
         raise CoreError(f"the cluster select decodes RA[3] into 2 clusters, not {clusters}")
@@ -115,10 +120,10 @@ def enable_drivers(clusters, loads):
              "xt3 T3B T3 VDD VSS logic_inv"]
     codes = ["VDD", "T1", "T2", "T3"]
     for k in range(clusters):
+        lines.append(f"xg{k} SEL{k} VDD WLEN G{k} VDD VSS predecode")
         for e in range(4):
             line = f"EN{k}[{e}]"
-            lines.append(f"xg{k}{e} SEL{k} {codes[e]} WLEN G{k}{e} VDD VSS predecode")
-            lines.append(f"xe{k}{e} VDD G{k}{e} {line} VDD VSS row_driver")
+            lines.append(f"xe{k}{e} {codes[e]} G{k} {line} VDD VSS row_driver")
             for n in range(loads[4 * k + e]):
                 lines.append(f"xl{k}{e}n{n} {line} VDD VSS load_pair")
     lines.append(".ends enable_drivers")

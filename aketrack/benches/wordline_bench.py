@@ -128,11 +128,13 @@ def network(body):
     return Network(wires, gates, drains)
 
 
+# The extraction writes the names of inner nets in lower case.
 def net_nodes(net, name):
-    if name not in net.wires and name not in net.gates:
-        raise BenchError(f"the netlist has no node named {name}")
-    seen = {name}
-    todo = [name]
+    named = sorted({n for n in list(net.wires) + list(net.gates) if n.lower() == name.lower()})
+    if len(named) != 1:
+        raise BenchError(f"the netlist has {len(named)} nodes named {name}, not one")
+    seen = set(named)
+    todo = list(named)
     while todo:
         node = todo.pop()
         for other, _ in net.wires.get(node, ()):
