@@ -67,7 +67,11 @@ namespace eval aketrack {
         return $p
     }
 
+    # A load of no pairs has no tile.
     proc enable_load_width {pairs} {
+        if {[string is integer -strict $pairs] && $pairs == 0} {
+            return 0
+        }
         return [dict get [enable_load_geometry $pairs] width]
     }
 

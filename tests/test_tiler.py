@@ -70,8 +70,9 @@ def test_missing_leaf_cell_stops_and_writes_nothing(tmp_path):
 @pytest.mark.parametrize("loads, gap, message", [
     ("17 20 20 19 13 16 16", None, "need 8 counts, EN0[0] first, got 7"),
     ("17 20 20 19 13 16 16 15 14", None, "need 8 counts, EN0[0] first, got 9"),
-    ("17 20 20 19 0 16 16 15", None, "at least 1, got '0'"),
-    ("17 20 twenty 19 13 16 16 15", None, "at least 1, got 'twenty'"),
+    ("17 20 20 19 -1 16 16 15", None, "zero or more, got '-1'"),
+    ("17 20 twenty 19 13 16 16 15", None, "zero or more, got 'twenty'"),
+    ("17 20 20 19 1.5 16 16 15", None, "zero or more, got '1.5'"),
     (None, "-0.005", "must be zero or more um, got '-0.005'"),
     (None, "wide", "must be zero or more um, got 'wide'"),
     (None, "1.002", "off the 0.005 um grid"),
@@ -307,20 +308,21 @@ def enable_floor(*loads):
     values = {}
     for line in run.stdout.splitlines():
         key, value = line.rsplit(" ", 1) if line.startswith("load ") else line.split(" ", 1)
-        values[key] = [float(v) for v in value.split()] if key == "enable_x" else float(value)
+        values[key] = [float(v) for v in value.split()] if key in ("enable_x", "enable_y") else float(value)
     return run, values
 
 
 @pytest.mark.parametrize("index", [0, 7])
-def test_load_reaches_its_track_from_10_pairs(index):
+def test_load_of_no_pairs_builds_and_one_below_stops(index):
     loads = list(LOADS)
-    loads[index] = 10
+    loads[index] = 0
     run, floor = enable_floor(*loads)
     assert run.returncode == 0, run.stderr
-    loads[index] = 9
+    assert floor["load 0"] == 0
+    loads[index] = -1
     run, floor = enable_floor(*loads)
     assert run.returncode != 0
-    assert f"a load of 9 pairs on {LINES[index]} is 4.67 um wide and does not reach" in run.stderr
+    assert "a dummy load count must be a whole number of pairs, zero or more, got '-1'" in run.stderr
     assert floor == {}
 
 
@@ -332,11 +334,65 @@ def test_block_width_follows_the_widest_load_in_either_order():
     assert first["width"] == last["width"] == pytest.approx(first["load_x"] + first["load 20"])
 
 
+# The rails run on to the supply lines, so loads that stop short of them,
+# or none at all, leave the block as wide as its rails.
+@pytest.mark.parametrize("loads", [(0,) * 8, (1, 0, 0, 0, 0, 0, 0, 2), (2, 0, 0, 0, 0, 0, 0, 1)])
+def test_short_loads_leave_the_block_as_wide_as_its_rails(loads):
+    run, floor = enable_floor(*loads)
+    assert run.returncode == 0, run.stderr
+    assert floor["width"] == floor["rail_end"]
+    assert floor["rail_end"] > floor["supply_line_x"] > floor["ground_x"] > floor["enable_x"][-1]
+    assert floor["load_x"] + max(floor[f"load {n}"] for n in set(loads)) < floor["rail_end"]
+
+
 def test_enable_tracks_keep_the_clamp_strip_pitch():
     run, floor = enable_floor(*LOADS)
     assert run.returncode == 0, run.stderr
     steps = [b - a for a, b in zip(floor["enable_x"], floor["enable_x"][1:])]
     assert steps == pytest.approx([0.34] * 7)
+
+
+def enable_column(*rows):
+    run = tcl("tests/cases/enable_column.tcl", *[v for row in rows for v in row])
+    tracks = {}
+    for line in run.stdout.splitlines():
+        side, net, track = line.split()
+        tracks[(side, net)] = int(track)
+    return run, tracks
+
+
+# G0 serves rows 0 to 3 and G1 rows 4 to 7, and each cluster's predecoder
+# stands among its own rows, so the two share a track of the drivers' bus.
+def test_cluster_lines_share_a_track_of_the_drivers_bus():
+    run, tracks = enable_column()
+    assert run.returncode == 0, run.stderr
+    right = {net: track for (side, net), track in tracks.items() if side == "right"}
+    assert sorted(right) == ["G0", "G1", "T1", "T2", "T3", "VDD"]
+    assert right["G0"] == right["G1"]
+    assert len(set(right.values())) == 5
+
+
+def test_predecoder_in_the_other_clusters_rows_takes_a_track_of_its_own():
+    predecoder = "{predecode {A SEL1 B VDD C WLEN Y G1}}"
+    nand = "{logic_nand2 {A TB0 B TB1 Y T1}}"
+    run, tracks = enable_column(("2", predecoder), ("6", nand))
+    assert run.returncode == 0, run.stderr
+    assert tracks[("right", "G0")] != tracks[("right", "G1")]
+
+
+@pytest.mark.parametrize("row, tiles, message", [
+    ("5", "{logic_nand2 {A RA[3] B VDD Y SEL0}}", "SEL0 leaves its tile only on the right"),
+    ("3", "{logic_inv {A TRIM[1] Y TB1}} {logic_inv {A TB0 Y T2}}", "logic_inv takes TB0, which the tile beside it does not drive"),
+    ("4", "{logic_nand2 {A TRIM[0] B TRIM[1] Y T3}} {logic_inv {A T3 Y T3B}}", "T3 is wanted by the drivers, and a tile beside it stands in the way"),
+    ("0", "{logic_inv {A TRIM[0] Y TB0}} {logic_inv {A TB0 Y TB0B}}", "the decode output TB0B reaches no input"),
+    ("2", "{logic_nand2 {A TB0 B TB2 Y T1}}", "nothing drives TB2"),
+    ("7", "{}", "nothing drives SEL1"),
+])
+def test_column_that_cannot_be_wired_stops(row, tiles, message):
+    run, tracks = enable_column((row, tiles))
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert tracks == {}
 
 
 @pytest.mark.parametrize("skip, message", [
@@ -418,6 +474,27 @@ def test_gap_sets_the_enable_drivers_down_and_the_tracks_cross_it(tmp_path):
     for x in lines_x:
         track = db.Region(db.DBox(x - 0.07, -2.5, x + 0.07, 0).to_itype(layout.dbu))
         assert (track - metal2).is_empty()
+
+
+# Where a load stops short of its enable track, or there is none, the
+# line's metal 3 runs on from the driver to the via on its track.
+@pytest.mark.parametrize("loads", ["0 0 0 0 0 0 0 0", "0 1 27 0 15 25 1 0"])
+def test_enable_lines_run_on_to_their_tracks_past_short_loads(tmp_path, loads):
+    run = magic("tiler/build.tcl", tmp_path, loads=loads)
+    assert run.returncode == 0, run.stderr
+    counts = [int(n) for n in loads.split()]
+    layout = gds.read(tmp_path / "gds" / "enable_drivers.gds")
+    top = layout.cell("enable_drivers")
+    children = {inst.cell.name for inst in top.each_inst()}
+    assert {name for name in children if name.startswith("enable_load")} == {f"enable_load_{n}" for n in counts if n}
+    run, floor = enable_floor(*counts)
+    assert run.returncode == 0, run.stderr
+    metal3 = db.Region(top.begin_shapes_rec(layout.find_layer(70, 20))).merged()
+    via2 = db.Region(top.begin_shapes_rec(layout.find_layer(69, 44)))
+    for x, y in zip(floor["enable_x"], floor["enable_y"]):
+        line = db.Region(db.DBox(floor["load_x"] - 0.1, y - 0.1, x + 0.2, y + 0.1).to_itype(layout.dbu))
+        assert (line - metal3).is_empty()
+        assert not (via2 & db.Region(db.DBox(x, y - 0.01, x + 0.14, y + 0.01).to_itype(layout.dbu))).is_empty()
 
 
 @pytest.mark.parametrize("past, fails", [(0, False), (0.005, True)])

@@ -33,8 +33,10 @@ if {[catch {
     set periphery [aketrack::row_periphery]
     lappend cells row_periphery
     foreach count [lsort -integer -unique $loads] {
-        aketrack::enable_load $count
-        lappend cells [aketrack::enable_load_name $count]
+        if {$count > 0} {
+            aketrack::enable_load $count
+            lappend cells [aketrack::enable_load_name $count]
+        }
     }
     aketrack::enable_drivers enable_drivers $loads
     lappend cells enable_drivers

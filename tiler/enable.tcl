@@ -8,8 +8,8 @@ namespace eval aketrack {
             error "enable_drivers: the dummy loads need 8 counts, EN0\[0\] first, got [llength $loads]"
         }
         foreach count $loads {
-            if {![string is integer -strict $count] || $count < 1} {
-                error "enable_drivers: a dummy load count must be a whole number of pairs of at least 1, got '$count'"
+            if {![string is integer -strict $count] || $count < 0} {
+                error "enable_drivers: a dummy load count must be a whole number of pairs, zero or more, got '$count'"
             }
         }
     }
@@ -28,87 +28,166 @@ namespace eval aketrack {
         return "EN[expr {$j / 4}]\[[expr {$j % 4}]\]"
     }
 
-    # Decode tiles beside each driver row, bottom row first, each as its cell
-    # and the net on each port. The NAND of code 3 has its inverter beside
-    # it in the same row, because a NAND's output leaves only on its right,
-    # while the inputs of the column come from the left.
-    proc enable_decode {} {
+    # Net on each input of the driver of enable line j. The first group of
+    # a cluster is always on, and the others take their thermometer bit.
+    proc enable_driver_nets {j} {
+        set group [expr {$j % 4}]
+        return [dict create A [expr {$group ? "T$group" : "VDD"}] B "G[expr {$j / 4}]"]
+    }
+
+    # Tiles of the column, bottom row first, each as its cell and the net on
+    # each port. Each cluster's predecoder stands among the rows of its own
+    # four drivers, so that G0 and G1 can share a track. A second tile in a
+    # row takes the first one's output.
+    proc enable_column {} {
         return [list \
             [list [list logic_inv [dict create A "TRIM\[0\]" Y TB0]]] \
-            [list [list logic_inv [dict create A "TRIM\[1\]" Y TB1]]] \
+            [list [list predecode [dict create A SEL0 B VDD C WLEN Y G0]]] \
             [list [list logic_nand2 [dict create A TB0 B TB1 Y T1]]] \
-            [list [list logic_inv [dict create A TB1 Y T2]]] \
+            [list [list logic_inv [dict create A "TRIM\[1\]" Y TB1]] \
+                  [list logic_inv [dict create A TB1 Y T2]]] \
             [list [list logic_nand2 [dict create A "TRIM\[0\]" B "TRIM\[1\]" Y T3B]] \
                   [list logic_inv [dict create A T3B Y T3]]] \
             [list [list logic_inv [dict create A "RA\[3\]" Y SEL0]]] \
-            [list [list logic_inv [dict create A SEL0 Y SEL1]]] \
-            {}]
+            [list [list predecode [dict create A SEL1 B VDD C WLEN Y G1]]] \
+            [list [list logic_inv [dict create A SEL0 Y SEL1]]]]
     }
 
-    # Floor of the block, as x of its columns from the left edge and the
-    # tracks of its two buses. From the left: the bus of the decode inputs,
-    # the decode column, the bus of the predecoder inputs, then in each
-    # driver row the predecoder, the link to the driver, the driver and the
-    # dummy load, whose enable line a metal 2 track takes up to the core.
+    # Only a single inverter's output bar runs to both edges of its tile.
+    proc enable_output_left {plan} {
+        set stages [dict get $plan stages]
+        return [expr {[llength $stages] == 1 && [dict get [lindex $stages 0] kind] eq "inv"}]
+    }
+
+    # Floor of the block. From the left: the bus of the column's inputs, the
+    # column of decode tiles and predecoders, the bus of the drivers' inputs,
+    # the drivers, and the dummy loads, over which the enable lines turn up
+    # to the core on metal 2 tracks. Each bus point is a net, its y, and
+    # what the run from its track reaches: a tile's edge at an offset from
+    # the column's left edge, the drivers' left edge, a pin, or nothing
+    # beyond the via on a rail.
     proc enable_floor {loads} {
         enable_check $loads
         set f [gate_frame]
+        set row_h [dict get $f height]
+        set low [dict get $f low]
         set via [expr {[rule via1] / 2.0}]
         set pad [expr {$via + [rule via1_end]}]
         set pitch [expr {2 * $pad + [rule m1_space]}]
-        set decode [enable_decode]
         set plans [dict create]
         foreach cell {logic_inv logic_nand2 predecode row_driver} {
             dict set plans $cell [gate_plan $cell]
         }
         set joint [grid_up [expr {2 * [rule m1_space]}]]
+        set pins [enable_pins]
 
-        # decode tiles of each row, their x in the column and the row's width
+        # Tiles of each row, their x in the column and the column's width.
+        # Second tiles stand at one x in every row, so that where two rows
+        # share a VDD rail, a tile's n-tap faces the other's n-tap and not
+        # its p-diffusion, which would leave implant slivers between them.
         set column_w 0
+        set second_x 0
+        foreach row [enable_column] {
+            if {[llength $row] > 1} {
+                set second_x [expr {max($second_x, [dict get $plans [lindex $row 0 0] width] + $joint)}]
+            }
+        }
         set slots {}
-        foreach row $decode {
-            set x 0
+        foreach row [enable_column] {
             set placed {}
-            foreach tile $row {
+            foreach tile $row x [list 0 $second_x] {
+                if {$tile eq ""} {
+                    break
+                }
                 lappend placed [list {*}$tile $x]
-                set x [expr {$x + [dict get $plans [lindex $tile 0] width] + $joint}]
+                set column_w [expr {max($column_w, $x + [dict get $plans [lindex $tile 0] width])}]
             }
             lappend slots $placed
-            set column_w [expr {max($column_w, $x - $joint)}]
         }
 
-        # nets that the column takes from the left and that the predecoders take
-        set left_nets {RA[3] TRIM[0] TRIM[1]}
-        set right_nets {WLEN}
-        foreach row $slots {
-            if {![llength $row]} {
-                continue
-            }
-            dict for {port net} [lindex $row 0 1] {
-                if {$port ne "Y" && $net ni $left_nets} {
-                    lappend left_nets $net
-                }
-            }
+        # inputs: the pins and the column's first tiles on the left, the drivers on the right
+        set left {}
+        set right {}
+        foreach net {WLEN RA[3] TRIM[0] TRIM[1]} {
+            lappend left [list $net [dict get $pins $net] pin 0]
         }
+        set driver_inputs [dict get $plans row_driver inputs]
         for {set j 0} {$j < 8} {incr j} {
-            foreach net [list "SEL[expr {$j / 4}]" [expr {$j % 4 ? "T[expr {$j % 4}]" : "VDD"}]] {
-                if {$net ni $right_nets} {
-                    lappend right_nets $net
+            dict for {port net} [enable_driver_nets $j] {
+                lappend right [list $net [enable_row_y $j $row_h [dict get $driver_inputs $port]] driver 0]
+            }
+            set row [lindex $slots $j]
+            for {set i 0} {$i < [llength $row]} {incr i} {
+                lassign [lindex $row $i] cell nets x
+                dict for {port level} [dict get $plans $cell inputs] {
+                    set net [dict get $nets $port]
+                    if {$i == 0} {
+                        lappend left [list $net [enable_row_y $j $row_h $level] column $x]
+                    } elseif {$net ne [dict get [lindex $row [expr {$i - 1}] 1] Y]} {
+                        error "enable_drivers: $cell takes $net, which the tile beside it does not drive"
+                    }
+                }
+            }
+        }
+        set left_nets [lsort -unique [lmap point $left {lindex $point 0}]]
+        set right_nets [lsort -unique [lmap point $right {lindex $point 0}]]
+
+        # every input has a source
+        set driven {VDD WLEN RA[3] TRIM[0] TRIM[1]}
+        foreach row $slots {
+            foreach tile $row {
+                lappend driven [dict get [lindex $tile 1] Y]
+            }
+        }
+        foreach net [concat $left_nets $right_nets] {
+            if {$net ni $driven} {
+                error "enable_drivers: nothing drives $net"
+            }
+        }
+
+        # outputs, each to the inputs that take it
+        for {set j 0} {$j < 8} {incr j} {
+            set row [lindex $slots $j]
+            set last [expr {[llength $row] - 1}]
+            for {set i 0} {$i <= $last} {incr i} {
+                lassign [lindex $row $i] cell nets x
+                set plan [dict get $plans $cell]
+                set output [dict get $nets Y]
+                set y [enable_row_y $j $row_h $low]
+                set taken [expr {$i < $last}]
+                if {$output in $left_nets} {
+                    if {$i > 0 || ![enable_output_left $plan]} {
+                        error "enable_drivers: $output leaves its tile only on the right, where the column's inputs cannot take it"
+                    }
+                    lappend left [list $output $y column $x]
+                    set taken 1
+                }
+                if {$output in $right_nets} {
+                    if {$i < $last} {
+                        error "enable_drivers: $output is wanted by the drivers, and a tile beside it stands in the way"
+                    }
+                    lappend right [list $output $y column [expr {$x + [dict get $plan width]}]]
+                    set taken 1
+                }
+                if {!$taken} {
+                    error "enable_drivers: the decode output $output reaches no input"
                 }
             }
         }
 
-        set left_w [expr {[llength $left_nets] * $pitch + [rule m1_space]}]
-        set column_x $left_w
-        set right_x [expr {$column_x + $column_w}]
-        set predecode_x [grid_up [expr {$right_x + [llength $right_nets] * $pitch + [rule m1_space]}]]
-        set predecode_w [dict get $plans predecode width]
+        # The predecoders' VDD input takes the supply from the rail of the
+        # VDD pin, the one VDD rail that crosses the first bus.
+        if {"VDD" in $left_nets} {
+            lappend left [list VDD [dict get $pins vdd_y] rail 0]
+        }
 
-        # The link takes the predecoder's output up to the driver's B and the
-        # driver's A up to VDD, on two metal 2 jumpers a bus pitch apart.
-        set output_x [expr {$predecode_x + $predecode_w + [rule m1_space] + $pad}]
-        set supply_x [expr {$output_x + $pitch}]
-        set driver_x [grid_up [expr {$supply_x + $pad + [rule m1_space]}]]
+        # Lines whose spans keep a via pad and a spacing apart share a track.
+        set gap [expr {2 * max($pad, [rule via2] / 2.0 + [rule via2_m2_end]) + [rule m2_space]}]
+        lassign [rows_tracks [rows_spans $left {}] $gap] left_tracks left_count
+        lassign [rows_tracks [rows_spans $right {}] $gap] right_tracks right_count
+        set column_x [expr {$left_count * $pitch + [rule m1_space]}]
+        set right_x [expr {$column_x + $column_w}]
+        set driver_x [grid_up [expr {$right_x + $right_count * $pitch + [rule m1_space]}]]
         set load_x [expr {$driver_x + [dict get $plans row_driver width]}]
 
         # The enable tracks stand over the loads at the pitch of the core's
@@ -128,26 +207,20 @@ namespace eval aketrack {
         set ground_x [expr {$data_middle - $pitch / 2.0}]
         set supply_line_x [expr {$data_middle + $pitch / 2.0}]
 
-        # every load reaches the enable track of its row and both supply lines
-        set reach [expr {max($supply_line_x + $pad, [lindex $enable_x end] + [rule via2] / 2.0 + [rule m3_via2_enclosure] + $line)}]
-        foreach count $loads j {0 1 2 3 4 5 6 7} {
-            set width [enable_load_width $count]
-            if {$load_x + $width < $reach} {
-                error "enable_drivers: a load of $count pairs on [enable_line $j] is $width um wide and does not reach its enable track and the supply lines, [format %.3f [expr {$reach - $load_x}]] um from its left edge"
-            }
-        }
-
-        set width [tcl::mathfunc::max {*}[lmap count $loads {expr {$load_x + [enable_load_width $count]}}]]
-        return [dict create frame $f plans $plans slots $slots left_nets $left_nets right_nets $right_nets \
-                    pitch $pitch column_x $column_x right_x $right_x predecode_x $predecode_x \
-                    output_x $output_x supply_x $supply_x driver_x $driver_x load_x $load_x \
+        # The rails run on to the supply lines whatever the loads, which
+        # join each row's rails to the others.
+        set rail_end [grid_up [expr {$supply_line_x + $pad}]]
+        set width [tcl::mathfunc::max $rail_end {*}[lmap count $loads {expr {$load_x + [enable_load_width $count]}}]]
+        return [dict create frame $f plans $plans slots $slots left $left right $right \
+                    left_tracks $left_tracks right_tracks $right_tracks pitch $pitch \
+                    column_x $column_x right_x $right_x driver_x $driver_x load_x $load_x \
                     enable_x $enable_x ground_x $ground_x supply_line_x $supply_line_x \
-                    width $width height [expr {8 * [dict get $f height]}]]
+                    rail_end $rail_end width $width height [expr {8 * $row_h}]]
     }
 
-    # x of the track of a net in a bus that starts at x0
-    proc enable_track {nets net x0 pitch} {
-        return [expr {$x0 + [rule m1_space] / 2.0 + ([lsearch -exact $nets $net] + 0.5) * $pitch}]
+    # x of a track of a bus that starts at x0
+    proc enable_track {x0 track pitch} {
+        return [expr {$x0 + [rule m1_space] / 2.0 + ($track + 0.5) * $pitch}]
     }
 
     # via from a metal 2 track down to a metal 1 wire that runs to a tile's edge
@@ -174,9 +247,10 @@ namespace eval aketrack {
         return [expr {$j * $height + $y}]
     }
 
-    # Builds the eight enable line drivers and the cluster select and trim
-    # decode, to stand under the core's cluster column. Row j holds the
-    # driver of enable line j, EN0[0] at the bottom.
+    # Builds the eight enable line drivers with the cluster select, the trim
+    # decode and each cluster's gated predecoder, to stand under the core's
+    # cluster column. Row j holds the driver of enable line j, EN0[0] at the
+    # bottom, and its dummy load unless the load has no pairs.
     proc enable_drivers {name loads} {
         set floor [enable_floor $loads]
         dict with floor {}
@@ -191,10 +265,7 @@ namespace eval aketrack {
         set via [expr {[rule via1] / 2.0}]
         set line [expr {[rule m2_width] / 2.0}]
         set run [expr {[rule contact] / 2.0 + [rule m1_mcon_enclosure]}]
-        set predecode [dict get $plans predecode]
-        set driver [dict get $plans row_driver]
-        set inputs [dict get $predecode inputs]
-        set driver_inputs [dict get $driver inputs]
+        set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
         new_cell $name
 
         # tiles
@@ -205,15 +276,16 @@ namespace eval aketrack {
                 lassign $tile cell nets x
                 place $cell [expr {$column_x + $x}] $y $flipped
             }
-            place predecode $predecode_x $y $flipped
             place row_driver $driver_x $y $flipped
-            place [enable_load_name [lindex $loads $j]] $load_x $y $flipped
+            if {[lindex $loads $j] > 0} {
+                place [enable_load_name [lindex $loads $j]] $load_x $y $flipped
+            }
         }
 
-        # Rails run through the middle bus and the link, and VSS over the gap
-        # that the driver leaves at its right edge. Only the two rails of the
-        # supply pins cross the first bus, which may stand under the row
-        # periphery's foot in the top cell, where its VSS rail runs.
+        # Rails run from the column to the supply lines over the loads. Only
+        # the two rails of the supply pins cross the first bus, which may
+        # stand under the row periphery's foot in the top cell, where its VSS
+        # rail runs.
         set pins [enable_pins]
         set pin_rails [list [dict get $pins vss_y] [dict get $pins vdd_y]]
         for {set k 0} {$k <= 8} {incr k} {
@@ -224,95 +296,47 @@ namespace eval aketrack {
                     set start 0
                 }
             }
-            rect m1 $start [expr {max(0, $y - $rail_h)}] [expr {$load_x + [rule m1_space]}] [expr {min($height, $y + $rail_h)}]
+            rect m1 $start [expr {max(0, $y - $rail_h)}] $rail_end [expr {min($height, $y + $rail_h)}]
         }
 
-        # points of each bus as net, y and the edge its wire runs to
-        set left {}
-        set right {}
-        for {set j 0} {$j < 8} {incr j} {
-            set row [lindex $slots $j]
-            if {[llength $row]} {
-                lassign [lindex $row 0] cell nets x
-                dict for {port level} [dict get $plans $cell inputs] {
-                    lappend left [list [dict get $nets $port] [enable_row_y $j $row_h $level] [expr {$column_x + $x}]]
-                }
-                lassign [lindex $row end] cell nets x
-                set output [dict get $nets Y]
-                set y [enable_row_y $j $row_h $low]
-                if {$output in $left_nets} {
-                    if {$cell ne "logic_inv" || [llength $row] > 1} {
-                        error "enable_drivers: $output leaves its tile only on the right, where the column's inputs cannot take it"
-                    }
-                    lappend left [list $output $y [expr {$column_x + $x}]]
-                }
-                if {$output in $right_nets} {
-                    lappend right [list $output $y [expr {$column_x + $x + [dict get $plans $cell width]}]]
-                }
-                if {$output ni $left_nets && $output ni $right_nets} {
-                    error "enable_drivers: the decode output $output reaches no input"
-                }
-            }
-            set code [expr {$j % 4 ? "T[expr {$j % 4}]" : "VDD"}]
-            foreach port {A B C} net [list "SEL[expr {$j / 4}]" $code WLEN] {
-                lappend right [list $net [enable_row_y $j $row_h [dict get $inputs $port]] $predecode_x]
-            }
-        }
-
-        # the second tile of a row takes the first one's output at its level
+        # A second tile in a row takes the first one's output by a jog at the
+        # first one's right edge, up or down to its own input's level.
         for {set j 0} {$j < 8} {incr j} {
             set row [lindex $slots $j]
             if {[llength $row] < 2} {
                 continue
             }
             lassign [lindex $row 0] cell - x
-            set bar_x [expr {$column_x + $x + [dict get [lindex [dict get $plans $cell stages] end] next_x]}]
             set right_edge [expr {$column_x + $x + [dict get $plans $cell width]}]
-            lassign [lindex $row 1] second - x
-            set y [enable_row_y $j $row_h [dict get $plans $second inputs A]]
-            rect m1 $bar_x [expr {$y - $run}] [expr {$column_x + $x}] [expr {$y + $run}]
+            lassign [lindex $row 1] second - next_x
+            set y_out [enable_row_y $j $row_h $low]
+            set y_in [enable_row_y $j $row_h [dict get $plans $second inputs A]]
+            set jog_x [expr {$right_edge - 2 * $run}]
+            rect m1 $jog_x [expr {min($y_out, $y_in) - $run}] $right_edge [expr {max($y_out, $y_in) + $run}]
+            rect m1 $jog_x [expr {$y_in - $run}] [expr {$column_x + $next_x}] [expr {$y_in + $run}]
 
             # the two n-wells are too close to stand apart
             set well [enable_row_y $j $row_h [tcl::mathfunc::max [dict get $plans $cell nwell_bottom] [dict get $plans $second nwell_bottom]]]
             set edge [enable_row_y $j $row_h $row_h]
-            rect nwell $right_edge [expr {min($well, $edge)}] [expr {$column_x + $x}] [expr {max($well, $edge)}]
+            rect nwell $right_edge [expr {min($well, $edge)}] [expr {$column_x + $next_x}] [expr {max($well, $edge)}]
         }
 
-        # input pins at the left edge
-        set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
-        foreach net {WLEN RA[3] TRIM[0] TRIM[1]} {
-            set y [dict get $pins $net]
-            if {$net in $left_nets} {
-                lappend left [list $net $y pin]
-            } else {
-                lappend right [list $net $y pin]
-            }
+        # bus tracks, with a via on each VDD rail that crosses the bus where
+        # the VDD track passes, then each point's via and its run
+        set supply_rails(left) [list [dict get $pins vdd_y]]
+        set supply_rails(right) {}
+        for {set k 0} {$k <= 8} {incr k 2} {
+            lappend supply_rails(right) [expr {$k * $row_h}]
         }
-
-        # bus tracks, each point's via and its wire
-        foreach points [list $left $right] nets [list $left_nets $right_nets] x0 [list 0 $right_x] {
-            set spans [dict create]
-            foreach point $points {
-                lassign $point net y
-                if {[dict exists $spans $net]} {
-                    lassign [dict get $spans $net] a b
-                    dict set spans $net [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
-                } else {
-                    dict set spans $net [list $y $y]
-                }
-            }
-            foreach net $nets {
-                if {![dict exists $spans $net]} {
-                    error "enable_drivers: the net $net reaches no tile"
-                }
-                set x [enable_track $nets $net $x0 $pitch]
-                lassign [dict get $spans $net] a b
-
-                # The supply's track takes a via on each VDD rail it passes.
+        foreach side {left right} x0 [list 0 $right_x] {
+            set points [set $side]
+            set tracks [set ${side}_tracks]
+            dict for {net span} [rows_spans $points {}] {
+                set x [enable_track $x0 [dict get $tracks $net] $pitch]
+                lassign $span a b
                 if {$net eq "VDD"} {
-                    for {set k 0} {$k <= 8} {incr k 2} {
-                        set y [expr {$k * $row_h}]
-                        if {$y > $a && $y < $b} {
+                    foreach y $supply_rails($side) {
+                        if {$y > $a - 1e-6 && $y < $b + 1e-6} {
                             via1 $x $y
                         }
                     }
@@ -320,38 +344,22 @@ namespace eval aketrack {
                 rect m2 [expr {$x - $line}] [expr {$a - $via}] [expr {$x + $line}] [expr {$b + $via}]
             }
             foreach point $points {
-                lassign $point net y edge
-                set x [enable_track $nets $net $x0 $pitch]
-                if {$edge eq "pin"} {
-                    enable_via2 $x $y
-                    set end [expr {max($x + [rule via2] / 2.0 + [rule m3_via2_enclosure], [grid_up [expr {[rule m3_area] / (2 * $m3_half)}]])}]
-                    pin m3 0 [expr {$y - $m3_half}] $end [expr {$y + $m3_half}] $net input
-                } else {
-                    enable_tap $x $y $edge
+                lassign $point net y reach offset
+                set x [enable_track $x0 [dict get $tracks $net] $pitch]
+                switch -- $reach {
+                    pin {
+                        enable_via2 $x $y
+                        set end [expr {max($x + [rule via2] / 2.0 + [rule m3_via2_enclosure], [grid_up [expr {[rule m3_area] / (2 * $m3_half)}]])}]
+                        pin m3 0 [expr {$y - $m3_half}] $end [expr {$y + $m3_half}] $net input
+                    }
+                    column {
+                        enable_tap $x $y [expr {$column_x + $offset}]
+                    }
+                    driver {
+                        enable_tap $x $y $driver_x
+                    }
                 }
             }
-        }
-
-        # link: the predecoder's output to the driver's B, the driver's A to VDD
-        set well_low [tcl::mathfunc::max [dict get $predecode nwell_bottom] [dict get $driver nwell_bottom]]
-        for {set j 0} {$j < 8} {incr j} {
-            set y_out [enable_row_y $j $row_h $low]
-            set y_b [enable_row_y $j $row_h [dict get $driver_inputs B]]
-            set y_a [enable_row_y $j $row_h [dict get $driver_inputs A]]
-            set y_supply [enable_row_y $j $row_h $row_h]
-            enable_tap $output_x $y_out [expr {$predecode_x + [dict get $predecode width]}]
-            enable_tap $output_x $y_b $driver_x
-            rect m2 [expr {$output_x - $via}] [expr {min($y_out, $y_b) - $via}] [expr {$output_x + $via}] [expr {max($y_out, $y_b) + $via}]
-
-            # The via to VDD sits below the rail's centre, so that its pad
-            # keeps a metal 2 spacing from the row's edge, where the core's
-            # bitlines end above the top row.
-            enable_tap $supply_x $y_a $driver_x
-            set y_via [enable_row_y $j $row_h [expr {$row_h - [rule m2_space] - $via - [rule via1_end]}]]
-            via1 $supply_x $y_via
-            rect m2 [expr {$supply_x - $via}] [expr {min($y_a, $y_via)}] [expr {$supply_x + $via}] [expr {max($y_a, $y_via)}]
-            set well [enable_row_y $j $row_h $well_low]
-            rect nwell [expr {$predecode_x + [dict get $predecode width]}] [expr {min($well, $y_supply)}] $driver_x [expr {max($well, $y_supply)}]
         }
 
         # supply lines over the loads, VSS on the odd rails and VDD on the even ones
@@ -363,17 +371,23 @@ namespace eval aketrack {
             via1 [expr {$k % 2 ? $ground_x : $supply_line_x}] $y
         }
 
-        # enable tracks from the top edge down to the metal 3 line of their row
+        # Each enable line runs on metal 3 from its driver over its load, and
+        # on to its track where the load stops short of it. The track rises
+        # from there to the top edge.
         set m3_y [dict get $frame wordline_y]
         set half [expr {[rule via2] / 2.0}]
         for {set j 0} {$j < 8} {incr j} {
             set x [lindex $enable_x $j]
             set y [enable_row_y $j $row_h $m3_y]
+            set via_x [expr {$x + $half - $line}]
+            set end [expr {$via_x + $half + [rule m3_via2_enclosure]}]
+            if {$load_x + [enable_load_width [lindex $loads $j]] < $end} {
+                rect m3 $load_x [expr {$y - $m3_half}] $end [expr {$y + $m3_half}]
+            }
             rect m2 [expr {$x - $line}] $y [expr {$x + $line}] $height
 
             # The via stands out from the bundle on the side whose track has
             # already ended, so that its pad clears the next track on.
-            set via_x [expr {$x + $half - $line}]
             cut via2 $via_x $y [rule via2]
             rect m2 [expr {$via_x - $half}] [expr {$y - $half - [rule via2_m2_end]}] [expr {$via_x + $half}] [expr {$y + $half + [rule via2_m2_end]}]
             pin m2 [expr {$x - $line}] [expr {$height - [rule m2_width]}] [expr {$x + $line}] $height [enable_line $j] output
@@ -388,7 +402,8 @@ namespace eval aketrack {
     }
 
     # Heights of the pins at the left edge: the inputs in metal 3 in the top
-    # row, which holds no decode tile, and the supplies on the rails below it.
+    # row, where they cross only the first bus, and the supplies on the
+    # rails below them.
     proc enable_pins {} {
         set row_h [dict get [gate_frame] height]
         set m3_pitch [expr {[rule via2] + 2 * [rule m3_via2_enclosure] + [rule m3_space]}]

@@ -1,6 +1,6 @@
 set out $env(AKETRACK_BUILD)
 foreach file {cells/rules.tcl cells/sixt.tcl cells/clamp.tcl cells/strap.tcl cells/gates.tcl cells/enable_load.tcl
-              tiler/core.tcl tiler/enable.tcl tiler/core_rows.tcl} {
+              tiler/core.tcl tiler/rows.tcl tiler/enable.tcl tiler/core_rows.tcl} {
     source $file
 }
 drc off
