@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 BUILD := build
 LAYOUT_SOURCES := $(wildcard cells/*.tcl) $(wildcard tiler/*.tcl)
-ROW_CELLS := logic_inv logic_nand2 delay_inv predecode row_driver row_periphery
+ROW_CELLS := logic_inv logic_nand2 delay_inv buffer_inv predecode row_driver row_periphery
 ROW_GDS := $(ROW_CELLS:%=$(BUILD)/gds/%.gds)
 ENABLE_CELLS := enable_drivers core16_rows
 ENABLE_GDS := $(ENABLE_CELLS:%=$(BUILD)/gds/%.gds)
@@ -36,9 +36,10 @@ $(BUILD)/extracted/sense_amp.spice: $(BUILD)/gds/sense_amp.gds netlist/sense_amp
 $(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/extract/rc_reduce.py
 	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16
 
-# The wordlines and enable lines are labels of the tiler, not ports.
+# The wordlines and enable lines are labels of the tiler, not ports, and
+# the extraction writes the names of inner nets in lower case.
 $(BUILD)/reduced/core16_rows.spice: $(BUILD)/extracted/core16_rows.spice aketrack/extract/rc_reduce.py
-	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16_rows --keep-matching 'WL\[[0-9]+\]' --keep-matching 'EN[0-9]+\[[0-3]\]'
+	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16_rows --keep-matching '(?i)WL\[[0-9]+\]' --keep-matching '(?i)EN[0-9]+\[[0-3]\]'
 
 test: all
 	$(PYTHON) -m pytest -q tests

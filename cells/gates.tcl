@@ -18,6 +18,10 @@ namespace eval aketrack {
             delay_inv {
                 set stages [list [gate_stage inv A [size delay_n_w] [size delay_p_w] 1 [size delay_p_fingers]]]
             }
+            buffer_inv {
+                set fingers [size buffer_fingers]
+                set stages [list [gate_stage inv A [size buffer_n_w] [size buffer_p_w] $fingers $fingers]]
+            }
             predecode {
                 set fingers [size predecode_out_fingers]
                 set stages [list [gate_stage nand {A B C} [size predecode_nand_n_w] [size predecode_nand_p_w] [size predecode_nand_stacks] 1] \
@@ -531,6 +535,10 @@ namespace eval aketrack {
 
     proc delay_inv {} {
         gate_tile delay_inv
+    }
+
+    proc buffer_inv {} {
+        gate_tile buffer_inv
     }
 
     proc predecode {} {

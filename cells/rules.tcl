@@ -61,7 +61,10 @@ namespace eval aketrack {
     dict set sizes delay_n_w 0.42
     dict set sizes delay_p_w 0.63
     dict set sizes delay_p_fingers 2
-    dict set sizes delay_stages 2
+    dict set sizes delay_pairs 1
+    dict set sizes buffer_n_w 0.65
+    dict set sizes buffer_p_w 1.0
+    dict set sizes buffer_fingers 4
     dict set sizes predecode_nand_n_w 0.65
     dict set sizes predecode_nand_p_w 0.65
     dict set sizes predecode_nand_stacks 2

@@ -216,9 +216,10 @@ def rows_tiler(build, rows, skip="", sizes=""):
     (32, "", "", "the decoder takes 4 address bits into 16 rows, not 32"),
     ("x", "", "", "16 rows, not x"),
     (16, "predecode", "", "the leaf cell predecode is not loaded"),
-    (16, "", "delay_stages 5", "the column holds 4 delay stages beside the 12 other tiles, not 5"),
-    (16, "", "delay_stages 0", "the delay stage count must be a positive whole number, got '0'"),
-    (16, "", "delay_stages two", "the delay stage count must be a positive whole number, got 'two'"),
+    (16, "", "delay_pairs 3", "the column holds 2 delay pairs beside the 12 other tiles, not 3"),
+    (16, "", "delay_pairs 0", "the delay pair count must be a positive whole number, got '0'"),
+    (16, "", "delay_pairs two", "the delay pair count must be a positive whole number, got 'two'"),
+    (16, "buffer_inv", "", "the leaf cell buffer_inv is not loaded"),
 ])
 def test_row_periphery_bad_arguments_stop_and_write_nothing(tmp_path, rows, skip, sizes, message):
     run = rows_tiler(tmp_path, rows, skip, sizes)
@@ -227,7 +228,7 @@ def test_row_periphery_bad_arguments_stop_and_write_nothing(tmp_path, rows, skip
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("sizes", ["", "delay_stages 1", "delay_stages 4"])
+@pytest.mark.parametrize("sizes", ["", "delay_pairs 2"])
 def test_row_periphery_builds_with_its_leaf_cells(tmp_path, sizes):
     run = rows_tiler(tmp_path, 16, sizes=sizes)
     assert run.returncode == 0, run.stderr

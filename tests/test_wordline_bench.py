@@ -190,7 +190,7 @@ def test_line_without_a_driver_fails():
 
 def test_missing_line_fails():
     _, body = bench.subcircuit(line_netlist(100, 40))
-    with pytest.raises(bench.BenchError, match="no node named WL\\[1\\]"):
+    with pytest.raises(bench.BenchError, match="0 nodes named WL\\[1\\]"):
         bench.far_gate(bench.network(body), "WL[1]")
 
 

@@ -22,7 +22,7 @@ drc off
 
 if {[catch {
     aketrack::core_rows_check $loads $gap
-    set cells {bitcell trackcell clamp strap precharge sense_amp logic_inv logic_nand2 delay_inv predecode row_driver}
+    set cells {bitcell trackcell clamp strap precharge sense_amp logic_inv logic_nand2 delay_inv buffer_inv predecode row_driver}
     foreach cell $cells {
         aketrack::$cell
     }

@@ -6,19 +6,21 @@ namespace eval aketrack {
 
     # Tile of each row of the left column and the net on each of its ports,
     # bottom row first: the address inverters, the wordline delay stage, and
-    # the two predecoders. Rows left over at the top stay empty.
-    proc rows_slots {stages} {
+    # the two predecoders. Each pair of the delay stage is a detector copy
+    # and a buffer. Rows left over at the top stay empty.
+    proc rows_slots {pairs} {
         set slots {}
         for {set i 0} {$i < 4} {incr i} {
             lappend slots [list logic_inv [dict create A "RA\[$i\]" Y "RAB\[$i\]"]]
         }
         set chain WLEN
-        for {set n 1} {$n < $stages} {incr n} {
+        for {set n 1} {$n < 2 * $pairs} {incr n} {
             lappend chain D$n
         }
         lappend chain WLEND
-        for {set n 0} {$n < $stages} {incr n} {
-            lappend slots [list delay_inv [dict create A [lindex $chain $n] Y [lindex $chain [expr {$n + 1}]]]]
+        for {set n 0} {$n < 2 * $pairs} {incr n} {
+            set cell [expr {$n % 2 ? "buffer_inv" : "delay_inv"}]
+            lappend slots [list $cell [dict create A [lindex $chain $n] Y [lindex $chain [expr {$n + 1}]]]]
         }
         for {set i 0} {$i < 4} {incr i} {
             lappend slots [list predecode [dict create A [rows_address_line $i 1 0] B [rows_address_line $i 2 1] C WLEND Y "PA\[$i\]"]]
@@ -79,17 +81,17 @@ namespace eval aketrack {
         return $spans
     }
 
-    proc rows_check {rows stages} {
+    proc rows_check {rows pairs} {
         if {![string is integer -strict $rows] || $rows != 16} {
             error "row_periphery: the decoder takes 4 address bits into 16 rows, not $rows"
         }
-        if {![string is integer -strict $stages] || $stages < 1} {
-            error "row_periphery: the delay stage count must be a positive whole number, got '$stages'"
+        if {![string is integer -strict $pairs] || $pairs < 1} {
+            error "row_periphery: the delay pair count must be a positive whole number, got '$pairs'"
         }
-        if {$stages > $rows - 12} {
-            error "row_periphery: the column holds [expr {$rows - 12}] delay stages beside the 12 other tiles, not $stages"
+        if {2 * $pairs > $rows - 12} {
+            error "row_periphery: the column holds [expr {($rows - 12) / 2}] delay pairs beside the 12 other tiles, not $pairs"
         }
-        foreach cell {logic_inv delay_inv predecode row_driver} {
+        foreach cell {logic_inv delay_inv buffer_inv predecode row_driver} {
             if {[lsearch -exact [cellname list allcells] $cell] < 0} {
                 error "row_periphery: the leaf cell $cell is not loaded"
             }
@@ -103,8 +105,8 @@ namespace eval aketrack {
     # outputs, and the row drivers, whose wordlines leave in metal 3 at the
     # right edge where the core's wordline pins are.
     proc row_periphery {{rows 16}} {
-        set stages [size delay_stages]
-        rows_check $rows $stages
+        set pairs [size delay_pairs]
+        rows_check $rows $pairs
         set f [gate_frame]
         set height [dict get $f height]
         set top [expr {$rows * $height}]
@@ -113,9 +115,9 @@ namespace eval aketrack {
         set pitch [expr {2 * $pad + [rule m1_space]}]
         set line [expr {[rule m2_width] / 2.0}]
         set wire [expr {[rule m1_width] / 2.0}]
-        set slots [rows_slots $stages]
+        set slots [rows_slots $pairs]
         set plans [dict create]
-        foreach cell {logic_inv delay_inv predecode row_driver} {
+        foreach cell {logic_inv delay_inv buffer_inv predecode row_driver} {
             dict set plans $cell [gate_plan $cell]
         }
         set column_w [tcl::mathfunc::max {*}[lmap slot $slots {dict get $plans [lindex $slot 0] width}]]

@@ -10,7 +10,7 @@ set skip $env(AKETRACK_SKIP)
 set loads $aketrack::enable_loads
 set periphery {}
 if {[catch {
-    foreach cell {bitcell trackcell clamp strap logic_inv logic_nand2 delay_inv predecode row_driver} {
+    foreach cell {bitcell trackcell clamp strap logic_inv logic_nand2 delay_inv buffer_inv predecode row_driver} {
         if {$cell ne $skip} {
             aketrack::$cell
         }

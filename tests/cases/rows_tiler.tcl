@@ -11,7 +11,7 @@ if {[info exists env(AKETRACK_SIZES)]} {
 
 set skip [expr {[info exists env(AKETRACK_SKIP)] ? $env(AKETRACK_SKIP) : ""}]
 set cells {}
-foreach cell {logic_inv delay_inv predecode row_driver} {
+foreach cell {logic_inv delay_inv buffer_inv predecode row_driver} {
     if {$cell ne $skip} {
         aketrack::$cell
         lappend cells $cell
