@@ -23,8 +23,8 @@ RAMP_PS = 40
 # so that the next read's unselected lines start from rest.
 START_PS = 20
 PULSE_PS = 600
-READ_PS = 1100
-LAST_PS = 600
+READ_PS = 1300
+LAST_PS = 650
 
 
 @dataclass(frozen=True)
