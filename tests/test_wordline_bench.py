@@ -176,6 +176,18 @@ def test_far_gate_is_the_most_resistance_from_the_driver(first, second, far):
     assert bench.far_gate(bench.network(body), "WL[0]") == far
 
 
+def test_inner_net_in_lower_case_is_found():
+    _, body = bench.subcircuit(line_netlist(100, 40).replace("WL[0]", "wl[0]"))
+    assert bench.far_gate(bench.network(body), "WL[0]") == "b"
+
+
+def test_two_nodes_of_one_name_in_different_cases_fail():
+    text = line_netlist(100, 40).replace("R2 WL[0] c", "R2 wl[0] c")
+    _, body = bench.subcircuit(text)
+    with pytest.raises(bench.BenchError, match="2 nodes named WL\\[0\\]"):
+        bench.far_gate(bench.network(body), "WL[0]")
+
+
 def test_gate_beside_the_cluster_column_is_found_by_name():
     _, body = bench.subcircuit(line_netlist(100, 40))
     assert bench.column_gate(bench.network(body), "WL[0]", 0, 8) == "c"
