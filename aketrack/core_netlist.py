@@ -7,7 +7,7 @@ PERIPHERY_LEAVES = ("logic_inv", "logic_nand2", "delay_inv", "buffer_inv", "pred
 DEFAULT_GROUPS = (0, 1, 0, 2, 0, 3, 0, 3)
 
 # dummy load pairs on EN0[0..3] and EN1[0..3]
-DEFAULT_LOADS = (12, 27, 27, 21, 15, 25, 25, 18)
+DEFAULT_LOADS = (2, 12, 12, 12, 6, 14, 14, 10)
 DELAY_PAIRS = 1
 ADDRESS_BITS = 4
 

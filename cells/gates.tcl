@@ -24,12 +24,12 @@ namespace eval aketrack {
             }
             predecode {
                 set fingers [size predecode_out_fingers]
-                set stages [list [gate_stage nand {A B C} [size predecode_nand_n_w] [size predecode_nand_p_w] [size predecode_nand_stacks] 1] \
+                set stages [list [gate_stage nand {A B C} [size predecode_nand_n_w] [size predecode_nand_p_w] [size predecode_nand_stacks] [size predecode_nand_p_fingers]] \
                                 [gate_stage inv X [size predecode_out_n_w] [size predecode_out_p_w] $fingers $fingers]]
             }
             row_driver {
                 set fingers [size row_driver_fingers]
-                set stages [list [gate_stage nand {A B} [size row_nand_n_w] [size row_nand_p_w] [size row_nand_stacks] 1] \
+                set stages [list [gate_stage nand {A B} [size row_nand_n_w] [size row_nand_p_w] [size row_nand_stacks] [size row_nand_p_fingers]] \
                                 [gate_stage inv X [size row_driver_n_w] [size row_driver_p_w] $fingers $fingers]]
                 set output WL
                 set wordline 1

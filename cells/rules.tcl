@@ -67,16 +67,18 @@ namespace eval aketrack {
     dict set sizes buffer_fingers 4
     dict set sizes predecode_nand_n_w 0.65
     dict set sizes predecode_nand_p_w 0.65
-    dict set sizes predecode_nand_stacks 2
+    dict set sizes predecode_nand_stacks 3
+    dict set sizes predecode_nand_p_fingers 1
     dict set sizes predecode_out_n_w 0.65
     dict set sizes predecode_out_p_w 1.0
-    dict set sizes predecode_out_fingers 4
+    dict set sizes predecode_out_fingers 6
     dict set sizes row_nand_n_w 0.65
     dict set sizes row_nand_p_w 1.0
-    dict set sizes row_nand_stacks 3
+    dict set sizes row_nand_stacks 4
+    dict set sizes row_nand_p_fingers 4
     dict set sizes row_driver_n_w 0.5
     dict set sizes row_driver_p_w 1.0
-    dict set sizes row_driver_fingers 8
+    dict set sizes row_driver_fingers 12
 
     proc rule {name} {
         variable rules

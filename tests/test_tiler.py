@@ -147,7 +147,8 @@ def test_well_edge_between_two_stages_at_its_limit():
     ("delay_inv", {"delay_n_w": "wide"}, "the n width 'wide' of delay_inv is not a transistor width"),
     ("delay_inv", {"delay_p_fingers": 0}, "the p finger count of delay_inv must be a positive whole number, got '0'"),
     ("row_driver", {"row_driver_fingers": 1.5}, "must be a positive whole number, got '1.5'"),
-    ("row_driver", {"row_nand_stacks": 1}, "leave no room to set its gate contacts apart"),
+    ("row_driver", {"row_nand_stacks": 1, "row_nand_p_fingers": 1}, "leave no room to set its gate contacts apart"),
+    ("row_driver", {"row_nand_p_fingers": 0}, "the p finger count of row_driver must be a positive whole number, got '0'"),
     ("nokit", {}, "no gate tile is named 'nokit'"),
 ])
 def test_bad_gate_sizes_stop(tile, sizes, message):

@@ -1,7 +1,7 @@
 namespace eval aketrack {
 
     # dummy load pairs on EN0[0..3] and EN1[0..3]
-    variable enable_loads {12 27 27 21 15 25 25 18}
+    variable enable_loads {2 12 12 12 6 14 14 10}
 
     proc enable_check {loads} {
         if {[llength $loads] != 8} {

@@ -22,9 +22,9 @@ RAMP_PS = 40
 # Each read gets a whole wordline pulse and its fall before the next begins,
 # so that the next read's unselected lines start from rest.
 START_PS = 20
-PULSE_PS = 600
-READ_PS = 1300
-LAST_PS = 650
+PULSE_PS = 900
+READ_PS = 1800
+LAST_PS = 1000
 
 
 @dataclass(frozen=True)
