@@ -68,7 +68,7 @@ namespace eval aketrack {
     dict set sizes predecode_nand_n_w 0.65
     dict set sizes predecode_nand_p_w 0.65
     dict set sizes predecode_nand_stacks 3
-    dict set sizes predecode_nand_p_fingers 1
+    dict set sizes predecode_nand_p_fingers 3
     dict set sizes predecode_out_n_w 0.65
     dict set sizes predecode_out_p_w 1.0
     dict set sizes predecode_out_fingers 6

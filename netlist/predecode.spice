@@ -13,6 +13,12 @@ xnc3 X C MB3 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 xpa1 X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xpb1 X B VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xpc1 X C VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xpa2 X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xpb2 X B VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xpc2 X C VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xpa3 X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xpb3 X B VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xpc3 X C VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 xn1i Y X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 xp1i Y X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xn2i Y X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
