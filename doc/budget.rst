@@ -99,11 +99,18 @@ taken as that divided by run N's ratio of 1.27.
      - 0.27 / 0.27
      - 11
      - 11
+   * - wordline on core16_rows (measured, run AH)
+     - 21
+     - 59
+     - 3 ps
+     - 67 / 53 (alone taken as run N's ratio)
+     - 66
+     - 52
 
-The sum is about 1,100 processor-minutes with eight runs in parallel, about
-137 minutes of CI on 8 cores. On 2 cores, where two runs share the machine
-and the cost alone applies, the sum of about 870 processor-minutes is about
-435 minutes. Both are past the 60 minutes of the CI budget, by 2.3 times on
+The sum is about 1,170 processor-minutes with eight runs in parallel, about
+146 minutes of CI on 8 cores. On 2 cores, where two runs share the machine
+and the cost alone applies, the sum of about 920 processor-minutes is about
+460 minutes. Both are past the 60 minutes of the CI budget, by 2.3 times on
 8 cores and 7 times on 2. For 60 minutes on 8 cores the read-type rows may
 take about 180 processor-minutes, which is 13 s per simulated ns on sram16,
 or about 9 s per ns on core16 at the read step. The reduction that kept the
@@ -162,8 +169,17 @@ Timing budget
      - AE
    * - Wordline to sense enable, tt
      - 20 ps to 60 ps
-     - not measured, no periphery yet
+     - not measured, no timing controller yet
      -
+   * - Wordline enable to the far end of the wordline
+     - not estimated
+     - 517.6 ps at tt, 755.3 ps at ss_1v62_m40, the slowest corner, with
+       a 10% to 90% rise of 73.7 ps at tt and 98.9 ps at ss_1v62_125
+     - AH
+   * - Lead of the enables over the wordline
+     - 60 ps at tt, the detector and sense-enable buffer
+     - 217.9 ps at tt, 163.2 ps to 324.5 ps over the 21 corners
+     - AH
    * - Simulation cost of the extracted core
      - 1 s to 4 s per simulated ns
      - 23.4 s per ns alone on the reduced netlist and 29.7 s per ns with
@@ -228,11 +244,13 @@ Cost budget
      - not set
      - 2.6 minutes on 8 cores, 19 processor-minutes
      - AE
-   * - ``make check`` from a clean clone
+   * - ``make check``
      - under 15 minutes on 8 cores
-     - 9.4 minutes for the whole of ``.ci/run``, which calls ``make check``,
-       and 63.6 processor-minutes, so at least 32 minutes on 2 cores
-     - AF
+     - 20.1 minutes in the working tree with core16_rows and its wordline
+       bench, and 135 processor-minutes, so at least 68 minutes on 2 cores.
+       Before them the whole of ``.ci/run`` from a clean clone took 9.4
+       minutes and 63.6 processor-minutes
+     - AH, AF
 
 Runs
 ----
@@ -378,3 +396,13 @@ made on the core before the dummy bitline was shielded.
      - ``git clone`` of main at the shield and step study change, then
        ``.ci/run`` with an empty HOME
      - 8 cores, exit 0, SIGNOFF OPEN
+   * - AG
+     - ``make all`` with the row periphery's sizes and the dummy load
+       counts changed through the tiler's sizes and AKETRACK_LOADS, then
+       ``aketrack.benches.wordline_bench`` on each reduced netlist at tt,
+       ss_1v62_125 and ss_1v62_m40
+     - 14 builds, one to three runs each, not part of the sign-off
+       configuration
+   * - AH
+     - ``make check`` in the working tree of the row periphery change
+     - 8 cores, 20.1 minutes, 135 processor-minutes, SIGNOFF OPEN

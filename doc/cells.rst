@@ -473,3 +473,243 @@ stops there while the isolation devices are still on, so the latch
 catches up during the rest of SAE's edge. ``aketrack.benches.offset_point`` fails
 unless the bench's lag is positive and no more than the least lag seen at
 SAE.
+
+Row periphery
+-------------
+
+The row periphery raises one wordline for each read. It takes the latched
+row address RA[3:0] and the wordline enable pulse WLEN from the timing
+controller and holds every other wordline low. Two 2-to-4 predecoders
+decode the address. PA[0..3] decode RA[1:0] and are gated by WLEND, the
+wordline enable after the delay stage, and PB[0..3] decode RA[3:2] and are
+static. Row r has a NAND2 of PB[r div 4] and PA[r mod 4] followed by its
+driver, so that the wordline rises when WLEND reaches the predecoder and
+falls when it leaves. The address must settle at the predecoders before
+WLEN rises, which the wordline bench allows 450 ps for.
+
+The delay stage is a copy of the dummy bitline detector (delay_inv)
+followed by a four-finger buffer (buffer_inv) that drives the
+predecoders' enable line. It makes the cluster enables lead the wordline,
+as the enable drivers below have no such stage. The detector and the
+sense-enable buffer of the timing controller are to be drawn from the same
+two tiles, and the number of pairs is a size of the tiler (delay_pairs).
+
+Every gate is a tile of one generator in ``cells/gates.tcl`` at the row
+pitch of 3.105 um. A tile has its VSS rail in metal 1 along the bottom edge,
+its VDD rail at the same height as the core's, nfets in the lower half,
+pfets in an n-well in the upper half, and its own p-tap and n-tap under the
+rails at its left end. Inputs are metal 1 runs at fixed heights from the
+tile's left edge, and ``aketrack::gate_plan`` returns them with the width
+for the tilers.
+
+============ ========== ======================================================== ==============================================
+Tile         Width (um) Devices, W/L in um                                        Reason
+============ ========== ======================================================== ==============================================
+row_driver   10.50      NAND2 of four stacks of two nfets 0.65/0.15, four pfets   the NAND2 falls into the driver's twelve gates
+                        1.0/0.15 on each input; driver of twelve fingers, nfet    and rises promptly when the pulse ends; the
+                        0.5/0.15 and pfet 1.0/0.15                                driver sets the wordline's rise
+predecode    8.26       NAND3 of three stacks of three nfets 0.65/0.15, three     the inverter drives four NAND2 inputs and
+                        pfets 0.65/0.15 on each input; inverter of six fingers,   50 um of bus; C, the enable, is nearest the
+                        nfet 0.65/0.15 and pfet 1.0/0.15                          output
+delay_inv    2.15       nfet 0.42/0.15, two pfets 0.63/0.15                       the detector's sizes, a trip point above half
+                                                                                  the supply
+buffer_inv   3.01       four fingers, nfet 0.65/0.15 and pfet 1.0/0.15            drives the predecoders' enable line both ways
+logic_inv    1.72       nfet 0.65/0.15, pfet 1.0/0.15                             address complements and the trim decode
+logic_nand2  2.55       two nfets and two pfets 0.65/0.15                         trim decode
+============ ========== ======================================================== ==============================================
+
+The sizes were first chosen on the schematic with the reduced netlist of
+core16 as the load, and then raised on the extracted block, whose tiles are
+slower than their schematics because of their junction and wiring
+capacitance. On the extracted block, raising the driver from eight to
+twelve and then sixteen fingers changed the wordline's rise at tt only from
+84 ps to 72 ps and 70 ps, because the NAND2's fall into the driver's gates
+sets most of it. With one pfet on each NAND input the wordline fell more
+than 860 ps after WLEN at ss_1v62_125 and ss_1v62_m40, and the next read
+found the last wordline still high. A pfet for each stack, in both NANDs,
+brought the fall inside the read spacing at the cost of about 40 ps of
+delay at ss_1v62_125. These trials were runs of the wordline bench at tt,
+ss_1v62_125 and ss_1v62_m40 on builds with the sizes changed (run AG).
+
+``tiler/rows.tcl`` builds row_periphery, 27.78 um by 49.68 um, to stand
+against core16's left edge with its rows on the core's rows and odd rows
+flipped. From the left it holds a metal 2 bus of the supplies, RA[3:0],
+their complements, the delay stage's nets and WLEND, a column of the
+small tiles (four address inverters, the delay pair and the eight
+predecoder outputs), a metal 2 bus of PA and PB, and the sixteen
+row_driver tiles, whose wordlines leave in metal 3 at the right edge on
+core16's wordline pins. Only the VDD rails and the wordlines reach the
+right edge, so that the core's row grounds at the same heights stay clear.
+RA[0..3], WLEN, VDD and VSS are metal 2 pins on the bottom edge.
+
+Enable drivers
+--------------
+
+The enable drivers raise the enable lines of the accessed row's tracking
+cluster with the same ramp as the wordline. RA[3] selects the cluster
+(SEL0 is its complement and SEL1 its buffered value), and TRIM[1:0] is
+decoded into the thermometer bits T1 = TRIM[1] or TRIM[0], T2 = TRIM[1]
+and T3 = TRIM[1] and TRIM[0]. Each cluster has one predecoder tile,
+gated by WLEN and its select, whose output drives the NAND2 inputs of
+the cluster's four row_driver tiles, as a PA line drives four rows. The
+thermometer bits stand where the PB lines stand, with VDD for group 0.
+So code c raises groups 0 to c of the selected cluster, which enables
+k = 4, 5, 6 and 8 tracking cells, and the other cluster stays low. The
+enable path is the wordline path without the delay stage.
+
+Each enable line is loaded like a wordline. Its own gates are those of the
+tracking cells on it (8, 2, 2 and 4 for groups 0 to 3), and the rest is a
+dummy load of load_pair units, two nfets of 0.42/0.15 um with their gates
+on the line, one with source and drain on VSS and one with both on VDD, as
+the two access devices of a bitcell. The routes in the block add metal of
+their own, so the counts were set by the wordline bench to match the
+enable lines' rise to the wordline's at tt and ss_1v62_125 (run AG). They
+are 2, 12, 12 and 12 pairs on EN0[0..3] and 6, 14, 14 and 10 on EN1[0..3],
+an argument of the tiler and of the schematic writer.
+
+``tiler/enable.tcl`` builds enable_drivers, 31.45 um by 24.84 um, with one
+row per enable line (the row_driver and its load tile) and a column of the
+decode tiles and the two predecoders beside them. Each line leaves its
+driver in metal 3, runs over its load and rises in metal 2 into core16's
+enable pin in the clamp strip. In core16_rows the block sits below the
+cluster column with its origin at (-1.105 um, -24.84 um) from core16's.
+
+core16_rows
+-----------
+
+``tiler/core_rows.tcl`` builds core16_rows, 75.49 um by 74.65 um: core16
+at the origin, row_periphery against its left edge and enable_drivers
+under it, abutted. WLEN, RA[3] and the supplies run from the row
+periphery's foot to the enable drivers' left edge. The tiler takes the gap
+between core16's foot and the enable drivers as an argument, so that the
+column periphery can go there later with the enable tracks run through it.
+
+========== ========= =====================================================
+Port       Layer     Where
+========== ========= =====================================================
+BL, BLB    metal 2   core16's foot
+DBL        metal 2   core16's foot
+VSSC0      metal 2   core16's foot
+VSSC1      metal 2   core16's top
+RA[3:0]    metal 2   row periphery's foot
+WLEN       metal 2   row periphery's foot
+TRIM[1:0]  metal 3   enable drivers' left edge
+VDD, VSS   metal 2   row periphery's foot
+========== ========= =====================================================
+
+WL[r] and EN{k}[g] are labelled in the top cell without being ports, so
+that the extraction keeps their names. The schematic comes from
+``aketrack/core_netlist.py --core core16``. The reduced netlist keeps the
+wordlines and enable lines whole by name, besides the ports.
+
+Wordline bench
+--------------
+
+``aketrack.benches.wordline_bench`` is a command bench of signoff on the
+reduced netlist of core16_rows, at the 21 corners and the read step of
+3 ps. It holds every bitline and the dummy bitline at VDD and reads twice
+in one transient: row 0 at code 0, which raises one enable line of cluster
+0, and row 15 at code 3, which raises all four of cluster 1. Each read is a
+WLEN pulse of 900 ps with 40 ps edges, the reads start 1.8 ns apart, and
+the address and code change 450 ps before each pulse. The spacing lets the
+first read's wordline fall before the second begins at the slowest corner.
+
+The bench finds its probes in the netlist. On every wordline and enable
+line it takes the nfet gate with the most wiring resistance from the
+line's driver, whose pfets mark the near end. On a wordline that is the
+access gate of column 15, and on an enable line the farthest tracking
+cell. The wordline's node beside the cluster column is the access gate of
+column 8, found by the cell's name.
+
+================== =================== ======== ===============================================
+Figure             Row                 Limit    Measure
+================== =================== ======== ===============================================
+wl_delay_ps        wordline_delay      900 ps   WLEN's 50% rise to the accessed wordline's 50%
+                                                rise at column 15, the worse read
+wl_rise_ps         wordline_rise       120 ps   the accessed wordline's 10% to 90% rise at
+                                                column 15, the slower read
+en_rise_match_pct  enable_rise_match   15%      the largest difference between an enabled
+                                                line's rise at its farthest tracking cell and
+                                                its read's wordline rise, as a share of the
+                                                wordline's
+en_lead_ps         enable_lead         0 ps     the least lead of an enabled line's 50% rise
+                                                over the wordline's 50% rise at column 8
+unselected_mv      unselected_lines    150 mV   the highest voltage at the far end of any
+                                                wordline not accessed or enable line not
+                                                enabled, through both reads
+cost_s_per_ns      wordline_sim_cost   stretch  ngspice time per simulated ns
+================== =================== ======== ===============================================
+
+The limits are the project's own. The plan puts a read at the worst corner
+under 1.5 ns, and 900 ps for the row path leaves 600 ps of that for the
+clock to WLEN, the dummy bitline's fall, the sense amplifier and the output
+latch. The aim of a 1 ns read, with the row path near 500 ps, is not met by
+this row periphery. The rise limit of 120 ps holds the drawn driver, which
+gives 99 ps at ss_1v62_125 against an aim of 80 ps there. The match of 15%
+is finding R2's, so that the tracking cells turn on with the accessed
+row's ramp. The lead must not change sign, because the delay stage exists
+to make the enables lead. How large it may be is finding S1's, which the
+timing controller's bench judges. An access device whose gate is at
+150 mV passes 2.2 nA at sf_1v98_125, the leakiest corner, against
+219 uA with its gate at VDD (``benches/access_leakage.sp``), so an
+unselected line under the limit opens no cell.
+
+Results
+~~~~~~~
+
+Run AH, a whole ``make check``, gave these figures. Every row holds at the
+21 corners. The slowest wordline is 755.3 ps from WLEN at ss_1v62_m40 and
+the slowest rise 98.9 ps at ss_1v62_125. The enable lines rise within 5.0%
+to 7.9% of the wordline, and they lead it by 163 ps at ff_1v98_m40 to
+325 ps at ss_1v62_m40. The highest unselected line is 100.3 mV at
+ff_1v98_125. At every corner it is EN0[3] in the read of row 15, whose
+track in the clamp strip lies beside EN1[0], which rises. The lead follows the delay
+pair, which drives the 50 um enable line of the predecoders, and the PA
+lines, which carry four NAND2 inputs and the bus while each enable
+predecoder drives four inputs over a short bus.
+
+============ ========== ========= ========== ========= ===========
+Corner       Delay (ps) Rise (ps) Enable     Lead (ps) Unselected
+                                  match (%)            (mV)
+============ ========== ========= ========== ========= ===========
+tt           517.6      73.7      6.6        217.9     72.1
+tt_1v62_m40  621.6      82.6      7.4        263.1     52.3
+tt_1v62_125  615.9      87.6      6.3        252.9     62.7
+tt_1v98_m40  436.9      64.3      7.0        187.3     84.2
+tt_1v98_125  471.4      70.9      6.1        195.8     92.8
+ss_1v62_m40  755.3      91.7      5.0        324.5     47.2
+ss_1v62_125  749.8      98.9      6.5        315.8     57.8
+ss_1v98_m40  512.3      70.4      7.7        222.9     77.7
+ss_1v98_125  558.7      78.9      6.8        237.9     85.6
+ff_1v62_m40  525.0      75.3      7.1        221.3     57.4
+ff_1v62_125  518.0      79.6      6.2        211.1     68.1
+ff_1v98_m40  383.9      60.7      7.1        163.2     89.0
+ff_1v98_125  407.3      65.7      5.6        167.4     100.3
+sf_1v62_m40  629.2      93.5      7.9        263.9     46.2
+sf_1v62_125  591.2      88.6      6.7        239.3     58.9
+sf_1v98_m40  437.5      69.1      7.9        185.1     77.0
+sf_1v98_125  457.4      72.1      6.4        187.2     88.8
+fs_1v62_m40  641.1      77.7      6.7        275.3     57.8
+fs_1v62_125  657.2      90.0      5.8        274.8     64.7
+fs_1v98_m40  445.9      61.2      6.3        194.0     90.1
+fs_1v98_125  493.0      71.3      5.7        208.4     95.7
+============ ========== ========= ========== ========= ===========
+
+The bench costs 62.6 s to 71.4 s per simulated ns with the other benches
+of the run beside it, and each run is 2.82 ns long.
+
+Hand calculation and second simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One driver finger's pfet carries 183.3 uA at tt with its gate and drain at
+ground (``benches/driver_current.sp``), so the twelve fingers have an
+equivalent resistance of 0.75 VDD / I = 614 Ohm. WL[0] has 18.29 fF of
+extracted wiring capacitance in core16_rows, and its 16 bitcells add
+12.9 fF of gate charge (0.804 fF per access pair from the same deck), 31.2
+fF in all. For a step at the driver's input, 2.2 RC gives a 10% to 90% rise
+of 42 ps. The bench's run at tt measures 73.7 ps, because the NAND2's
+output falls from 90% to 10% in 123 ps there. ``benches/driver_rise.sp``
+drives the twelve fingers with that fall into the same lumped wordline and
+gives 63.4 ps. The bench's figure is 16% above it, which the driver's drain
+junctions and the extracted wiring inside the tile account for; the test
+of the bench holds the three in that order.

@@ -43,9 +43,16 @@ Findings of the first review
        ahead of the wordline, and sense enable fires before the split has
        developed.
      - major
-     - Each enable line is to be driven by a copy of the wordline driver and
-       loaded like a wordline.
-     - Open: the wordline driver and the trim bench.
+     - Done. Each enable line is driven by a copy of the row driver, through
+       a copy of the gated predecoder, and loaded like a wordline by the
+       tracking gates on it, a dummy load of access-sized gate pairs and its
+       routing, with the pair counts set on the extracted block. The
+       wordline bench on core16_rows holds each enabled line's rise at its
+       farthest tracking cell within 15% of the accessed wordline's at
+       column 15 (row enable_rise_match). In run AH it stayed within
+       5.0% to 7.9% at the 21 corners.
+     - The wordline bench and the row enable_rise_match at 21 corners
+       (run AH). Open: the trim bench.
    * - R3
      - Behind its isolation devices the latch sees a fraction of the
        bitline split, which a static offset bench never shows.
@@ -169,7 +176,13 @@ Cases of the second review
        the core falls by half the supply in 24 ps. With the 28 fF of load
        that R1 asks for it takes 71 ps at k = 4 and 36 ps at k = 8, so
        with a lead of 60 ps the higher codes trip before the wordline
-       rises and the case holds.
+       rises and the case holds. The drawn row periphery makes the lead
+       larger still, 218 ps at tt and 163 ps to 325 ps over the 21
+       corners (run AH),
+       because its delay pair drives the predecoders' enable line and the
+       PA lines carry more load than the enable drivers' predecoder
+       outputs. The timing controller's bench must bring it down to the
+       fixed part of the sense-enable path.
    * - S2
      - Every split row reads row 3 in cluster 0, so a later wordline in the
        far rows of cluster 1 is never seen with mismatch.
@@ -444,7 +457,7 @@ Cases of the review of the read path plan
      - Open: the calibration report and the read path bench of the timing
        controller (pending rows calibration and timing_controller).
    * - P4
-     - A split taken as the smallest |V(BL) - V(BLB)| reports column 7's
+     - A split taken as the smallest magnitude of V(BL) - V(BLB) reports column 7's
        negative split as positive and passes while the latch reads the
        wrong bit.
      - major

@@ -103,10 +103,13 @@ The read probe holds core16 with ideal wordline and enable drivers. Every
 bitline and the dummy bitline start at VDD and float, every cell starts from
 an initial condition, and every row holds a checkerboard, so that a falling
 bitline stands beside every bitline that stays high. Wordline 3 and the
-enables of cluster 0 rise together from 0 to VDD in 60 ps at tt and
-ss_1v62_125 and in 40 ps at ff_1v98_m40, which no driver of a 16-cell
-wordline beats. These ramps stand until the wordline driver is measured on
-the extracted block. One run is made for each of k = 4, 5, 6 and 8 enabled
+enables of cluster 0 rise together from 0 to VDD in a linear ramp taken
+from the row driver's fastest 10% to 90% rise of the wordline bench's 21
+runs, divided by 0.8, at all three corners. rc_compare reads that rise from
+the wordline bench's folder and fails when the folder, a run or the figure
+is missing. Before the driver was drawn the ramps were 60 ps at tt and
+ss_1v62_125 and 40 ps at ff_1v98_m40, and the step study below was made
+with them. One run is made for each of k = 4, 5, 6 and 8 enabled
 tracking cells, and it stops once the dummy bitline has fallen below 45% of
 the supply.
 

@@ -227,3 +227,30 @@ def test_deck_measures_only_saved_nodes():
             probe = line.split()[4].split("=")[0] if " when " in line else line.split()[4]
             assert probe in saved, line
     assert f"tran {bench.MAX_STEP_PS}p {bench.stop_ps()}p 0 {bench.MAX_STEP_PS}p" in text
+
+
+def test_recorded_tt_run_gives_every_figure():
+    found = dict(bench.figures((CASES / "wordline_tt_ngspice.txt").read_text())[0])
+    assert found["wl_delay_ps"] == pytest.approx(517.61, abs=0.01)
+    assert found["wl_rise_ps"] == pytest.approx(73.70, abs=0.01)
+    assert found["unselected_mv"] == pytest.approx(72.07, abs=0.01)
+
+
+# The step response of the twelve driver pfets into WL[0]'s extracted wiring
+# and its bitcells' gate charge is the fastest the wordline can rise; the
+# lumped driver of benches/driver_rise.sp, fed with the NAND2 output's fall
+# of the same run, leaves out only the driver's junctions and the tile's
+# wiring, which slow the extracted wordline by a little more.
+PFET_FINGER_A = 183.3e-6
+FINGERS = 12
+WIRE_F = 18.29e-15
+PAIR_F = 1.44685e-15 / 1.8
+LUMPED_PS = 63.4
+
+
+def test_rise_lies_between_the_step_response_and_a_quarter_above_the_lumped_driver():
+    ohms = 0.75 * 1.8 / (FINGERS * PFET_FINGER_A)
+    step_ps = 2.197 * ohms * (WIRE_F + 16 * PAIR_F) * 1e12
+    rise = dict(bench.figures((CASES / "wordline_tt_ngspice.txt").read_text())[0])["wl_rise_ps"]
+    assert step_ps == pytest.approx(42.0, abs=0.1)
+    assert step_ps < LUMPED_PS <= rise <= 1.25 * LUMPED_PS

@@ -2,7 +2,7 @@
 
 aketrack is a library of hand-drawn SKY130 SRAM leaf cells, written in Magic Tcl, and a tiler that builds self-timed arrays from them. The sense timing of an array comes from a dynamic tracking cluster in the middle of the row. Its tracking cells share the ground of the rows they serve, so they see the accessed row's ground bounce and slow down with it. The first macro is sram16, a 16 word by 16 bit single-port memory for microcontroller designs that sit beside noisy logic.
 
-The array core, core16, is built and signed off in drc, lvs and pex, with the dummy bitline shielded from the data bitlines. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. Of the column periphery, the precharge cell and the latch sense amplifier are drawn and signed off, the amplifier with its offset bench. The row periphery, the timing controller, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
+The array core, core16, is built and signed off in drc, lvs and pex, with the dummy bitline shielded from the data bitlines. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. Of the column periphery, the precharge cell and the latch sense amplifier are drawn and signed off, the amplifier with its offset bench. The row periphery (predecoders, wordline delay stage and row drivers) and the enable drivers of the tracking clusters (cluster select, trim decode, drivers and dummy loads) are drawn as tiles of one gate generator, and core16_rows, the core with both, passes signoff's drc, lvs and pex with its wordline bench run at the 21 corners. The timing controller, the rest of the column periphery, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
 
 ## Requirements
 
@@ -39,7 +39,7 @@ make check    # runs the tests, then signoff run signoff/sram16.toml
 
 signoff's faults check plants three patches under tests/faults. It expects the XOR check to fail on tracking_poly_shift, the strap check on strap_removed, and signoff's own lvs of core16 on cluster_ground_open.
 
-signoff also runs `aketrack.checks.coupling` as the bench of the row dbl_coupling. It sums the extracted capacitors between the dummy bitline and each data bitline of core16.
+signoff also runs `aketrack.checks.coupling` as the bench of the row dbl_coupling. It sums the extracted capacitors between the dummy bitline and each data bitline of core16. `aketrack.benches.wordline_bench` is the bench of core16_rows. It reads row 0 at trim code 0 and row 15 at code 3 and prints the wordline's delay and rise, the enable lines' rise against the wordline's and their lead, and the highest voltage on an unselected line. rc_compare takes its wordline ramp from the fastest rise that this bench printed.
 
 `.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. doc/budget.rst gives the time of a whole `make check`.
 
@@ -55,8 +55,8 @@ python3 -m aketrack.study.tail_study                  # cells bench mismatch sam
 
 | Folder | Contents |
 |---|---|
-| cells | Magic Tcl generators of the leaf cells, with the design rules they use |
-| tiler | Magic Tcl that places the cells into the array core, and the build script |
+| cells | Magic Tcl generators of the leaf cells and the gate tiles of the periphery, with the design rules and sizes they use |
+| tiler | Magic Tcl that places the cells into the array core, the row periphery, the enable drivers and core16_rows, and the build script |
 | netlist | SPICE schematics of the leaf cells, written apart from the layouts |
 | aketrack | Python in packages by role. checks holds the layout checks, extract the netlist reduction, its comparison with signoff's netlist and the bitline loads, benches the command benches and their second simulations, and study the tracking arithmetic and the studies run outside `make check`. The shared ngspice and GDS readers and the core's schematic writer stay at the top |
 | signoff | the sign-off configuration, the locked limits and the pending list |
@@ -65,7 +65,7 @@ python3 -m aketrack.study.tail_study                  # cells bench mismatch sam
 
 ## Documents
 
-- doc/cells.rst describes the leaf cells, their sizes and the core tiler.
+- doc/cells.rst describes the leaf cells, their sizes, the core tiler, the row periphery, the enable drivers and the wordline bench.
 - doc/reduced_netlist.rst describes the reduced RC netlist, its acceptance and the time steps of the benches.
 - doc/budget.rst compares measured figures with the timing budget and the cost budget.
 - doc/tracking.rst gives the tracking arithmetic, the paper's tables and the table of core16's own currents.
