@@ -254,3 +254,14 @@ def test_rise_lies_between_the_step_response_and_a_quarter_above_the_lumped_driv
     rise = dict(bench.figures((CASES / "wordline_tt_ngspice.txt").read_text())[0])["wl_rise_ps"]
     assert step_ps == pytest.approx(42.0, abs=0.1)
     assert step_ps < LUMPED_PS <= rise <= 1.25 * LUMPED_PS
+
+
+def test_garbled_supply_fails(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    assert bench.main([]) == 1
+    assert "is not a number" in capsys.readouterr().err

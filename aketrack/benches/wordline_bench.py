@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from aketrack import core_netlist, ngspice
+from aketrack.benches import cells_bench
 from aketrack.benches.cells_bench import FIGURES_FILE
 
 CELL = "core16_rows"
@@ -350,21 +351,10 @@ def format_figures(lines):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    env = {n: os.environ[n] for n in names}
-    for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(env[n]).is_file():
-            raise BenchError(f"{n} names no file: {env[n]}")
     try:
-        vdd = ngspice.number(env["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    except ngspice.NgspiceError as error:
+        return cells_bench.environment()
+    except cells_bench.BenchError as error:
         raise BenchError(str(error)) from None
-    if vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD of {vdd:g} V is not a supply")
-    return env, vdd
 
 
 def simulate(env, vdd, ports, found):
