@@ -640,9 +640,9 @@ unselected_mv      unselected_lines    150 mV   the highest voltage at the far e
 cost_s_per_ns      wordline_sim_cost   stretch  ngspice time per simulated ns
 ================== =================== ======== ===============================================
 
-The limits are the project's own. The plan puts a read at the worst corner
-under 1.5 ns, and 900 ps for the row path leaves 600 ps of that for the
-clock to WLEN, the dummy bitline's fall, the sense amplifier and the output
+The limits are the project's own. The specification's timing budget puts
+a read at the worst corner under 1.5 ns, and 900 ps for the row path leaves
+600 ps of that for the clock to WLEN, the dummy bitline's fall, the sense amplifier and the output
 latch. The aim of a 1 ns read, with the row path near 500 ps, is not met by
 this row periphery. The rise limit of 120 ps holds the drawn driver, which
 gives 99 ps at ss_1v62_125 against an aim of 80 ps there. The match of 15%
