@@ -407,12 +407,14 @@ lag_mv           half their sum, the share of the split the latch never
 
 The locked row sa_offset judges offset_mv. Two rows of the project's own,
 sense_split_bl and sense_split_blb, judge the split that each polarity
-needs, which is the lag plus the offset in that polarity, against the
-80 mV that the array guarantees. signoff's 3sigma statistic takes the mean
+needs, which is the lag plus the offset in that polarity, against
+59 mV. A noise read passes the split_noise rows at 60 mV, and the precharge
+may leave 1 mV of that behind, so a read that the array lets through at the
+noise limit still parts the latch the right way. signoff's 3sigma statistic takes the mean
 of the 40 samples plus and minus three times their standard deviation
 (n - 1 in the denominator) and judges both values against the row's
 bounds. The mean is therefore kept, so these rows hold the lag, any mean
-offset and three sigma of the spread below 80 mV, and a negative lower
+offset and three sigma of the spread below 59 mV, and a negative lower
 value does not fail a row that has only a maximum. The stretch row
 sense_lag prints lag_mv.
 
@@ -432,7 +434,8 @@ ff_1v98_125  6.7           -7.2, 20.6       21.2       41.8         28.6
 ============ ============= ================ ========== ============ ============
 
 sa_offset holds at 20.6 mV against 45 mV, and the largest split needed is
-53.4 mV against 80 mV, both inside the aims of 30 mV and 60 mV. The lag is
+53.4 mV against 59 mV, both inside the aims of 30 mV and 60 mV. The need
+rows stood at 80 mV when run W was made. The lag is
 largest at ss_1v62_m40, where the latch is slowest to part its outputs.
 
 Without mismatch the extracted amplifier has an offset of 4.1 mV at tt,
