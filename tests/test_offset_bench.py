@@ -1,8 +1,8 @@
-import os
 from pathlib import Path
 
 import pytest
 
+from aketrack import models
 from aketrack.benches import offset_bench as bench
 from aketrack.benches import offset_point
 
@@ -151,9 +151,7 @@ def test_plain_runs_change_the_decision_at_the_bench_split(tmp_path, monkeypatch
 def test_bench_on_the_schematic_at_tt(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     header = tmp_path / "header.spice"
-    from aketrack.study import tail_study
-    header.write_text(tail_study.header("tt", "tt", 1.8, 27, 1, Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                                        / "sky130A" / "libs.tech" / "combined"))
+    header.write_text(models.header("tt", "tt", 1.8, 27, 1))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -228,3 +226,17 @@ def test_outputs_just_over_half_the_supply_apart_read(polarity, out, outb):
 def test_point_deck_without_control_block_fails():
     with pytest.raises(offset_point.PointError, match="no control block"):
         offset_point.point_deck("title\n.end\n", 1, 410e-12)
+
+
+def test_point_study_without_model_files_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    assert offset_point.main(["--netlist", str(SCHEMATIC), "--folder", str(tmp_path / "run")]) == 2
+    assert "missing" in capsys.readouterr().err
+
+
+def test_point_study_writes_the_samples_header(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(offset_point.ngspice, "run", lambda folder, name, text: "")
+    with pytest.raises(bench.BenchError):
+        offset_point.study(SCHEMATIC, 3, tmp_path, 1)
+    assert (tmp_path / "header.spice").read_text() == models.header("tt", "tt", 1.8, 27, 3)

@@ -1,5 +1,6 @@
 import pytest
 
+from aketrack import models
 from aketrack.extract import pin_load
 
 CELL = ".subckt capcell A B\nc1 A 0 10f\nc2 A B 5f\n.ends\n"
@@ -31,3 +32,21 @@ def test_missing_netlist_fails(tmp_path, capsys):
                           "--tie", "A=pin", "B=vdd", "--folder", str(tmp_path / "run")])
     assert code == 2
     assert "pin load" in capsys.readouterr().err
+
+
+def test_missing_model_file_fails(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "capcell.spice"
+    netlist.write_text(CELL)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    code = pin_load.main(["--netlist", str(netlist), "--cell", "capcell", "--ports", "A B", "--tie", "A=pin", "B=vdd",
+                          "--folder", str(tmp_path / "run")])
+    assert code == 2
+    assert "missing" in capsys.readouterr().err
+
+
+def test_header_is_the_nominal_tt_header(tmp_path):
+    netlist = tmp_path / "capcell.spice"
+    netlist.write_text(CELL)
+    pin_load.main(["--netlist", str(netlist), "--cell", "capcell", "--ports", "A B", "--tie", "A=pin", "B=vdd",
+                   "--folder", str(tmp_path / "run")])
+    assert (tmp_path / "run" / "header.spice").read_text() == models.header("tt", "tt", 1.8, 27)

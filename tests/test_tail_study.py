@@ -1,33 +1,26 @@
-import os
-from pathlib import Path
-
-import pytest
-
+from aketrack import models
 from aketrack.study import tail_study
 
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+def test_each_sample_gets_signoffs_mismatch_header(tmp_path, monkeypatch):
+    monkeypatch.setattr(tail_study, "run_sample", lambda folder, netlist, vdd: None)
+    netlist = tmp_path / "core16.spice"
+    netlist.write_text("* core\n")
+    code = tail_study.main(["--corners", "ss_1v62_125", "--samples", "2", "--netlist", str(netlist),
+                            "--folder", str(tmp_path / "study")])
+    assert code == 0
+    for sample in (1, 2):
+        written = (tmp_path / "study" / f"ss_1v62_125_sample_{sample}" / "header.spice").read_text()
+        assert written == models.header("ss_1v62_125", "ss", 1.62, 125, sample)
 
 
-def test_header_repeats_signoffs_mismatch_header():
-    # the fixture is the header that signoff wrote for its tt sample 1 on this machine, under /opt/pdk
-    # and ends its seed line with a space
-    written = tail_study.header("tt", "tt", 1.8, 27, 1, COMBINED).replace(str(PDK_ROOT), "/opt/pdk")
-    expected = (FIXTURES / "signoff_header_tt_sample_1.spice").read_text()
-    assert [line.rstrip() for line in written.splitlines()] == [line.rstrip() for line in expected.splitlines()]
-
-
-def test_header_names_the_corner_seed_and_supply():
-    text = tail_study.header("ss_1v62_125", "ss", 1.62, 125, 7, COMBINED)
-    assert text.splitlines()[0] == "* ss_1v62_125 sample 7"
-    assert "parameters_fet_ss.spice" in text and "corners/ss.spice" in text
-    assert ".option seed=7\n.temp 125\n.param vdd=1.62\n" in text
-
-
-def test_header_of_a_missing_model_fails(tmp_path):
-    with pytest.raises(tail_study.StudyError, match="missing"):
-        tail_study.header("tt", "tt", 1.8, 27, 1, tmp_path)
+def test_missing_model_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    netlist = tmp_path / "core16.spice"
+    netlist.write_text("* core\n")
+    code = tail_study.main(["--samples", "1", "--netlist", str(netlist), "--folder", str(tmp_path / "study")])
+    assert code == 1
+    assert "missing" in capsys.readouterr().err
 
 
 def test_unknown_corner_fails(tmp_path, capsys):

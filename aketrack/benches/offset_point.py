@@ -1,12 +1,10 @@
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aketrack import ngspice
+from aketrack import models, ngspice
 from aketrack.benches import offset_bench
-from aketrack.study import tail_study
 
 FOLDER = "build/offset_point"
 NETLIST = "build/extracted/sense_amp.spice"
@@ -95,8 +93,7 @@ def study(netlist, sample, folder, workers):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(tail_study.header(corner, process, vdd, temp, sample,
-                                        Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"))
+    header.write_text(models.header(corner, process, vdd, temp, sample))
     sink = offset_bench.sink_ua(offset_bench.SINKS, corner)
     search_deck = offset_bench.deck(header.resolve(), Path(netlist).resolve(), sink,
                                     offset_bench.CORE_BITLINE_FF + offset_bench.PRECHARGE_FF)
@@ -163,7 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures, results = study(args.netlist, args.sample, args.folder, args.workers)
-    except (PointError, offset_bench.BenchError, ngspice.NgspiceError, tail_study.StudyError, KeyError) as error:
+    except (PointError, offset_bench.BenchError, ngspice.NgspiceError, models.ModelError) as error:
         print(f"offset point: {error}", file=sys.stderr)
         return 2
     text, changes = report(figures, results, args.sample)

@@ -1,10 +1,8 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from aketrack import ngspice
-from aketrack.study import tail_study
+from aketrack import models, ngspice
 
 FOLDER = "build/pin_load"
 STEP_V = 0.1
@@ -78,11 +76,10 @@ def main(argv=None):
         folder = Path(args.folder)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(tail_study.header("tt", "tt", 1.8, 27, 1, Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined")
-                          .replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"))
+        header.write_text(models.header("tt", "tt", 1.8, 27))
         log = ngspice.run(folder, args.cell, deck(header.resolve(), Path(args.netlist).resolve(), args.cell, ports, levels))
         print(f"{args.cell} load = {load_ff(log):.3f} fF")
-    except (LoadError, ngspice.NgspiceError, tail_study.StudyError, KeyError) as error:
+    except (LoadError, ngspice.NgspiceError, models.ModelError) as error:
         print(f"pin load: {error}", file=sys.stderr)
         return 2
     return 0

@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from aketrack import models
 from aketrack.extract import rc_compare
 from aketrack.study import tracking
 from aketrack.benches.cells_bench import FIGURES_FILE
@@ -12,31 +13,10 @@ from aketrack.benches.cells_bench import FIGURES_FILE
 NETLIST = "build/reduced/core16.spice"
 FOLDER = "build/tail_study"
 CORNERS = ("ss_1v62_125", "ff_1v98_m40")
-MODELS = ("continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
-          "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-          "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-          "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-          "corners/{process}.spice", "corners/{process}/specialized_cells.spice",
-          "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice")
 
 
 class StudyError(RuntimeError):
     pass
-
-
-# The same continuous models with mismatch on and a fixed seed per sample
-# that signoff uses for its mismatch runs, so that sample n at tt repeats
-# signoff's tt sample n.
-def header(corner, process, vdd, temp, sample, combined):
-    lines = [f"* {corner} sample {sample}", ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for model in MODELS:
-        path = Path(combined) / model.format(process=process)
-        if not path.is_file():
-            raise StudyError(f"missing {path}")
-        lines.append(f".include {path}")
-    lines += [f".option seed={sample}", f".temp {temp:g}", f".param vdd={vdd:g}"]
-    return "\n".join(lines) + "\n"
 
 
 def run_sample(folder, netlist, vdd):
@@ -60,15 +40,11 @@ def main(argv=None):
     parser.add_argument("--folder", default=FOLDER)
     args = parser.parse_args(argv)
     try:
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise StudyError("PDK_ROOT is not set")
         netlist = Path(args.netlist).resolve()
         if not netlist.is_file():
             raise StudyError(f"no netlist at {netlist}")
         if args.samples < 1 or args.jobs < 1:
             raise StudyError("samples and jobs must be at least 1")
-        combined = Path(pdk) / "sky130A" / "libs.tech" / "combined"
         try:
             settings = rc_compare.corner_settings(args.limits, args.corners)
         except rc_compare.CompareError as error:
@@ -80,7 +56,11 @@ def main(argv=None):
                 folder = Path(args.folder).resolve() / f"{corner}_sample_{sample}"
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / FIGURES_FILE).unlink(missing_ok=True)
-                (folder / "header.spice").write_text(header(corner, process, vdd, temp, sample, combined))
+                try:
+                    text = models.header(corner, process, vdd, temp, sample)
+                except models.ModelError as error:
+                    raise StudyError(str(error)) from None
+                (folder / "header.spice").write_text(text)
                 work.append((folder, vdd))
     except StudyError as error:
         print(f"tail_study: {error}", file=sys.stderr)
