@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from aketrack import models  # noqa: E402
 from aketrack.extract import bitline_cap as cap  # noqa: E402
 
 PROBE = ROOT / "tests" / "cases" / "cap_probe.spice"
@@ -87,3 +88,23 @@ def test_both_simulations_measure_a_known_net(tmp_path):
     assert wiring == pytest.approx(12.0)
     assert small_signal == pytest.approx(12.0, rel=0.01)
     assert ramp == pytest.approx(12.0, rel=0.02)
+
+
+def test_deck_loads_the_model_files_of_the_corner():
+    ports, text = cap.read_subckt(PROBE, "probe")
+    deck = cap.deck(PROBE, "probe", ports, text, "BL[0]", 1.8, "ss", "ac")
+    assert models.header("ss", "ss", 1.8, 27).rstrip("\n") in deck
+    assert ".lib" not in deck
+
+
+def test_deck_without_model_files_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    ports, text = cap.read_subckt(PROBE, "probe")
+    with pytest.raises(cap.CapError, match="missing"):
+        cap.deck(PROBE, "probe", ports, text, "BL[0]", 1.8, "tt", "ac")
+
+
+def test_deck_of_an_unknown_process_fails():
+    ports, text = cap.read_subckt(PROBE, "probe")
+    with pytest.raises(cap.CapError, match="no models for process nokit"):
+        cap.deck(PROBE, "probe", ports, text, "BL[0]", 1.8, "nokit", "ac")

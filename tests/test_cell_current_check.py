@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from aketrack import models  # noqa: E402
 from aketrack.benches import cell_current_check as check  # noqa: E402
 from aketrack.benches import cells_bench as bench  # noqa: E402
 
@@ -133,6 +134,14 @@ def test_kit_folder_without_models_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(check.CheckError, match="missing"):
         check.dc_current(tmp_path / "run")
+
+
+def test_deck_loads_the_nominal_tt_model_files():
+    header = models.header("tt", "tt", 1.8, 27)
+    deck = check.deck(header, check.BITCELL)
+    assert header.rstrip("\n") in deck
+    assert ".lib" not in deck
+    assert [line for line in deck.splitlines() if line.startswith(".temp")] == [".temp 27"]
 
 
 def test_dc_operating_point_gives_the_plan_figure(tmp_path):

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from aketrack import models
+from aketrack.extract import rc_compare
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -117,3 +118,12 @@ def test_unset_kit_root_fails(monkeypatch):
     with pytest.raises(models.ModelError, match="PDK_ROOT is not set"):
         models.header("tt", "tt", 1.8, 27)
 
+
+def test_read_probes_take_the_shared_header():
+    settings = {"ff_1v98_m40": ("ff", 1.98, -40.0)}
+    assert rc_compare.header("ff_1v98_m40", settings) == (models.header("ff_1v98_m40", "ff", 1.98, -40), 1.98)
+
+
+def test_read_probe_header_of_an_unknown_process_fails():
+    with pytest.raises(rc_compare.CompareError, match="no models for process nokit"):
+        rc_compare.header("nokit", {"nokit": ("nokit", 1.8, 27.0)})

@@ -1,15 +1,15 @@
 import argparse
-import os
 import re
 import sys
 import tempfile
 from pathlib import Path
 
-from aketrack import ngspice
+from aketrack import models, ngspice
 
 FREQUENCY = 1e6
 SINK = 50e-6
 RAMP = (1.7, 1.5)
+TEMP = 27
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -79,9 +79,12 @@ def storage_nodes(body):
 
 
 def deck(netlist, name, ports, body, net, vdd, corner, analysis):
-    lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    try:
+        header = models.header(corner, corner, vdd, TEMP)
+    except models.ModelError as error:
+        raise CapError(str(error)) from None
     nodes = ["m" if port == net else f"n{i}" for i, port in enumerate(ports)]
-    lines = [f"* {net} capacitance of {name}", f".lib {lib} {corner}", f".include {netlist}",
+    lines = [f"* {net} capacitance of {name}", header.rstrip("\n"), f".include {netlist}",
              ".option klu", f"xdut {' '.join(nodes)} {name}"]
     for node, port in zip(nodes, ports):
         level = bias(port, net, vdd)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from aketrack import ngspice
 from aketrack.benches import cells_bench, run_figures
+from aketrack.models import ModelError, header as model_header
 
 CELL = "core16"
 CORNERS = ("tt", "ff_1v98_m40", "ss_1v62_125")
@@ -92,14 +93,11 @@ def corner_settings(limits, names=CORNERS):
 
 
 def header(corner, settings):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise CompareError("PDK_ROOT is not set")
-    models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise CompareError(f"missing {models}")
     process, vdd, temp = settings[corner]
-    return f".lib {models} {process}\n.temp {temp:g}\n", vdd
+    try:
+        return model_header(corner, process, vdd, temp), vdd
+    except ModelError as error:
+        raise CompareError(str(error)) from None
 
 
 def node(port):
