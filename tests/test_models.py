@@ -14,8 +14,9 @@ def lines(text):
     return [line.rstrip() for line in text.splitlines()]
 
 
-# Both fixtures are headers that signoff wrote on this machine under
-# /opt/pdk, and signoff ends its seed line with a space.
+# The fixtures are the headers that signoff wrote for the coupling command
+# at tt and for its tt sample 1, with the kit at /opt/pdk. signoff ends its
+# seed line with a space.
 
 def test_sample_header_repeats_signoffs():
     written = models.header("tt", "tt", 1.8, 27, 1).replace(str(PDK_ROOT), "/opt/pdk")
