@@ -6,8 +6,14 @@ namespace eval aketrack {
         return [tracks [expr {$enables + 1}]]
     }
 
+    # The last track, one past the last enable line, is a VDD shield between
+    # the enable lines and the bitline of the data cell to the right.
+    proc clamp_shield_x {} {
+        return [lindex [tracks [expr {[llength [clamp_tracks]] + 1}]] end]
+    }
+
     proc clamp_width {} {
-        set last [lindex [clamp_tracks] end]
+        set last [clamp_shield_x]
         return [expr {ceil(($last + [rule via1] / 2.0 + [rule via1_end] + [rule m1_space] / 2.0) * 100) / 100.0}]
     }
 
@@ -23,13 +29,27 @@ namespace eval aketrack {
         set via [expr {[rule via1] / 2.0}]
         new_cell clamp
 
-        # rails and the enable stub that run through the row
+        # rails that run through the row
         rect m1 0 $ground_low $width $ground_high
         rect m1 0 $supply_low $width $height
         set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
         rect m3 0 [expr {$wordline_y - $m3_half}] $width [expr {$wordline_y + $m3_half}]
-        rect m1 0 [expr {$wordline_y - $via}] $width [expr {$wordline_y + $via}]
         rect nwell 0 $nwell_bottom $width $height
+
+        # The enable stub ends at the last enable track's via pad, short of
+        # the shield, so that no metal 1 of an enable line reaches the edge
+        # beside the next cell's bitline.
+        set stub_end [expr {[lindex [clamp_tracks] end] + $via + [rule via1_end]}]
+        rect m1 0 [expr {$wordline_y - $via}] $stub_end [expr {$wordline_y + $via}]
+
+        # The shield runs the full height on metal 2 and joins the VDD rail.
+        # Its via pad runs on to the edge, where it meets the flipped row's
+        # pad, because two pads so close would leave a notch in metal 2.
+        set shield_x [clamp_shield_x]
+        set line [expr {[rule m2_width] / 2.0}]
+        rect m2 [expr {$shield_x - $line}] 0 [expr {$shield_x + $line}] $height
+        via1 $shield_x $supply_y
+        rect m2 [expr {$shield_x - $via}] $supply_y [expr {$shield_x + $via}] $height
 
         # the clamp device, source on the cluster ground track
         set source_x [lindex [clamp_tracks] 0]

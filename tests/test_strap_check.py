@@ -18,7 +18,7 @@ FAULT = ROOT / "tests" / "faults" / "strap_removed.patch"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 HEIGHT = 3.105
-WIDTHS = {"strap": 1.2, "bitcell": 2.33, "trackcell": 2.33, "clamp": 3.3}
+WIDTHS = {"strap": 1.2, "bitcell": 2.33, "trackcell": 2.33, "clamp": 3.64}
 ROW16 = "S 4 S 4 C 4 S 4 S"
 
 
@@ -105,17 +105,17 @@ def test_clean_core16_passes(capsys):
     assert check.main([str(core16_path()), "--pitch", "8"]) == 0
     out, err = capsys.readouterr()
     assert len([line for line in out.splitlines() if line.startswith("row ")]) == 16
-    assert "row 5: straps at x = 0.000 10.520 35.990 46.510 um, data columns 4 8* 4" in out
+    assert "row 5: straps at x = 0.000 10.520 36.330 46.850 um, data columns 4 8* 4" in out
     assert "all 16 rows of core16 have a strap at each edge" in err
 
 
 def test_strap_positions_of_core16_by_hand():
     core = check.read_core(core16_layout())
-    straps = [0.0, 1.2 + 4 * 2.33, 10.52 + 1.2 + 8 * 2.33 + (2.33 + 3.3), 35.99 + 1.2 + 4 * 2.33]
-    width = 46.51 + 1.2
-    assert straps == pytest.approx([0.0, 10.52, 35.99, 46.51])
+    straps = [0.0, 1.2 + 4 * 2.33, 10.52 + 1.2 + 8 * 2.33 + (2.33 + 3.64), 36.33 + 1.2 + 4 * 2.33]
+    width = 46.85 + 1.2
+    assert straps == pytest.approx([0.0, 10.52, 36.33, 46.85])
     assert (core.right - core.left) * core.dbu == pytest.approx(width)
-    assert width == pytest.approx(47.71)
+    assert width == pytest.approx(48.05)
     for row in core.rows:
         found = [item.left * core.dbu for item in check.scan(row.items).straps]
         assert found == pytest.approx(straps)
@@ -139,11 +139,11 @@ def test_scan_does_not_depend_on_the_order_of_the_instances():
 
 
 @pytest.mark.parametrize("row, x, message", [
-    (5, 10.52, "row 5: 12 data columns between straps at x = 0.000 um and x = 35.990 um, "
+    (5, 10.52, "row 5: 12 data columns between straps at x = 0.000 um and x = 36.330 um, "
                "more than the pitch of 8"),
     (5, 0.0, "row 5: no edge strap at the left edge x = 0.000 um, the leftmost cell is bitcell at x = 1.200 um"),
-    (10, 46.51, "row 10: no edge strap at the right edge x = 47.710 um, "
-                "the rightmost cell is bitcell at x = 44.180 um"),
+    (10, 46.85, "row 10: no edge strap at the right edge x = 48.050 um, "
+                "the rightmost cell is bitcell at x = 44.520 um"),
 ])
 def test_core16_with_one_strap_removed_fails_on_that_row(tmp_path, capsys, row, x, message):
     path = write(without(core16_layout(), row, {"strap"}, x), tmp_path / "core16.gds")
@@ -173,7 +173,7 @@ def test_planted_missing_strap_fails_after_a_build(tmp_path):
     run = subprocess.run([sys.executable, "-m", "aketrack.checks.strap_check", str(tmp_path / "build/gds/core16.gds"),
                           "--pitch", "8"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
-    assert ("row 5: 12 data columns between straps at x = 0.000 um and x = 35.990 um, more than the pitch of 8"
+    assert ("row 5: 12 data columns between straps at x = 0.000 um and x = 36.330 um, more than the pitch of 8"
             in run.stderr)
     assert "1 of 16 rows of core16 fail" in run.stderr
 
@@ -191,13 +191,13 @@ def test_segments_of_at_most_the_pitch_pass(spec, pitch):
 
 
 @pytest.mark.parametrize("spec, pitch, message", [
-    (ROW16, 7, "row 2: 8 data columns between straps at x = 10.520 um and x = 35.990 um, "
+    (ROW16, 7, "row 2: 8 data columns between straps at x = 10.520 um and x = 36.330 um, "
                "more than the pitch of 7"),
     ("S 9 S 4 C 4 S 8 S", 8, "row 2: 9 data columns between straps at x = 0.000 um and x = 22.170 um, "
                              "more than the pitch of 8"),
-    ("S 8 S 4 C 4 S 9 S", 8, "row 2: 9 data columns between straps at x = 45.310 um and x = 67.480 um, "
+    ("S 8 S 4 C 4 S 9 S", 8, "row 2: 9 data columns between straps at x = 45.650 um and x = 67.820 um, "
                              "more than the pitch of 8"),
-    ("S 4 S 4 C 5 S 4 S", 8, "row 2: 9 data columns between straps at x = 10.520 um and x = 38.320 um, "
+    ("S 4 S 4 C 5 S 4 S", 8, "row 2: 9 data columns between straps at x = 10.520 um and x = 38.660 um, "
                              "more than the pitch of 8"),
 ])
 def test_one_data_column_past_the_pitch_fails(spec, pitch, message):
@@ -206,7 +206,7 @@ def test_one_data_column_past_the_pitch_fails(spec, pitch, message):
 
 def test_row_without_inner_straps_counts_from_edge_to_edge():
     messages = failures(synthetic([ROW16, "- 4 - 4 C 4 - 4 -"]))
-    assert ("row 1: 16 data columns between the left edge at x = 0.000 um and the right edge at x = 47.710 um "
+    assert ("row 1: 16 data columns between the left edge at x = 0.000 um and the right edge at x = 48.050 um "
             "with no strap, more than the pitch of 8") in messages
 
 
@@ -215,8 +215,8 @@ def test_row_without_inner_straps_counts_from_edge_to_edge():
 @pytest.mark.parametrize("spec, side, message", [
     ("- 4 S 4 C 4 S 4 S", "left", "row 3: no edge strap at the left edge x = 0.000 um, "
                                   "the leftmost cell is bitcell at x = 1.200 um"),
-    ("S 4 S 4 C 4 S 4 -", "right", "row 3: no edge strap at the right edge x = 47.710 um, "
-                                   "the rightmost cell is bitcell at x = 44.180 um"),
+    ("S 4 S 4 C 4 S 4 -", "right", "row 3: no edge strap at the right edge x = 48.050 um, "
+                                   "the rightmost cell is bitcell at x = 44.520 um"),
 ])
 def test_missing_edge_strap_fails_on_either_side(spec, side, message):
     rows = [ROW16] * 6
@@ -229,8 +229,8 @@ def test_missing_edge_strap_fails_on_either_side(spec, side, message):
 @pytest.mark.parametrize("spec, message", [
     ("4 S 4 C 4 S 4 S", "no edge strap at the left edge x = 0.000 um, the leftmost cell is bitcell "
                         "at x = 0.000 um"),
-    ("S 4 S 4 C 4 S 4", "no edge strap at the right edge x = 46.510 um, the rightmost cell is bitcell "
-                        "at x = 44.180 um"),
+    ("S 4 S 4 C 4 S 4", "no edge strap at the right edge x = 46.850 um, the rightmost cell is bitcell "
+                        "at x = 44.520 um"),
 ])
 def test_core_without_an_edge_strap_column_fails(spec, message):
     messages = failures(synthetic([spec] * 2))
@@ -240,8 +240,8 @@ def test_core_without_an_edge_strap_column_fails(spec, message):
 
 @pytest.mark.parametrize("x, message", [
     (-1.2, "row 1: no edge strap at the left edge x = -1.200 um, the leftmost strap stands at x = 0.000 um"),
-    (47.71, "row 1: no edge strap at the right edge x = 48.910 um, the rightmost strap at x = 46.510 um "
-            "ends at x = 47.710 um"),
+    (48.05, "row 1: no edge strap at the right edge x = 49.250 um, the rightmost strap at x = 46.850 um "
+            "ends at x = 48.050 um"),
 ])
 def test_edge_strap_set_in_from_the_edge_fails(x, message):
     layout = synthetic([ROW16] * 2, extra=[("strap", x, 0)])
@@ -312,7 +312,7 @@ def test_core16_with_an_inner_strap_swapped_fails(tmp_path, capsys):
     path = write(layout, tmp_path / "core16.gds")
     assert check.main([str(path), "--pitch", "8"]) == 1
     out, err = capsys.readouterr()
-    assert "row 5: straps at x = 0.000 12.850 35.990 46.510 um, data columns 5 7* 4" in out
+    assert "row 5: straps at x = 0.000 12.850 36.330 46.850 um, data columns 5 7* 4" in out
     assert ("row 5: the cluster column at x = 21.040 um has 3 data columns to its left and 4 to its right "
             "within its strap segment, not the middle of its segment") in err
     assert "1 failure, 1 of 16 rows of core16 fail" in err
@@ -320,7 +320,7 @@ def test_core16_with_an_inner_strap_swapped_fails(tmp_path, capsys):
 
 def test_row_without_a_cluster_column_fails():
     messages = failures(synthetic([ROW16, "S 4 S 4 4 S 4 S"]))
-    assert "row 1: no cluster column, no trackcell between x = 0.000 um and x = 47.710 um" in messages
+    assert "row 1: no cluster column, no trackcell between x = 0.000 um and x = 48.050 um" in messages
 
 
 def test_trackcell_without_its_clamp_fails():
@@ -381,8 +381,8 @@ def test_arrayed_cells_count_one_by_one():
         top.insert(db.DCellInstArray(bitcell.cell_index(), trans, db.DVector(2.33, 0), db.DVector(0, 0), 4, 1))
     result = report(layout)
     assert result.failures == []
-    assert result.lines == ["row 0: straps at x = 0.000 10.520 35.990 46.510 um, data columns 4 8* 4",
-                            "row 1: straps at x = 0.000 10.520 35.990 46.510 um, data columns 4 8* 4"]
+    assert result.lines == ["row 0: straps at x = 0.000 10.520 36.330 46.850 um, data columns 4 8* 4",
+                            "row 1: straps at x = 0.000 10.520 36.330 46.850 um, data columns 4 8* 4"]
 
 
 def test_unknown_cell_fails():

@@ -476,6 +476,74 @@ def test_gap_sets_the_enable_drivers_down_and_the_tracks_cross_it(tmp_path):
     for x in lines_x:
         track = db.Region(db.DBox(x - 0.07, -2.5, x + 0.07, 0).to_itype(layout.dbu))
         assert (track - metal2).is_empty()
+    assert shield_foot_neighbours(layout, 2.5).is_empty()
+
+
+def clamp_plan():
+    run = tcl("tests/cases/clamp_tracks.tcl")
+    assert run.returncode == 0, run.stderr
+    values = {}
+    for line in run.stdout.splitlines():
+        key, value = line.split(" ", 1)
+        values[key] = [float(v) for v in value.split()] if key == "tracks" else float(value)
+    return values
+
+
+def shield_x(layout, core="core16", top=None):
+    top = top or core
+    clamps = [inst.dbbox().left for inst in layout.cell(core).each_inst() if inst.cell.name == "clamp"]
+    assert len(set(round(x, 3) for x in clamps)) == 1
+    x = clamps[0] + clamp_plan()["shield"]
+    if top != core:
+        x = (placements(layout, top)[core] * db.DPoint(x, 0)).x
+    return x
+
+
+# metal 2 of core16_rows below the core's foot within a spacing of the shield
+def shield_foot_neighbours(layout, gap):
+    x = shield_x(layout, top="core16_rows")
+    top = layout.cell("core16_rows")
+    reach = 0.07 + clamp_plan()["m2_space"]
+    near = db.Region(db.DBox(x - reach, -gap - 1.0, x + reach, 0).to_itype(layout.dbu))
+    metal2 = db.Region(top.begin_shapes_rec(layout.find_layer(69, 20)))
+    return metal2 & near
+
+
+# The VDD shield runs the full height of the core between the last enable
+# line and BL[8], and the metal 2 it is part of reaches neither.
+def test_shield_stands_between_the_enable_lines_and_the_next_bitline(built):
+    layout = gds.read(built / "gds" / "core16.gds")
+    top = layout.cell("core16")
+    labels = cell_labels(layout, "core16")
+    x = shield_x(layout)
+    height = top.dbbox().top
+    assert max(labels[line][1] for line in LINES) < x < labels["BL[8]"][1]
+    assert x - labels["EN1[3]"][1] == pytest.approx(0.34)
+    metal2 = db.Region(top.begin_shapes_rec(layout.find_layer(69, 20))).merged()
+    line = db.Region(db.DBox(x - 0.07, 0, x + 0.07, height).to_itype(layout.dbu))
+    assert (line - metal2).is_empty()
+    shield = metal2.interacting(line)
+    for name in LINES + ["BL[8]", "DBL"]:
+        point = db.DPoint(*labels[name][1:3]).to_itype(layout.dbu)
+        assert not shield.interacting(db.Region(db.Box(point, point).enlarged(1))), name
+
+
+def test_shield_foot_touches_nothing_of_the_enable_drivers(built):
+    layout = gds.read(built / "gds" / "core16_rows.gds")
+    assert shield_foot_neighbours(layout, 0).is_empty()
+
+
+# The enable stub in metal 1 ends at the last enable track's via pad.
+def test_enable_stub_ends_at_the_last_enable_via_pad(built):
+    layout = gds.read(built / "gds" / "clamp.gds")
+    plan = clamp_plan()
+    end = plan["tracks"][-1] + plan["via_pad"]
+    y = plan["wordline_y"]
+    metal1 = db.Region(layout.cell("clamp").shapes(layout.find_layer(68, 20)))
+    stub = db.Region(db.DBox(0, y - 0.1, end, y + 0.1).to_itype(layout.dbu))
+    beyond = db.Region(db.DBox(end, y - 0.1, plan["width"], y + 0.1).to_itype(layout.dbu))
+    assert (stub - metal1).is_empty()
+    assert (beyond & metal1).is_empty()
 
 
 # Where a load stops short of its enable track, or there is none, the
