@@ -11,6 +11,7 @@ from aketrack.extract import rc_compare as rc  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 PROBE_LOG = CASES / "rc_probe_tt_k4_ngspice.txt"
 CYCLE_LOG = CASES / "rc_cycle_tt_k8_ngspice.txt"
+SHIELDED_CYCLE_LOG = CASES / "rc_cycle_shielded_tt_k8_ngspice.txt"
 LIMITS = ROOT / "signoff" / "sram16.limits.toml"
 
 # measured on core16 by the bitline capacitance script and the cells bench at tt
@@ -172,15 +173,16 @@ def test_split_at_the_half_fall_is_the_current_and_load_ratio():
     assert 1.0 < others[len(others) // 2] / hand_mv < 1.6
 
 
-# The enable line EN1[3] runs beside BL[8] with 3.9 fF of coupling. When
-# it rises with k = 8 in a read of cluster 1, it kicks BL[8] up while BL[8]
-# is the falling line, and column 8 reads the wrong bit.
-@pytest.mark.xfail(reason="design review finding C2, the enable line EN1[3] couples 3.9 fF into BL[8]", strict=True)
+# The same read cycle on the core whose clamp strip holds a VDD shield
+# between the enable lines and BL[8], at the read step of 3 ps (run AJ).
 def test_every_column_reads_right_in_both_reads_of_the_cycle():
-    figures = read(CYCLE_LOG.read_text(), rc.CYCLE_ROWS)
+    figures = read(SHIELDED_CYCLE_LOG.read_text(), rc.CYCLE_ROWS)
     assert min(figures[f"read{order}_split_{c}_mv"] for order in (1, 2) for c in range(rc.COLUMNS)) > 0
 
 
+# The enable line EN1[3] ran beside BL[8] with 3.9 fF of coupling before
+# the shield. When it rises with k = 8 in a read of cluster 1, it kicks
+# BL[8] up while BL[8] is the falling line, and column 8 reads the wrong bit.
 def test_cycle_log_reads_column_8_wrong_only_in_the_second_read():
     figures = read(CYCLE_LOG.read_text(), rc.CYCLE_ROWS)
     wrong = [(order, c) for order in (1, 2) for c in range(rc.COLUMNS) if figures[f"read{order}_split_{c}_mv"] <= 0]
