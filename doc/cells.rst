@@ -88,7 +88,7 @@ BLB of column 7  -0.26     local interconnect, metal 1 and metal 2
 VDD shield       0.26      local interconnect, metal 1 and metal 2
 DBL              2.07      local interconnect, metal 1 and metal 2
 VSSC             2.68      local interconnect, metal 1 and metal 2
-BL of column 8   5.89      local interconnect, metal 1 and metal 2
+BL of column 8   6.23      local interconnect, metal 1 and metal 2
 ================ ========= ==================================================
 
 The x positions are taken from the trackcell's left edge. The shield is
@@ -151,14 +151,82 @@ the substrate.
 
 The clamp also takes the trackcell's access gates, which arrive in local
 interconnect at its left edge, up to the metal 1 enable stub through one
-mcon.
+mcon. The tiler joins the stub to the enable track of its row by a via,
+and the stub ends at the last enable track's via pad.
 
-The strip is 3.30 um wide because it also carries the cluster column's
-vertical tracks in metal 2: the cluster ground segment and the eight enable
-lines of the two clusters, at a 0.34 um pitch that leaves room for a via
-pad beside a line. The clamp's source reaches the cluster ground segment
-through its own via, and the row ground joins the same segment through a
-second via, so the clamps depend on that join.
+The strip is 3.64 um wide because it also carries the cluster column's
+vertical tracks in metal 2: the cluster ground segment, the eight enable
+lines of the two clusters and a VDD shield, at a 0.34 um pitch that leaves
+room for a via pad beside a line. The clamp's source reaches the cluster
+ground segment through its own via, and the row ground joins the same
+segment through a second via, so the clamps depend on that join.
+
+Enable line shield
+~~~~~~~~~~~~~~~~~~
+
+The enable lines rise by the full supply at the start of every read, when
+the bitline beside them may be the one that falls, so any coupling between
+the two is taken straight from that column's split. The clamp strip's last
+track is therefore a shield held at VDD between the enable lines and the
+bitline of column 8.
+
+================ ========= ==================================================
+Line             x (um)    Layers
+================ ========= ==================================================
+VSSC             0.35      metal 2
+EN0[0] to EN1[3] 0.69 to   metal 2, and a metal 1 stub in each row
+                 3.07
+VDD shield       3.41      metal 2
+BL of column 8   3.90      local interconnect, metal 1 and metal 2
+================ ========= ==================================================
+
+The x positions are taken from the clamp's left edge. The shield is a
+metal 2 line over the full cell height, so that it runs the full height of
+the core by abutment, and a via1 joins it to the VDD rail in every row. Its
+metal 2 pad runs on to the row edge, as the trackcell's does. Each row's
+enable stub in metal 1 ends 0.51 um short of the bitline's via pad in
+metal 1, which stands higher in the row, and the shield's line lies over
+the gap. The enables' local interconnect stays at the strip's left edge,
+beyond the clamp device and the cluster ground. The shield ends at
+core16's foot, where the enable lines run on down to their drivers in
+core16_rows and nothing else comes within a metal 2 spacing of it.
+
+The shield is a track of its own rather than the cluster ground moved to
+the right edge. Moved, the cluster ground would leave an enable line
+beside the dummy bitline, which the enables would then kick at the start
+of every read, and it would be a poor shield, because it bounces with the
+read current of its rows. So the cluster ground stays between the dummy
+bitline and the enable lines, and the VDD track stands between the enable
+lines and BL[8]. The track adds 0.34 um to the strip and to core16's
+width. It moves columns 8 to 11 away from the clamp's taps, but the
+diffusion farthest from a tap stays in columns 4 to 7, which it does not
+move.
+
+The coupling bench also sums, for each enable line, every capacitor with
+one end on the line and the other on BL[c] or BLB[c], and prints the
+largest of these sums for each line as en_coupling_ff, naming the bitline.
+The project's binding row en_coupling holds each at 0.1 fF or less. An
+enable line swinging 1.98 V through 0.1 fF moves a bitline loaded with
+66 fF, the bitline with the sense amplifier and the precharge cell, by
+3 mV. signoff runs the bench on core16 and again on core16_rows, whose
+enable lines and the routes below the core the bench finds by their label
+names, which the extraction writes in lower case. The rows
+dbl_coupling_rows and en_coupling_rows hold core16_rows to the same
+limits.
+
+=============== ======================= ==================
+Netlist         Largest enable coupling Before the shield
+                with the shield (fF)    (fF)
+=============== ======================= ==================
+core16          0.019                   3.919
+core16_rows     0.024                   3.922
+=============== ======================= ==================
+
+In both cells the largest is EN1[3] to BL[8], and signoff's netlist and the
+reduced one give the same sums (run AI). Before the shield the next
+largest was 0.028 fF, EN1[0] to BL[8]. The shield adds 0.90 fF to EN1[3],
+now 15.67 fF at tt from ``aketrack.extract.bitline_cap``, and BL[8] has
+14.49 fF against 14.53 fF before.
 
 Strap
 -----
@@ -181,7 +249,7 @@ the cluster column mid-row, a strap n/2 columns from it on each side, more
 straps every n columns outward and one at each edge. core16 (16 rows by 16
 columns, n = 8) therefore reads strap, columns 0 to 3, strap, columns 4 to
 7, cluster column, columns 8 to 11, strap, columns 12 to 15, strap, and is
-47.71 um by 49.68 um.
+48.05 um by 49.68 um.
 
 The tiler draws the cluster ground tracks of the straps and of the cluster
 column as one segment per cluster, cut between clusters, and the enable
@@ -577,7 +645,7 @@ cluster column with its origin at (-1.105 um, -24.84 um) from core16's.
 core16_rows
 -----------
 
-``tiler/core_rows.tcl`` builds core16_rows, 75.49 um by 74.65 um: core16
+``tiler/core_rows.tcl`` builds core16_rows, 75.83 um by 74.65 um: core16
 at the origin, row_periphery against its left edge and enable_drivers
 under it, abutted. WLEN, RA[3] and the supplies run from the row
 periphery's foot to the enable drivers' left edge. The tiler takes the gap

@@ -323,15 +323,24 @@ Found in the extracted core
        and does not see it. The other enable lines couple at most 0.03 fF
        into a data bitline.
      - blocker
-     - Not mended. The clamp strip needs a track held at a supply between
-       its last enable line and BL[8], as the dummy bitline has, and the
-       coupling bench should cover the enable lines too. The read bench
-       reads rows of both clusters with complementary words and will show
-       it.
-     - Measured: run AC, read cycle at 1 ps, and the extracted netlist of
-       run AE. The listed miss in tests/test_rc_compare.py on the run's
-       log. Open: the clamp strip's layout and the read bench (pending row
-       split).
+     - Done. The clamp strip's last metal 2 track is a VDD shield between
+       the enable lines and BL[8], joined to the VDD rail in every row and
+       running the full height of the core, and each row's enable stub in
+       metal 1 ends at the last enable track's via pad. EN1[3] couples
+       0.019 fF into BL[8] in core16 and 0.024 fF in core16_rows, against
+       3.919 fF and 3.922 fF before (run AI). In the same read cycle at
+       tt and k = 8, with a 60 ps ramp and the 3 ps read step, column 8's
+       split is 173.3 mV in the first read and 130.3 mV in the second,
+       where the other columns hold 170.5 mV to 177.0 mV and 128.2 mV to
+       181.3 mV. The unshielded core gives -297.0 mV in the second read
+       of the same run (run AJ). The strip is 0.34 um wider.
+     - The coupling bench's binding rows en_coupling and en_coupling_rows
+       at 0.1 fF on core16 and core16_rows (runs AI and AK), the test of
+       the read cycle in tests/test_rc_compare.py on run AJ's log, which
+       is no longer a listed miss, and ``aketrack.extract.rc_compare`` in
+       ``make check``, which passes on the shielded core with its worst
+       split 1.18 mV against 2 mV (run AK). Open: the read bench (pending
+       row split), and the step study repeated on the shielded strip.
 
 Found by the tracking arithmetic
 --------------------------------

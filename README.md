@@ -39,7 +39,7 @@ make check    # runs the tests, then signoff run signoff/sram16.toml
 
 signoff's faults check plants three patches under tests/faults. It expects the XOR check to fail on tracking_poly_shift, the strap check on strap_removed, and signoff's own lvs of core16 on cluster_ground_open.
 
-signoff also runs `aketrack.checks.coupling` as the bench of the row dbl_coupling. It sums the extracted capacitors between the dummy bitline and each data bitline of core16. `aketrack.benches.wordline_bench` is the bench of core16_rows. It reads row 0 at trim code 0 and row 15 at code 3 and prints the wordline's delay and rise, the enable lines' rise against the wordline's and their lead, and the highest voltage on an unselected line. rc_compare takes its wordline ramp from the fastest rise that this bench printed.
+signoff also runs `aketrack.checks.coupling` as the bench of the rows dbl_coupling and en_coupling, on core16 and again on core16_rows. It sums the extracted capacitors between the dummy bitline and each data bitline, and between each enable line and each data bitline, and prints each enable line's largest sum. `aketrack.benches.wordline_bench` is the bench of core16_rows. It reads row 0 at trim code 0 and row 15 at code 3 and prints the wordline's delay and rise, the enable lines' rise against the wordline's and their lead, and the highest voltage on an unselected line. rc_compare takes its wordline ramp from the fastest rise that this bench printed.
 
 `.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. doc/budget.rst gives the time of a whole `make check`.
 
