@@ -226,7 +226,10 @@ In both cells the largest is EN1[3] to BL[8], and signoff's netlist and the
 reduced one give the same sums (run AI). Before the shield the next
 largest was 0.028 fF, EN1[0] to BL[8]. The shield adds 0.90 fF to EN1[3],
 now 15.67 fF at tt from ``aketrack.extract.bitline_cap``, and BL[8] has
-14.49 fF against 14.53 fF before.
+14.49 fF against 14.53 fF before. With the shield every row of the
+wordline bench holds at the 21 corners. At tt EN1[3] rises in 71.3 ps
+against 70.2 ps without the shield, and the largest difference between an
+enable line's rise and the wordline's is 7.6% against 7.8% (run AK).
 
 Strap
 -----
