@@ -274,8 +274,8 @@ def check(original, reduced, tolerance=NET_TOLERANCE, share=WHOLE_SHARE):
     return worst, whole_before, whole_after
 
 
-def write(netlist, source):
-    lines = [f"* {netlist.name}, reduced RC netlist written by aketrack/extract/rc_reduce.py from {source}",
+def write(netlist, source, title="reduced RC netlist written by aketrack/extract/rc_reduce.py"):
+    lines = [f"* {netlist.name}, {title} from {source}",
              f".subckt {netlist.name} " + " ".join(netlist.ports)]
     for device in netlist.devices:
         lines.append(" ".join([device.name, *device.nodes, *device.rest]))
