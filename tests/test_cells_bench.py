@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from aketrack.benches import cells_bench as bench  # noqa: E402
+from aketrack.extract.rc_reduce import parse  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -271,6 +272,67 @@ def test_log_prints_each_value_under_its_name(tmp_path, capsys):
     assert "flips = 0" in out
 
 
+# A small core16: each cell an access device on each side, each tracking
+# cell one, and a coupling from every wordline and enable line to a bitline
+# and from every storage node to its wordline.
+def small_core():
+    lines = [f".subckt core16 {' '.join(bench.port_names())}"]
+    for r in range(bench.ROWS):
+        for c in range(bench.COLUMNS):
+            lines += [f"Xa{r}_{c} BL[{c}] WL[{r}] xr{r}c{c}_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                      f"Xb{r}_{c} BLB[{c}] WL[{r}] xr{r}c{c}_qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                      f"Cq{r}_{c} xr{r}c{c}_q WL[{r}]__a 0.02f"]
+        lines.append(f"Cw{r} WL[{r}]__a BL[{r}] 0.1f")
+        lines.append(f"Rw{r} WL[{r}] WL[{r}]__a 40")
+    for k in range(bench.CLUSTERS):
+        for g in range(4):
+            lines += [f"Xt{k}_{g} DBL EN{k}[{g}] xt{k}{g}_qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                      f"Ce{k}_{g} EN{k}[{g}] BL[{8 + g}] 0.3f"]
+    lines += ["Cs VDD DBL 1f", "Cg VSSC0 BL[0] 0.5f", ".ends core16"]
+    return "* small core16\n" + "\n".join(lines) + "\n"
+
+
+# in fF, because pytest.approx holds anything under 1e-12 equal to zero
+def capacitors(path):
+    netlist = parse(Path(path).read_text(), "core16")
+    return {tuple(sorted((c.a, c.b))): c.value * 1e15 for c in netlist.capacitors}
+
+
+def test_bench_grounds_the_quiet_nets_of_its_read(tmp_path):
+    source = tmp_path / "core.spice"
+    source.write_text(small_core())
+    built = capacitors(bench.build_read_aware(source, tmp_path / "run", bench.bench_quiet_nets()))
+    # row 3's cells and wordline and cluster 0's enables move, and the bitlines are held
+    assert built[("WL[3]__a", "xr3c5_q")] == pytest.approx(0.02)
+    assert ("BL[3]", "WL[3]__a") not in built and built[("0", "WL[3]__a")] == pytest.approx(0.1)
+    assert ("WL[4]__a", "xr4c5_q") not in built and built[("0", "xr4c5_q")] == pytest.approx(0.02)
+    assert built[("0", "WL[4]__a")] == pytest.approx(16 * 0.02 + 0.1)
+    assert built[("0", "EN1[2]")] == pytest.approx(0.3) and built[("0", "EN0[2]")] == pytest.approx(0.3)
+    # a held line is quiet, so VDD's coupling to the dummy bitline goes to ground too
+    assert built[("0", "VDD")] == pytest.approx(1.0)
+    assert built[("0", "VSSC0")] == pytest.approx(0.5)
+    assert built[("0", "BL[3]")] == pytest.approx(0.1)
+
+
+def test_quiet_nets_of_a_read_of_two_clusters():
+    names, patterns = bench.quiet_nets({3, 12}, {0, 1})
+    assert "WL[3]" not in names and "WL[12]" not in names and "WL[4]" in names
+    assert not any(name.startswith("EN") for name in names)
+    assert r"xr3c\d+_qb?" not in patterns and r"xr4c\d+_qb?" in patterns and len(patterns) == bench.ROWS - 2
+
+
+def test_bench_without_a_quiet_net_fails(tmp_path, capsys, monkeypatch):
+    source = tmp_path / "core.spice"
+    source.write_text(small_core().replace("EN1[3]", "EN1_3"))
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(source))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main([]) == 1
+    assert "no net EN1[3] in core16" in capsys.readouterr().err
+
+
 def signoff_environment(tmp_path, monkeypatch, ngspice_script):
     binaries = tmp_path / "bin"
     binaries.mkdir()
@@ -279,7 +341,7 @@ def signoff_environment(tmp_path, monkeypatch, ngspice_script):
         fake.write_text("#!/bin/sh\n" + ngspice_script)
         fake.chmod(0o755)
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(subcircuit(bench.port_names()))
+    (tmp_path / "cells.spice").write_text(small_core())
     monkeypatch.setenv("PATH", str(binaries))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -292,6 +354,15 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, capsys):
     assert bench.main([]) == 1
     assert "ngspice exited with 1" in capsys.readouterr().err
     assert (tmp_path / "run" / ".spiceinit").read_text().startswith("set ngbehavior=hsa")
+
+
+def test_bench_simulates_its_read_aware_netlist_in_its_run_folder(tmp_path, monkeypatch):
+    signoff_environment(tmp_path, monkeypatch, "exit 0\n")
+    assert bench.main([]) == 1
+    built = tmp_path / "run" / bench.READ_AWARE
+    assert f".include {built}" in (tmp_path / "run" / "bench.spice").read_text().splitlines()
+    assert ("BL[3]", "WL[3]__a") in capacitors(tmp_path / "cells.spice")
+    assert ("BL[3]", "WL[3]__a") not in capacitors(built)
 
 
 def test_silent_simulation_fails(tmp_path, monkeypatch, capsys):

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from aketrack.benches import wordline_bench as bench
+from aketrack.extract.rc_reduce import parse
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -265,3 +266,51 @@ def test_garbled_supply_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     assert bench.main([]) == 1
     assert "is not a number" in capsys.readouterr().err
+
+
+# read-aware netlist
+
+def test_quiet_nets_are_the_held_lines_and_the_cells_not_read():
+    names, patterns = bench.quiet_nets()
+    assert set(names) == {f"BL[{c}]" for c in range(16)} | {f"BLB[{c}]" for c in range(16)} | {"DBL"}
+    assert patterns == [rf"xcore_xr{r}c\d+_qb?" for r in range(1, 15)]
+
+
+# every cell's access devices, a coupling from each storage node to its
+# wordline, and couplings between neighbouring wordlines and to a bitline
+def small_rows():
+    ports = " ".join(bench.core_netlist.rows_ports(bench.COLUMNS) + ["VSSC0", "VSSC1"])
+    lines = [f".subckt {bench.CELL} {ports}"]
+    for r in range(bench.ROWS):
+        for c in range(bench.COLUMNS):
+            lines += [f"Xa{r}_{c} BL[{c}] wl[{r}] xcore_xr{r}c{c}_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                      f"Xb{r}_{c} BLB[{c}] wl[{r}] xcore_xr{r}c{c}_qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                      f"Cq{r}_{c} xcore_xr{r}c{c}_q wl[{r}] 0.02f"]
+        lines.append(f"Cb{r} wl[{r}] BL[{r}] 0.1f")
+        if r:
+            lines.append(f"Cw{r} wl[{r}] wl[{r - 1}] 0.05f")
+    lines += ["Xd DBL en1[3] xcore_xt15_qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", "Ce en1[3] DBL 0.3f",
+              "Cv VDD wl[5] 0.2f", f".ends {bench.CELL}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_aware_netlist_keeps_the_measured_lines_couplings(tmp_path):
+    source = tmp_path / "rows.spice"
+    source.write_text(small_rows())
+    built = bench.read_aware_netlist(source, tmp_path / "run")
+    assert built == (tmp_path / "run" / bench.cells_bench.READ_AWARE).resolve()
+    found = {tuple(sorted((c.a, c.b))): c.value * 1e15 for c in parse(built.read_text(), bench.CELL).capacitors}
+    assert found[("wl[5]", "wl[6]")] == pytest.approx(0.05)
+    assert found[("VDD", "wl[5]")] == pytest.approx(0.2)
+    assert found[("wl[0]", "xcore_xr0c3_q")] == pytest.approx(0.02)
+    assert found[("wl[15]", "xcore_xr15c3_q")] == pytest.approx(0.02)
+    assert ("wl[5]", "xcore_xr5c3_q") not in found and found[("0", "xcore_xr5c3_q")] == pytest.approx(0.02)
+    assert found[("0", "wl[5]")] == pytest.approx(16 * 0.02 + 0.1)
+    assert found[("0", "en1[3]")] == pytest.approx(0.3) and found[("0", "DBL")] == pytest.approx(0.3)
+
+
+def test_read_aware_netlist_without_a_row_fails(tmp_path):
+    source = tmp_path / "rows.spice"
+    source.write_text(small_rows().replace("xcore_xr7c", "xcore_xs7c"))
+    with pytest.raises(bench.BenchError, match=r"no net of core16_rows matches 'xcore_xr7c\\d\+_qb\?'"):
+        bench.read_aware_netlist(source, tmp_path / "run")

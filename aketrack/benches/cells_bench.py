@@ -5,6 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from aketrack import core_netlist, ngspice
+from aketrack.extract import read_aware
+from aketrack.extract.rc_reduce import ReduceError
 
 CELL = "core16"
 ROWS = 16
@@ -35,6 +37,10 @@ DECIDE_UA = 1.0
 # Every current must fall by at least this share when VSSC0 rises, or the rise did not
 # reach the cells. ngspice binds a subcircuit port named GND to node 0, which does that.
 NOISE_DROP = 0.01
+
+# The bench simulates this netlist, built in its run folder from the one
+# that signoff hands it.
+READ_AWARE = "read_aware.spice"
 
 # Every run keeps the figures it printed in its own folder, because signoff's
 # values.csv keeps a value that a run prints twice only once.
@@ -188,8 +194,39 @@ def deck(header, netlist, ports, vdd, max_step_ps=MAX_STEP_PS):
         lines.append(f".meas tran {name} avg i({source}) from={start:.4g} to={end:.4g}")
 
     lines += [".control", "set num_threads=1", f"tran {max_step_ps}p {stop}p 0 {max_step_ps}p",
-              "rusage trantime tranpoints traniter", "quit", ".endc", ".end"]
+              "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bitlines():
+    return [f"BL[{c}]" for c in range(COLUMNS)] + [f"BLB[{c}]" for c in range(COLUMNS)] + ["DBL"]
+
+
+# A net is quiet in a read when nothing drives it to change and nothing is
+# measured on it: the wordlines of the rows not read and the storage nodes
+# of their cells, the enable lines of the clusters not read, and the lines
+# that a bench holds with sources. Every tracking cell keeps its couplings.
+def quiet_nets(rows, clusters, held=()):
+    names = [f"WL[{r}]" for r in range(ROWS) if r not in rows]
+    names += [f"EN{k}[{g}]" for k in range(CLUSTERS) if k not in clusters for g in range(4)]
+    patterns = [rf"xr{r}c\d+_qb?" for r in range(ROWS) if r not in rows]
+    return names + list(held), patterns
+
+
+# The bench reads row 3 and cluster 0 with every bitline and the dummy
+# bitline held at VDD. The currents are taken from those sources, over flat
+# windows in which no coupling to the lines carries current.
+def bench_quiet_nets():
+    return quiet_nets({READ_ROW}, {0}, bitlines())
+
+
+def build_read_aware(source, folder, quiet, cell=CELL, name=READ_AWARE):
+    target = (Path(folder) / name).resolve()
+    try:
+        read_aware.build(source, target, cell, *quiet)
+    except ReduceError as error:
+        raise BenchError(f"read-aware netlist of {cell}: {error}") from None
+    return target
 
 
 def parse_number(text, what):
@@ -306,8 +343,9 @@ def environment():
 
 def simulate():
     env, vdd = environment()
-    ports = read_ports(Path(env["SIGNOFF_NETLIST"]).read_text())
-    text = deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ports, vdd)
+    netlist = build_read_aware(env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], bench_quiet_nets())
+    ports = read_ports(netlist.read_text())
+    text = deck(env["SIGNOFF_HEADER"], netlist, ports, vdd)
     try:
         return ngspice.run(env["SIGNOFF_DIR"], "bench", text)
     except ngspice.NgspiceError as error:
