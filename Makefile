@@ -36,10 +36,12 @@ $(BUILD)/extracted/sense_amp.spice: $(BUILD)/gds/sense_amp.gds netlist/sense_amp
 $(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/extract/rc_reduce.py
 	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16
 
-# The wordlines and enable lines are labels of the tiler, not ports, and
-# the extraction writes the names of inner nets in lower case.
+# Every net but the data cells' storage nodes is kept whole, and so is VDD.
+# The periphery's drivers draw their current through VDD's short pieces, and
+# merging them made the wordline 10 ps early against signoff's netlist, and
+# gathering the periphery nets' couplings moved the enable lines by 1 ps.
 $(BUILD)/reduced/core16_rows.spice: $(BUILD)/extracted/core16_rows.spice aketrack/extract/rc_reduce.py
-	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16_rows --keep-matching '(?i)WL\[[0-9]+\]' --keep-matching '(?i)EN[0-9]+\[[0-3]\]'
+	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16_rows --keep-short --keep-matching '(?!xcore_xr[0-9]+c[0-9]+_qb?$$).*'
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -226,3 +226,14 @@ def test_written_netlist_reads_back(tmp_path):
     again = rc.parse((tmp_path / "out.spice").read_text(), "core")
     assert again.ports == PORTS.split()
     assert capacitors(again) == {("BL[0]__d", "VSS"): pytest.approx(1e-15)}
+
+
+def test_short_vdd_segments_stay_when_asked(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(netlist("R1 VDD VDD__n 0.4", "R2 VDD__n VDD__s 1300", "C1 VDD__n BL[0] 1f"))
+    assert rc.main([str(source), str(tmp_path / "merged.spice"), "--cell", "core"]) == 0
+    merged = rc.parse((tmp_path / "merged.spice").read_text(), "core")
+    assert [(r.a, r.b) for r in merged.resistors] == [("VDD", "VDD__s")]
+    assert rc.main([str(source), str(tmp_path / "kept.spice"), "--cell", "core", "--keep-short"]) == 0
+    kept = rc.parse((tmp_path / "kept.spice").read_text(), "core")
+    assert sorted(r.value for r in kept.resistors) == [0.4, 1300]

@@ -336,6 +336,8 @@ def main(argv=None):
                         help="nets kept whole whose full name matches")
     parser.add_argument("--join-matching", action="append", default=[], metavar="REGEX",
                         help="nets made one node each whose full name matches")
+    parser.add_argument("--keep-short", action="store_true",
+                        help=f"keep the resistors under {SHORT_OHMS:g} Ohm of {', '.join(MERGED_NETS)} too")
     args = parser.parse_args(argv)
     try:
         try:
@@ -345,7 +347,7 @@ def main(argv=None):
         original = parse(text, args.cell)
         kept = set(original.ports) | chosen_nets(original, args.keep, args.keep_matching)
         joined = chosen_nets(original, patterns=args.join_matching)
-        reduced = reduce(original, kept=kept, joined=joined)
+        reduced = reduce(original, kept=kept, joined=joined, merged=() if args.keep_short else MERGED_NETS)
         (deviation, net, _, _), whole_before, whole_after = check(original, reduced)
     except ReduceError as error:
         print(f"rc_reduce: {error}", file=sys.stderr)
