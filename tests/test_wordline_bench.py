@@ -314,3 +314,37 @@ def test_read_aware_netlist_without_a_row_fails(tmp_path):
     source.write_text(small_rows().replace("xcore_xr7c", "xcore_xs7c"))
     with pytest.raises(bench.BenchError, match=r"no net of core16_rows matches 'xcore_xr7c\\d\+_qb\?'"):
         bench.read_aware_netlist(source, tmp_path / "run")
+
+
+def test_a_read_alone_starts_where_the_bench_starts_and_stops_after_it():
+    names = [f"WL[{r}]" for r in range(bench.ROWS)] + [bench.enable_name(k, g) for k in range(2) for g in range(4)]
+    probes = bench.Probes({n: f"{n}_far" for n in names}, {0: "m0", 15: "m15"})
+    second = (bench.READS[1],)
+    text = bench.deck("h.spice", "n.spice", bench.core_netlist.rows_ports(16) + ["VSSC0", "VSSC1"], probes, 1.8,
+                      reads=second)
+    assert bench.stop_ps(second) == bench.START_PS + bench.LAST_PS
+    assert f"tran {bench.MAX_STEP_PS}p {bench.stop_ps(second)}p" in text
+    # row 15 and code 3 are set from the start
+    assert "vra3 RA[3] 0 pwl(0p 1.8)" in text and "vtrim1 TRIM[1] 0 pwl(0p 1.8)" in text
+    assert "wl50_row15_code3 when v(xblock.WL[15]_far)=0.9 rise=1 td=20p" in text
+    assert "row0_code0" not in text
+
+
+def test_a_read_alone_is_read_on_its_own_figures():
+    second = (bench.READS[1],)
+    values = {name: value - bench.READ_PS for name, value in times().items() if name.endswith("row15_code3")}
+    quiet = {name: 5.0 for name in bench.peaks(reads=second)}
+    lines, _ = bench.figures(log(values, quiet), second)
+    found = dict(lines)
+    assert found["wl_delay_ps"] == pytest.approx(300) and found["unselected_mv"] == pytest.approx(5)
+    assert found["cost_s_per_ns"] == pytest.approx(60 / (bench.stop_ps(second) / 1000))
+
+
+def test_every_cell_starts_from_a_checkerboard():
+    names = [f"WL[{r}]" for r in range(bench.ROWS)] + [bench.enable_name(k, g) for k in range(2) for g in range(4)]
+    probes = bench.Probes({n: f"{n}_far" for n in names}, {0: "m0", 15: "m15"})
+    text = bench.deck("h.spice", "n.spice", bench.core_netlist.rows_ports(16) + ["VSSC0", "VSSC1"], probes, 1.8)
+    levels = [word for line in text.splitlines() if line.startswith(".ic ") for word in line.split()[1:]]
+    assert len(levels) == 2 * bench.ROWS * bench.COLUMNS
+    assert "v(xblock.xcore_xr0c0_q)=0" in levels and "v(xblock.xcore_xr0c0_qb)=1.8" in levels
+    assert "v(xblock.xcore_xr0c1_q)=1.8" in levels and "v(xblock.xcore_xr15c15_qb)=1.8" in levels
