@@ -51,13 +51,14 @@ layout_check: $(BUILD)/gds/core16.gds
 	$(PYTHON) -m aketrack.checks.strap_check $< --pitch 8
 
 # The second method for the median read current reads the values that signoff
-# just measured, and the reduced netlist is held to signoff's own after it.
+# just measured. The read-aware netlists that the benches build from the
+# reduced ones are held to signoff's own netlists after it.
 signoff: all $(BUILD)/extracted/sense_amp.spice
 	signoff run signoff/sram16.toml
 	$(PYTHON) -m aketrack.benches.offset_point --netlist $(BUILD)/extracted/sense_amp.spice --folder $(BUILD)/offset_point
 	$(PYTHON) -m aketrack.benches.sink_table --runs $(BUILD)/signoff/sram16/spec/cells --check benches/offset_sinks.csv
 	$(PYTHON) -m aketrack.benches.cell_current_check --runs $(BUILD)/signoff/sram16/spec/cells --folder $(BUILD)/cell_current_check
-	$(PYTHON) -m aketrack.extract.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --folder $(BUILD)/rc_compare
+	$(PYTHON) -m aketrack.extract.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --reference-rows $(BUILD)/extracted/core16_rows.spice --reduced-rows $(BUILD)/reduced/core16_rows.spice --folder $(BUILD)/rc_compare
 	$(PYTHON) -m aketrack.study.tracking --runs $(BUILD)/signoff/sram16/spec/cells --output $(BUILD)/tracking/core16.rst
 
 check: test layout_check signoff

@@ -25,7 +25,15 @@ VDD = 1.8
 RAMP = 60
 
 
-def synthetic_log(fall_ps=30.0, split_mv=60.0, change=None, extra="", rows=rc.CYCLE_ROWS[:1], simulated="1.5e-10"):
+# rusage all, whose fixed part is 3 s of reading, 4.5 s of expansion and the
+# 3 s of the operating point outside the 2 s transient
+RUSAGE = ["Netlist loading time = 3", "Subckt and Param expansion time = 4.5", "Netlist parsing time = 0.5",
+          "Total analysis time (seconds) = 5.0", "Transient analysis time = 2.0"]
+FIXED = (3.0, 4.5, 3.0)
+
+
+def synthetic_log(fall_ps=30.0, split_mv=60.0, change=None, extra="", rows=rc.CYCLE_ROWS[:1], simulated="1.5e-10",
+                  rusage=RUSAGE):
     values = {}
     for order, row in enumerate(rows, start=1):
         start = rc.half_time(RAMP) + (rc.CYCLE_READ_PS[order - 1] - rc.RISE_PS) * 1e-12
@@ -38,7 +46,7 @@ def synthetic_log(fall_ps=30.0, split_mv=60.0, change=None, extra="", rows=rc.CY
     lines = ["Note: Compatibility modes selected: hs a", extra, "  Measurements for Transient Analysis", ""]
     lines += [f"{name:<20}=  {value:e}" if isinstance(value, float) else f"{name:<20}=  {value}"
               for name, value in values.items()]
-    lines += ["", "", "Transient analysis time = 2.0", f"simulated_to = {simulated}", "ngspice-45 done"]
+    lines += ["", "", *rusage, f"simulated_to = {simulated}", "ngspice-45 done"]
     return "\n".join(lines) + "\n"
 
 
@@ -128,7 +136,24 @@ def test_no_measurement_section_fails():
 
 
 def test_cost_per_nanosecond():
-    assert rc.cost(synthetic_log(), "probe") == (2.0, pytest.approx(0.15))
+    assert rc.cost(synthetic_log(), "probe") == (2.0, pytest.approx(0.15), FIXED)
+
+
+def test_cost_of_a_run_to_its_end():
+    assert rc.cost(synthetic_log(), "cells", 1.23) == (2.0, 1.23, FIXED)
+
+
+@pytest.mark.parametrize("line", [line for line in RUSAGE if "parsing" not in line])
+def test_cost_without_a_line_of_rusage_fails(line):
+    rusage = [other for other in RUSAGE if other != line]
+    with pytest.raises(rc.CompareError, match="found 0"):
+        rc.cost(synthetic_log(rusage=rusage), "probe")
+
+
+def test_total_time_shorter_than_the_transient_fails():
+    rusage = [line.replace("5.0", "1.99") for line in RUSAGE]
+    with pytest.raises(rc.CompareError, match="shorter than the transient"):
+        rc.cost(synthetic_log(rusage=rusage), "probe")
 
 
 def test_cost_without_the_simulated_time_fails():
@@ -242,7 +267,8 @@ def test_no_figures_fail():
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(rc.CompareError, match="missing netlist"):
-        rc.simulate(tmp_path / "reference.spice", tmp_path / "reduced.spice", LIMITS, tmp_path, 1, RAMP)
+        rc.simulate(tmp_path / "reference.spice", tmp_path / "reduced.spice", tmp_path / "rows.spice",
+                    tmp_path / "rows_reduced.spice", LIMITS, tmp_path, 1, RAMP)
 
 
 def test_missing_corner_fails(tmp_path):
@@ -291,8 +317,8 @@ def study(shift_mv, shift_ps, finest=True):
             for step, figures in ((rc.Step(1), base), (rc.Step(5), moved), (rc.Step(10, 1), moved), (rc.Step(10), far)):
                 if step == rc.Step(1) and not finest:
                     continue
-                found[(corner, "reduced", probe, step)] = figures
-                costs[(corner, "reduced", probe, step)] = [(30.0 / step.max_ps, 1.0)]
+                found[(corner, "read-aware", probe, step)] = figures
+                costs[(corner, "read-aware", probe, step)] = [(30.0 / step.max_ps, 1.0, FIXED)]
     return found, costs
 
 
@@ -321,12 +347,12 @@ def test_the_cheaper_of_two_settings_of_one_step_is_chosen():
     for key in list(found):
         if key[3] == rc.Step(5):
             found[key[:3] + (rc.Step(5, 1),)] = found[key]
-            costs[key[:3] + (rc.Step(5, 1),)] = [(9.0, 1.0)]
-            costs[key] = [(12.0, 1.0)]
+            costs[key[:3] + (rc.Step(5, 1),)] = [(9.0, 1.0, FIXED)]
+            costs[key] = [(12.0, 1.0, FIXED)]
     assert rc.study_report(found, costs, steps)[1] == rc.Step(5, 1)
     for key in list(costs):
         if key[3] == rc.Step(5, 1):
-            costs[key] = [(15.0, 1.0)]
+            costs[key] = [(15.0, 1.0, FIXED)]
     assert rc.study_report(found, costs, steps)[1] == rc.Step(5)
 
 
@@ -401,3 +427,151 @@ def test_runs_without_a_rise_fail(tmp_path):
 def test_zero_rise_fails(tmp_path):
     with pytest.raises(rc.CompareError, match="is not a rise"):
         rc.driver_ramp(rise_runs(tmp_path, {"tt": "0.000"}))
+
+
+# read-aware netlists
+
+def test_read_probe_grounds_the_rows_and_cluster_it_does_not_read():
+    names, patterns = rc.quiet_nets("read")
+    assert "WL[3]" not in names and "WL[12]" in names
+    assert {f"EN1[{g}]" for g in range(4)} <= set(names) and "EN0[0]" not in names
+    assert not any(name.startswith("BL") or name == "DBL" for name in names)
+    assert len(patterns) == rc.ROWS - 1
+
+
+def test_read_cycle_keeps_both_rows_and_both_clusters():
+    names, patterns = rc.quiet_nets("cycle")
+    assert "WL[3]" not in names and "WL[12]" not in names and len(names) == rc.ROWS - 2
+    assert len(patterns) == rc.ROWS - 2
+
+
+# the wordline bench's figures
+
+WORDLINE = {"wl_delay_ps": 517.6, "wl_rise_ps": 73.7, "en_rise_match_pct": 5.0, "en_lead_ps": 12.0,
+            "unselected_mv": 72.1}
+
+
+def moved(**change):
+    figures = dict(WORDLINE)
+    for name, shift in change.items():
+        figures[name] += shift
+    return figures
+
+
+def test_wordline_figures_just_past_each_tolerance_fail_and_just_inside_pass():
+    inside = rc.wordline_compare(WORDLINE, moved(wl_delay_ps=0.199, en_lead_ps=-0.199, unselected_mv=1.99))
+    assert over(inside) == []
+    past = rc.wordline_compare(WORDLINE, moved(wl_delay_ps=0.201, en_lead_ps=-0.201, unselected_mv=2.01))
+    assert over(past) == ["en_lead_ps", "unselected_mv", "wl_delay_ps"]
+
+
+def test_enable_match_is_held_to_the_tolerance_as_a_share_of_the_rise():
+    tolerance = 100 * 0.2 / WORDLINE["wl_rise_ps"]
+    assert row(rc.wordline_compare(WORDLINE, WORDLINE), "en_rise_match_pct")[4] == pytest.approx(tolerance)
+    assert over(rc.wordline_compare(WORDLINE, moved(en_rise_match_pct=0.99 * tolerance))) == []
+    assert over(rc.wordline_compare(WORDLINE, moved(en_rise_match_pct=-1.01 * tolerance))) == ["en_rise_match_pct"]
+
+
+def test_percentage_without_a_tolerance_fails():
+    with pytest.raises(rc.CompareError, match="no known unit"):
+        rc.compare({"en_rise_match_pct": 5.0}, {"en_rise_match_pct": 5.0})
+
+
+def test_wordline_run_without_a_rise_fails():
+    figures = {name: value for name, value in WORDLINE.items() if name != "wl_rise_ps"}
+    with pytest.raises(rc.CompareError, match="no wordline rise"):
+        rc.wordline_compare(figures, figures)
+
+
+def test_wordline_figure_missing_from_one_run_fails():
+    other = {name: value for name, value in WORDLINE.items() if name != "unselected_mv"}
+    with pytest.raises(rc.CompareError, match="unselected_mv"):
+        rc.wordline_compare(WORDLINE, other)
+
+
+@pytest.mark.parametrize("first, second", [({"unselected_mv": 1.5}, {"wl_delay_ps": 0.19}),
+                                           ({"wl_delay_ps": 0.19}, {"unselected_mv": 1.5})])
+def test_worst_wordline_figure_in_either_order(first, second):
+    rows = rc.wordline_compare(WORDLINE, moved(**first, **second))
+    assert rc.worst(rows)[0] == "wl_delay_ps"
+    assert rc.worst(rows[::-1])[0] == "wl_delay_ps"
+
+
+# the whole report
+
+def all_runs(change=None):
+    one = rc.read_probe(synthetic_log(), "probe", RAMP)
+    read = {f"k{k}_{name}": value for k, _ in rc.STEPS for name, value in one.items()}
+    found = {}
+    for corner in rc.CORNERS:
+        for kind in ("reference", "read-aware"):
+            found[(corner, kind, "read", rc.READ_STEP)] = dict(read)
+            found[(corner, kind, "cells", rc.CELLS_STEP)] = {"cell_ua_0": 140.0, "track_k4_ua_0": 545.0}
+            found[(corner, kind, "wordline", rc.WORDLINE_STEP)] = dict(WORDLINE)
+        found[(corner, "read-aware", "read", rc.FINE_STEP)] = dict(read)
+    for key, figures in (change or {}).items():
+        found[key].update(figures)
+    return found
+
+
+def test_report_of_equal_runs_passes():
+    table, failed = rc.report(all_runs())
+    assert failed == []
+    assert "| ss_1v62_125 | core16_rows netlists at 3ps | unselected line | 1 | unselected_mv |" in table
+
+
+def test_report_fails_on_the_wordline_bench_just_past_its_tolerance():
+    key = ("ff_1v98_m40", "read-aware", "wordline", rc.WORDLINE_STEP)
+    _, failed = rc.report(all_runs({key: {"wl_rise_ps": WORDLINE["wl_rise_ps"] - 0.201}}))
+    assert failed == ["ff_1v98_m40 wl_rise_ps: 73.7 on signoff's netlist of core16_rows against 73.5 on the "
+                      "read-aware one"]
+
+
+def test_report_fails_on_the_step_just_past_its_tolerance():
+    key = ("tt", "read-aware", "read", rc.READ_STEP)
+    _, failed = rc.report(all_runs({key: {"k6_split_9_mv": 60.0 + 1.01}}))
+    assert failed == ["tt k6_split_9_mv: 60 at 1 ps against 61.01 at 3ps"]
+
+
+@pytest.mark.parametrize("probe, step", [("wordline", rc.WORDLINE_STEP), ("cells", rc.CELLS_STEP),
+                                         ("read", rc.FINE_STEP)])
+def test_report_without_a_run_fails(probe, step):
+    found = all_runs()
+    del found[("ss_1v62_125", "read-aware", probe, step)]
+    with pytest.raises(rc.CompareError, match=f"no {probe} run of the read-aware netlist at {step.name} at ss_1v62_125"):
+        rc.report(found)
+
+
+def test_cost_table_gives_the_fixed_part_apart():
+    costs = {("tt", "read-aware", "read", rc.READ_STEP): [(2.0, 0.1, FIXED), (4.0, 0.1, (5.0, 4.5, 1.0))]}
+    table = rc.cost_table(costs)
+    assert "| tt | read-aware | read | 3ps | 2 | 30.0 s | 0.100 ns | 10.5 s: 4.0 s, 4.5 s, 2.0 s |" in table
+
+
+def test_each_read_run_alone_holds_its_match_to_its_own_rise():
+    first = {f"row0_code0_{name}": value for name, value in WORDLINE.items()}
+    second = {f"row15_code3_{name}": value for name, value in moved(wl_rise_ps=26.3).items()}
+    reference = {**first, **second}
+    rows = rc.wordline_compare(reference, reference)
+    assert row(rows, "row0_code0_en_rise_match_pct")[4] == pytest.approx(100 * 0.2 / 73.7)
+    assert row(rows, "row15_code3_en_rise_match_pct")[4] == pytest.approx(100 * 0.2 / 100.0)
+    other = dict(reference, row15_code3_en_rise_match_pct=5.0 + 0.201)
+    assert over(rc.wordline_compare(reference, other)) == ["row15_code3_en_rise_match_pct"]
+
+
+def test_match_without_its_read_in_the_other_run_fails():
+    reference = {f"row0_code0_{name}": value for name, value in WORDLINE.items()}
+    other = {name: value for name, value in reference.items() if name != "row0_code0_en_rise_match_pct"}
+    with pytest.raises(rc.CompareError, match="row0_code0_en_rise_match_pct"):
+        rc.wordline_compare(reference, other)
+    with pytest.raises(rc.CompareError, match="row0_code0_en_rise_match_pct"):
+        rc.wordline_compare(other, reference)
+
+
+def test_wordline_jobs_run_each_read_alone_or_both_together():
+    apart = rc.wordline_jobs("tt", "reference", Path("rows.spice"), RAMP)
+    assert [job.read for job in apart] == list(rc.wordline_bench.READS)
+    assert [str(job.folder) for job in apart] == ["tt/reference/3ps/wordline_row0_code0",
+                                                 "tt/reference/3ps/wordline_row15_code3"]
+    whole = rc.wordline_jobs("tt", "reference", Path("rows.spice"), RAMP, whole=True)
+    assert len(whole) == 1 and whole[0].read is None and str(whole[0].folder) == "tt/reference/3ps/wordline"

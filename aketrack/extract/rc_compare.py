@@ -9,9 +9,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from aketrack import ngspice
-from aketrack.benches import cells_bench, run_figures
+from aketrack.benches import cells_bench, run_figures, wordline_bench
 
 CELL = "core16"
+ROWS_CELL = wordline_bench.CELL
 CORNERS = ("tt", "ff_1v98_m40", "ss_1v62_125")
 COLUMNS = cells_bench.COLUMNS
 ROWS = cells_bench.ROWS
@@ -67,6 +68,14 @@ STEP_MV, STEP_PS = 1.0, 0.1
 CURRENT_SHARE = 0.01
 
 SIMULATED_LINE = re.compile(r"^simulated_to\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+# The fixed part of a run, which rusage all gives apart from the transient:
+# reading the netlist, expanding the subcircuits, and the operating point,
+# which is the rest of the total analysis time. ngspice's elapsed time is the
+# sum of these three lines, so its parsing time lies within them.
+READING_LINE = "Netlist loading time"
+EXPANSION_LINE = "Subckt and Param expansion time"
+TOTAL_LINE = "Total analysis time (seconds)"
 
 
 class CompareError(RuntimeError):
@@ -147,11 +156,39 @@ def groups(k):
     return [group for steps_k, group in STEPS if steps_k <= k]
 
 
+def probe_rows(probe):
+    return CYCLE_ROWS if probe == "cycle" else CYCLE_ROWS[:1]
+
+
+# The read probe reads row 3 of cluster 0, and the read cycle also row 12 of
+# cluster 1. Their bitlines and the dummy bitline float and are measured.
+def quiet_nets(probe):
+    rows = probe_rows(probe)
+    return cells_bench.quiet_nets(set(rows), {row // CLUSTER_ROWS for row in rows})
+
+
+# Each probe and bench simulates a read-aware netlist built from the reduced
+# one as the bench builds it, and that netlist is held to signoff's.
+def read_aware_netlists(reduced, folder, reduced_rows=None, probes=("read", "cycle", "cells")):
+    where = Path(folder) / "read_aware"
+    built = {}
+    try:
+        for probe in probes:
+            quiet = cells_bench.bench_quiet_nets() if probe == "cells" else quiet_nets(probe)
+            built[probe] = cells_bench.build_read_aware(reduced, where, quiet, CELL, f"{probe}.spice")
+        if reduced_rows is not None:
+            built["wordline"] = cells_bench.build_read_aware(reduced_rows, where, wordline_bench.quiet_nets(),
+                                                             ROWS_CELL, "wordline.spice")
+    except cells_bench.BenchError as error:
+        raise CompareError(str(error)) from None
+    return built
+
+
 def control(step, stop_ps, stop_when=None):
     lines = [".control", "set num_threads=1"]
     if stop_when:
         lines.append(f"stop when {stop_when}")
-    lines += [f"tran {step.max_ps}p {stop_ps}p 0 {step.max_ps}p", "rusage trantime",
+    lines += [f"tran {step.max_ps}p {stop_ps}p 0 {step.max_ps}p", "rusage all",
               "let simulated = time[length(time) - 1]", "echo simulated_to = $&simulated",
               "quit", ".endc", ".end"]
     return lines
@@ -230,21 +267,42 @@ def cycle_deck(models, netlist, ports, vdd, k, step, ramp):
     return "\n".join(lines) + "\n"
 
 
-def cost(log, what):
+def rusage(log, name, what):
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise CompareError(f"{what}: expected one '{name}' line in the ngspice output, found {len(found)}")
+    try:
+        value = ngspice.number(found[0], name)
+    except ngspice.NgspiceError as error:
+        raise CompareError(f"{what}: {error}") from None
+    if value < 0:
+        raise CompareError(f"{what}: {name} of {value:g} s")
+    return value
+
+
+# Seconds of transient, simulated ns, and the seconds of the fixed part as
+# reading, expansion and operating point. A run that stops early prints how
+# far it went.
+def cost(log, what, simulated_ns=None):
     try:
         seconds = ngspice.transient_seconds(log)
     except ngspice.NgspiceError as error:
         raise CompareError(f"{what}: {error}") from None
-    found = SIMULATED_LINE.findall(log)
-    if len(found) != 1:
-        raise CompareError(f"{what}: expected one 'simulated_to' line in the ngspice output, found {len(found)}")
-    try:
-        simulated = ngspice.number(found[0], "simulated time")
-    except ngspice.NgspiceError as error:
-        raise CompareError(f"{what}: {error}") from None
-    if simulated <= 0:
-        raise CompareError(f"{what}: simulated to {simulated:g} s")
-    return seconds, simulated * 1e9
+    if simulated_ns is None:
+        found = SIMULATED_LINE.findall(log)
+        if len(found) != 1:
+            raise CompareError(f"{what}: expected one 'simulated_to' line in the ngspice output, found {len(found)}")
+        try:
+            simulated_ns = ngspice.number(found[0], "simulated time") * 1e9
+        except ngspice.NgspiceError as error:
+            raise CompareError(f"{what}: {error}") from None
+    if simulated_ns <= 0:
+        raise CompareError(f"{what}: simulated to {simulated_ns:g} ns")
+    total = rusage(log, TOTAL_LINE, what)
+    if total < seconds:
+        raise CompareError(f"{what}: the total analysis time of {total:g} s is shorter than the transient's "
+                           f"{seconds:g} s")
+    return seconds, simulated_ns, (rusage(log, READING_LINE, what), rusage(log, EXPANSION_LINE, what), total - seconds)
 
 
 # A split is V(reference line) - V(falling line), signed by the data that
@@ -273,6 +331,21 @@ def read_probe(log, what, ramp, rows=CYCLE_ROWS[:1]):
     return figures
 
 
+def wordline_figures(log, what, reads=wordline_bench.READS):
+    try:
+        lines, _ = wordline_bench.figures(log, reads)
+    except wordline_bench.BenchError as error:
+        raise CompareError(f"{what}: {error}") from None
+    return {name: value for name, value in lines if name != "cost_s_per_ns"}
+
+
+def rows_probes(netlist):
+    try:
+        return wordline_bench.probes(Path(netlist).read_text())
+    except (OSError, wordline_bench.BenchError, ngspice.NgspiceError) as error:
+        raise CompareError(f"{netlist}: {error}") from None
+
+
 def cells_figures(log, what):
     try:
         lines, _ = cells_bench.figures(log)
@@ -289,8 +362,9 @@ def cells_figures(log, what):
 
 
 # Each row is (figure, reference, other, difference, tolerance, unit). The
-# currents are compared as a share of the reference.
-def compare(reference, other, split_mv=NETLIST_MV, fall_ps=NETLIST_PS):
+# currents are compared as a share of the reference, and a percentage only
+# where a tolerance is given for it.
+def compare(reference, other, split_mv=NETLIST_MV, fall_ps=NETLIST_PS, match_pct=None):
     missing = sorted(set(reference) ^ set(other))
     if missing:
         raise CompareError(f"figure {missing[0]} is in one run's results and not the other's")
@@ -305,8 +379,28 @@ def compare(reference, other, split_mv=NETLIST_MV, fall_ps=NETLIST_PS):
             if ref <= 0:
                 raise CompareError(f"{name}: reference current {ref:g} uA is not a read")
             rows.append((name, ref, red, abs(red / ref - 1), CURRENT_SHARE, "share"))
+        elif name.endswith("_pct") and match_pct is not None:
+            rows.append((name, ref, red, abs(red - ref), match_pct, "%"))
         else:
             raise CompareError(f"figure {name} has no known unit")
+    return rows
+
+
+# The enable rise match is a share of the wordline's rise in the same run,
+# so it is held to the share of that rise that the delay tolerance is.
+def wordline_compare(reference, other):
+    rows = compare({n: v for n, v in reference.items() if not n.endswith("_pct")},
+                   {n: v for n, v in other.items() if not n.endswith("_pct")})
+    for name in sorted(n for n in reference if n.endswith("_pct")):
+        rise = reference.get(name.removesuffix("en_rise_match_pct") + "wl_rise_ps")
+        if rise is None or rise <= 0:
+            raise CompareError(f"the wordline bench's reference run gives no wordline rise to hold {name} to")
+        if name not in other:
+            raise CompareError(f"figure {name} is in one run's results and not the other's")
+        rows += compare({name: reference[name]}, {name: other[name]}, match_pct=100 * NETLIST_PS / rise)
+    missing = sorted(n for n in other if n.endswith("_pct") and n not in reference)
+    if missing:
+        raise CompareError(f"figure {missing[0]} is in one run's results and not the other's")
     return rows
 
 
@@ -325,16 +419,21 @@ class Job:
     step: Step
     ramp: float
     k: int = 0
+    read: wordline_bench.Read = None
 
     @property
     def folder(self):
+        if self.read:
+            return Path(self.corner) / self.kind / self.step.name / f"{self.probe}_{self.read.name}"
         return Path(self.corner) / self.kind / self.step.name / (f"{self.probe}_k{self.k}" if self.k else self.probe)
 
 
 def run_one(job, settings, ports, folder):
     models, vdd = header(job.corner, settings)
     where = Path(folder) / job.folder
-    what = f"{job.corner} {job.kind} {job.probe} k = {job.k} at {job.step.name}"
+    what = (f"{job.corner} {job.kind} {job.probe}" + (f" k = {job.k}" if job.k else "")
+            + (f" {job.read.name}" if job.read else "") + f" at {job.step.name}")
+    reads = (job.read,) if job.read else wordline_bench.READS
     ramp = job.ramp
     if job.probe == "read":
         text = probe_deck(models, job.netlist, ports, vdd, job.k, job.step, ramp)
@@ -344,6 +443,11 @@ def run_one(job, settings, ports, folder):
         where.mkdir(parents=True, exist_ok=True)
         (where / "header.spice").write_text(models)
         text = cells_bench.deck("header.spice", job.netlist, ports, vdd, max_step_ps=job.step.max_ps)
+    elif job.probe == "wordline":
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "header.spice").write_text(models)
+        rows_ports, found = rows_probes(job.netlist)
+        text = wordline_bench.deck("header.spice", job.netlist, rows_ports, found, vdd, job.step.max_ps, reads)
     else:
         raise CompareError(f"no probe named {job.probe}")
     try:
@@ -351,23 +455,30 @@ def run_one(job, settings, ports, folder):
     except ngspice.NgspiceError as error:
         raise CompareError(f"{what}: {error}") from None
     if job.probe == "cells":
-        return cells_figures(log, what), None
-    rows = CYCLE_ROWS if job.probe == "cycle" else CYCLE_ROWS[:1]
-    figures = read_probe(log, what, ramp, rows)
+        return cells_figures(log, what), cost(log, what, cells_bench.stop_ps(cells_bench.schedule()) / 1000)
+    if job.probe == "wordline":
+        prefix = f"{job.read.name}_" if job.read else ""
+        figures = {prefix + name: value for name, value in wordline_figures(log, what, reads).items()}
+        return figures, cost(log, what, wordline_bench.stop_ps(reads) / 1000)
+    figures = read_probe(log, what, ramp, probe_rows(job.probe))
     return {f"k{job.k}_{name}": value for name, value in figures.items()}, cost(log, what)
 
 
+# The wordline bench's runs are the longest and start first, then signoff's
+# netlist, then the longer probes.
+def priority(job):
+    return job.probe != "wordline", job.kind != "reference", job.probe == "read", job.step.max_ps
+
+
 def execute(jobs, settings, ports, folder, workers):
-    # the long runs start first
-    order = sorted(jobs, key=lambda job: (job.probe == "read", job.step.max_ps))
+    order = sorted(jobs, key=priority)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: run_one(job, settings, ports, folder), order))
     found, costs = {}, {}
     for job, (figures, spent) in zip(order, results):
         key = (job.corner, job.kind, job.probe, job.step)
         found.setdefault(key, {}).update(figures)
-        if spent:
-            costs.setdefault(key, []).append(spent)
+        costs.setdefault(key, []).append(spent)
     return found, costs
 
 
@@ -403,34 +514,60 @@ def driver_ramp(folder=RISES):
     return round(fastest.value / RISE_SHARE, 1), fastest.corner
 
 
-# signoff's netlist and the reduced one at the read step, the reduced one
-# also at 1 ps, and the cells bench on both
-def simulate(reference, reduced, limits, folder, workers, ramp, step=READ_STEP):
+CELLS_STEP = Step(cells_bench.MAX_STEP_PS)
+WORDLINE_STEP = Step(wordline_bench.MAX_STEP_PS)
+
+
+def rows_files(*paths):
+    for path in paths:
+        if not Path(path).is_file():
+            raise CompareError(f"missing netlist {path}")
+
+
+# The wordline bench's reads, each alone from the bench's start, or both in
+# one transient as signoff runs them.
+def wordline_jobs(corner, kind, netlist, ramp, whole=False):
+    if whole:
+        return [Job(corner, kind, "wordline", netlist, WORDLINE_STEP, ramp)]
+    return [Job(corner, kind, "wordline", netlist, WORDLINE_STEP, ramp, read=read) for read in wordline_bench.READS]
+
+
+# signoff's netlists and the read-aware ones at the read step, the read
+# probe's also at 1 ps, and the cells bench and the wordline bench on both
+def simulate(reference, reduced, reference_rows, reduced_rows, limits, folder, workers, ramp, step=READ_STEP,
+             whole_rows=False):
     ports = netlist_ports(reference, reduced)
+    rows_files(reference_rows, reduced_rows)
     settings = corner_settings(limits)
-    reference, reduced = Path(reference).resolve(), Path(reduced).resolve()
+    reference, reference_rows = Path(reference).resolve(), Path(reference_rows).resolve()
+    aware = read_aware_netlists(reduced, folder, reduced_rows)
     jobs = []
     for corner in CORNERS:
         jobs += read_jobs(corner, "reference", reference, step, ramp)
-        jobs += read_jobs(corner, "reduced", reduced, step, ramp)
-        jobs += read_jobs(corner, "reduced", reduced, FINE_STEP, ramp)
-        jobs += [Job(corner, "reference", "cells", reference, Step(cells_bench.MAX_STEP_PS), ramp),
-                 Job(corner, "reduced", "cells", reduced, Step(cells_bench.MAX_STEP_PS), ramp)]
+        jobs += read_jobs(corner, "read-aware", aware["read"], step, ramp)
+        jobs += read_jobs(corner, "read-aware", aware["read"], FINE_STEP, ramp)
+        jobs += [Job(corner, "reference", "cells", reference, CELLS_STEP, ramp),
+                 Job(corner, "read-aware", "cells", aware["cells"], CELLS_STEP, ramp)]
+        jobs += wordline_jobs(corner, "reference", reference_rows, ramp, whole_rows)
+        jobs += wordline_jobs(corner, "read-aware", aware["wordline"], ramp, whole_rows)
     return execute(jobs, settings, ports, folder, workers)
 
 
 KINDS = (("mV", "bitline split"), ("ps", "dummy bitline fall"), ("share", "cells bench current"))
+WORDLINE_KINDS = (("ps", "wordline and enable timing"), ("%", "enable rise match"), ("mV", "unselected line"))
 
 
-def table_rows(corner, what, rows):
+def table_rows(corner, what, rows, kinds=KINDS):
     lines = []
-    for unit, kind in KINDS:
+    for unit, kind in kinds:
         chosen = [row for row in rows if row[5] == unit]
         if not chosen:
             continue
         name, ref, other, difference, tolerance, _ = worst(chosen)
         if unit == "share":
             shown = f"{100 * difference:.3f}% | {100 * tolerance:g}%"
+        elif unit == "%":
+            shown = f"{difference:.3f} points | {tolerance:.3f} points"
         else:
             shown = f"{difference:.3f} {unit} | {tolerance:g} {unit}"
         lines.append(f"| {corner} | {what} | {kind} | {len(chosen)} | {name} | {ref:.3f} | {other:.3f} | {shown} |")
@@ -444,24 +581,30 @@ def figures_of(found, corner, kind, probe, step):
     return found[key]
 
 
+def outside(corner, rows, first, second):
+    return [f"{corner} {row[0]}: {row[1]:.4g} {first} against {row[2]:.4g} {second}"
+            for row in rows if row[3] > row[4]]
+
+
 def report(found, step=READ_STEP):
     lines = ["| Corner | Runs compared | Figure | Count | Worst | First | Second | Difference | Tolerance |",
              "|---|---|---|---|---|---|---|---|---|"]
     failed = []
-    cells_step = Step(cells_bench.MAX_STEP_PS)
     for corner in CORNERS:
-        cells = compare(figures_of(found, corner, "reference", "cells", cells_step),
-                        figures_of(found, corner, "reduced", "cells", cells_step))
+        cells = compare(figures_of(found, corner, "reference", "cells", CELLS_STEP),
+                        figures_of(found, corner, "read-aware", "cells", CELLS_STEP))
         netlist = compare(figures_of(found, corner, "reference", "read", step),
-                          figures_of(found, corner, "reduced", "read", step)) + cells
-        stepped = compare(figures_of(found, corner, "reduced", "read", FINE_STEP),
-                          figures_of(found, corner, "reduced", "read", step), STEP_MV, STEP_PS)
+                          figures_of(found, corner, "read-aware", "read", step)) + cells
+        stepped = compare(figures_of(found, corner, "read-aware", "read", FINE_STEP),
+                          figures_of(found, corner, "read-aware", "read", step), STEP_MV, STEP_PS)
+        rows = wordline_compare(figures_of(found, corner, "reference", "wordline", WORDLINE_STEP),
+                                figures_of(found, corner, "read-aware", "wordline", WORDLINE_STEP))
         lines += table_rows(corner, f"netlists at {step.name}", netlist)
-        lines += table_rows(corner, f"reduced, {step.name} against 1 ps", stepped)
-        failed += [f"{corner} {row[0]}: {row[1]:.4g} against {row[2]:.4g} (netlists)"
-                   for row in netlist if row[3] > row[4]]
-        failed += [f"{corner} {row[0]}: {row[1]:.4g} at 1 ps against {row[2]:.4g} at {step.name}"
-                   for row in stepped if row[3] > row[4]]
+        lines += table_rows(corner, f"read-aware, {step.name} against 1 ps", stepped)
+        lines += table_rows(corner, f"{ROWS_CELL} netlists at {WORDLINE_STEP.name}", rows, WORDLINE_KINDS)
+        failed += outside(corner, netlist, "on signoff's netlist", "on the read-aware one")
+        failed += outside(corner, stepped, "at 1 ps", f"at {step.name}")
+        failed += outside(corner, rows, f"on signoff's netlist of {ROWS_CELL}", "on the read-aware one")
     return "\n".join(lines), failed
 
 
@@ -488,31 +631,35 @@ def neighbour_table(rows, column=7):
 
 
 def per_ns(spent):
-    return sum(s for s, _ in spent) / sum(ns for _, ns in spent)
+    return sum(s for s, _, _ in spent) / sum(ns for _, ns, _ in spent)
 
 
 def cost_rows(costs):
     rows = []
-    order = sorted(costs.items(), key=lambda item: (item[0][2], item[0][3].max_ps, item[0][3].trtol, item[0][0]))
+    order = sorted(costs.items(), key=lambda item: (item[0][2], item[0][3].max_ps, item[0][3].trtol, item[0][0],
+                                                    item[0][1]))
     for (corner, kind, probe, step), spent in order:
-        rows.append((corner, kind, probe, step, per_ns(spent), sum(ns for _, ns in spent) / len(spent)))
+        fixed = [sum(part[i] for _, _, part in spent) / len(spent) for i in range(3)]
+        rows.append((corner, kind, probe, step, per_ns(spent), sum(ns for _, ns, _ in spent) / len(spent), fixed,
+                     len(spent)))
     return rows
 
 
 def cost_table(costs):
-    lines = ["| Corner | Netlist | Probe | Step | Seconds per simulated ns | Mean simulated time |",
-             "|---|---|---|---|---|---|"]
-    lines += [f"| {corner} | {kind} | {probe} | {step.name} | {per_ns:.1f} s | {ns:.3f} ns |"
-              for corner, kind, probe, step, per_ns, ns in cost_rows(costs)]
+    lines = ["| Corner | Netlist | Probe | Step | Runs | Seconds per simulated ns | Mean simulated time | "
+             "Mean fixed part: reading, expansion, operating point |", "|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | {kind} | {probe} | {step.name} | {runs} | {per_ns:.1f} s | {ns:.3f} ns | "
+              f"{sum(fixed):.1f} s: {fixed[0]:.1f} s, {fixed[1]:.1f} s, {fixed[2]:.1f} s |"
+              for corner, kind, probe, step, per_ns, ns, fixed, runs in cost_rows(costs)]
     return "\n".join(lines)
 
 
 def step_study(netlist, limits, folder, workers, ramp, steps=STUDY_STEPS):
     ports = netlist_ports(netlist)
     settings = corner_settings(limits)
-    path = Path(netlist).resolve()
+    aware = read_aware_netlists(netlist, folder, probes=("read", "cycle"))
     jobs = [job for corner in CORNERS for step in steps for probe in ("read", "cycle")
-            for job in read_jobs(corner, "reduced", path, step, ramp, probe)]
+            for job in read_jobs(corner, "read-aware", aware[probe], step, ramp, probe)]
     return execute(jobs, settings, ports, folder, workers)
 
 
@@ -526,15 +673,15 @@ def study_report(found, costs, steps=STUDY_STEPS):
     spent = {}
     for corner in CORNERS:
         for probe in ("read", "cycle"):
-            missing = [step.name for step in steps if (corner, "reduced", probe, step) not in found]
+            missing = [step.name for step in steps if (corner, "read-aware", probe, step) not in found]
             if missing or FINE_STEP not in steps:
                 raise CompareError(f"the study has no {probe} run at {(missing or [FINE_STEP.name])[0]} at {corner}")
-            finest = found[(corner, "reduced", probe, FINE_STEP)]
+            finest = found[(corner, "read-aware", probe, FINE_STEP)]
             for step in sorted(passing, key=lambda s: (-s.max_ps, s.trtol)):
-                rows = compare(finest, found[(corner, "reduced", probe, step)], STEP_MV, STEP_PS)
+                rows = compare(finest, found[(corner, "read-aware", probe, step)], STEP_MV, STEP_PS)
                 split = worst([row for row in rows if row[5] == "mV"])
                 fall = worst([row for row in rows if row[5] == "ps"])
-                spent_here = costs.get((corner, "reduced", probe, step))
+                spent_here = costs.get((corner, "read-aware", probe, step))
                 seconds = per_ns(spent_here) if spent_here else None
                 shown = f"{seconds:.1f}" if seconds is not None else "not measured"
                 lines.append(f"| {corner} | {probe} | {step.name} | {split[3]:.3f} mV ({split[0]}) | "
@@ -552,18 +699,71 @@ def study_report(found, costs, steps=STUDY_STEPS):
     return "\n".join(lines), chosen
 
 
+COST_CORNERS = ("tt", "ff_1v98_m40")
+
+
+# The probes and benches on the reduced netlists and on their read-aware
+# netlists, for their cost: the cells bench and the wordline bench at tt,
+# the read probe and the read cycle at tt and ff_1v98_m40 at every code.
+def cost_study(reduced, reduced_rows, limits, folder, workers, ramp):
+    ports = netlist_ports(reduced)
+    rows_files(reduced_rows)
+    settings = corner_settings(limits, COST_CORNERS)
+    aware = read_aware_netlists(reduced, folder, reduced_rows)
+    full = {"read": Path(reduced).resolve(), "cycle": Path(reduced).resolve(), "cells": Path(reduced).resolve(),
+            "wordline": Path(reduced_rows).resolve()}
+    jobs = []
+    for kind, netlists in (("reduced", full), ("read-aware", aware)):
+        jobs += [Job("tt", kind, "cells", netlists["cells"], CELLS_STEP, ramp),
+                 Job("tt", kind, "wordline", netlists["wordline"], WORDLINE_STEP, ramp)]
+        for corner in COST_CORNERS:
+            for probe in ("read", "cycle"):
+                jobs += read_jobs(corner, kind, netlists[probe], READ_STEP, ramp, probe)
+    return execute(jobs, settings, ports, folder, workers)
+
+
+# what the read-aware netlists move against the reduced ones in the cost study
+def cost_report(found):
+    lines = ["| Corner | Probe | Figure | Count | Worst | Reduced | Read-aware | Difference |", "|---|---|---|---|---|---|---|---|"]
+    for corner, kind, probe, step in sorted(key for key in found if key[1] == "reduced"):
+        other = figures_of(found, corner, "read-aware", probe, step)
+        reference = found[(corner, kind, probe, step)]
+        if probe == "wordline":
+            rows = wordline_compare(reference, other)
+        else:
+            rows = compare(reference, other)
+        for unit in ("mV", "ps", "share", "%"):
+            chosen = [row for row in rows if row[5] == unit]
+            if chosen:
+                name, first, second, difference, _, _ = worst(chosen)
+                shown = f"{100 * difference:.3f}%" if unit == "share" else f"{difference:.3f} {unit}"
+                lines.append(f"| {corner} | {probe} | {unit} | {len(chosen)} | {name} | {first:.3f} | {second:.3f} "
+                             f"| {shown} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="compare the reduced netlist of core16 with signoff's own "
-                                                 "on a read probe and the cells bench")
+    parser = argparse.ArgumentParser(description="hold the read-aware netlists of core16 and core16_rows to "
+                                                 "signoff's own on a read probe, the cells bench and the "
+                                                 "wordline bench")
     parser.add_argument("--reference", default="build/extracted/core16.spice", help="signoff extract's netlist")
     parser.add_argument("--reduced", default="build/reduced/core16.spice")
+    parser.add_argument("--reference-rows", default="build/extracted/core16_rows.spice",
+                        help=f"signoff extract's netlist of {ROWS_CELL}")
+    parser.add_argument("--reduced-rows", default="build/reduced/core16_rows.spice")
     parser.add_argument("--limits", default="signoff/sram16.limits.toml", help="file that names the corners")
     parser.add_argument("--folder", default="build/rc_compare")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--rises", default=RISES, help="the wordline bench's runs, which give the ramp")
-    parser.add_argument("--step-study", action="store_true",
-                        help="run the read probe and the read cycle on the reduced netlist alone at "
-                             f"{', '.join(s.name for s in STUDY_STEPS)} and choose the read step")
+    parser.add_argument("--whole-rows", action="store_true",
+                        help="run the wordline bench's two reads in one transient, as signoff does, and not apart")
+    study = parser.add_mutually_exclusive_group()
+    study.add_argument("--step-study", action="store_true",
+                       help="run the read probe and the read cycle on their read-aware netlists alone at "
+                            f"{', '.join(s.name for s in STUDY_STEPS)} and choose the read step")
+    study.add_argument("--cost-study", action="store_true",
+                       help="run the probes and benches on the reduced netlists and on their read-aware "
+                            "netlists, and print the cost of each")
     args = parser.parse_args(argv)
     try:
         ramp, corner = driver_ramp(args.rises)
@@ -579,7 +779,14 @@ def main(argv=None):
                 return 1
             print(f"\nchosen read step: {chosen.name}, in the module: {READ_STEP.name}")
             return 0 if chosen == READ_STEP else 1
-        found, costs = simulate(args.reference, args.reduced, args.limits, args.folder, args.jobs, ramp)
+        if args.cost_study:
+            found, costs = cost_study(args.reduced, args.reduced_rows, args.limits, args.folder, args.jobs, ramp)
+            print(cost_table(costs))
+            print()
+            print(cost_report(found))
+            return 0
+        found, costs = simulate(args.reference, args.reduced, args.reference_rows, args.reduced_rows, args.limits,
+                                args.folder, args.jobs, ramp, whole_rows=args.whole_rows)
         table, failed = report(found)
         neighbours = neighbour_table(neighbour_rows(found))
     except CompareError as error:

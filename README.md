@@ -34,7 +34,7 @@ make check    # runs the tests, then signoff run signoff/sram16.toml
 | `aketrack.benches.sink_table` | checks that the offset bench's sink currents are the median read currents that the cells bench just measured |
 | `aketrack.benches.offset_point` | runs the extracted sense amplifier 2 mV either side of the offset bench's decision splits at tt sample 1, and compares the bench's lag with the split at the latch's own inputs |
 | `aketrack.benches.cell_current_check` | compares the median cell current with a DC operating point of one bitcell |
-| `aketrack.extract.rc_compare` | compares the reduced netlist of core16 with signoff's own netlist on a read probe and the cells bench at three corners, holds the read step to a 1 ps run, and prints column 7's split against the other columns |
+| `aketrack.extract.rc_compare` | holds the read-aware netlists that the benches simulate to signoff's own netlists at three corners, core16's on a read probe at four codes and on the cells bench, and core16_rows' on the wordline bench. It also holds the read step to a 1 ps run and prints column 7's split against the other columns |
 | `aketrack.study.tracking` | applies the tracking arithmetic of the dynamic tracking cluster paper to the cell currents at every corner, into build/tracking/core16.rst |
 
 signoff's faults check plants three patches under tests/faults. It expects the XOR check to fail on tracking_poly_shift, the strap check on strap_removed, and signoff's own lvs of core16 on cluster_ground_open.
