@@ -345,6 +345,6 @@ def test_every_cell_starts_from_a_checkerboard():
     probes = bench.Probes({n: f"{n}_far" for n in names}, {0: "m0", 15: "m15"})
     text = bench.deck("h.spice", "n.spice", bench.core_netlist.rows_ports(16) + ["VSSC0", "VSSC1"], probes, 1.8)
     levels = [word for line in text.splitlines() if line.startswith(".ic ") for word in line.split()[1:]]
-    assert len(levels) == 2 * bench.ROWS * bench.COLUMNS
-    assert "v(xblock.xcore_xr0c0_q)=0" in levels and "v(xblock.xcore_xr0c0_qb)=1.8" in levels
-    assert "v(xblock.xcore_xr0c1_q)=1.8" in levels and "v(xblock.xcore_xr15c15_qb)=1.8" in levels
+    assert len(levels) == bench.ROWS * bench.COLUMNS
+    assert "v(xblock.xcore_xr0c0_q)=0" in levels and "v(xblock.xcore_xr0c1_q)=1.8" in levels
+    assert "v(xblock.xcore_xr15c15_q)=0" in levels and "v(xblock.xcore_xr15c14_q)=1.8" in levels

@@ -289,16 +289,12 @@ def read_aware_netlist(source, folder):
 
 # Every cell starts from a checkerboard. Without it the operating point
 # leaves the cells at their metastable point, and they resolve during the
-# first read, so that neither the cells nor that read would be repeatable.
+# first read, which then sees their load as no read does. One node of each
+# cell is enough to set it, and ngspice's operating point slows with every
+# node that an initial condition holds.
 def initial_levels(vdd):
-    lines = []
-    for r in range(ROWS):
-        levels = []
-        for c in range(COLUMNS):
-            q = vdd * ((r + c) % 2)
-            levels.append(f"v(xblock.xcore_xr{r}c{c}_q)={q:g} v(xblock.xcore_xr{r}c{c}_qb)={vdd - q:g}")
-        lines.append(".ic " + " ".join(levels))
-    return lines
+    return [".ic " + " ".join(f"v(xblock.xcore_xr{r}c{c}_q)={vdd * ((r + c) % 2):g}" for c in range(COLUMNS))
+            for r in range(ROWS)]
 
 
 # The bench reads both rows in one transient. A read may also be run alone,
