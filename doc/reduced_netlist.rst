@@ -7,7 +7,9 @@ resistance and coupling capacitance, writes it to
 ``build/extracted/core16.spice``, and reduces it with ``aketrack.extract.rc_reduce``
 into ``build/reduced/core16.spice``. The sign-off configuration hands the
 reduced netlist to signoff through ``extracted``, so signoff's lvs and pex
-checks run on it and every core16 bench simulates it.
+checks run on it and every core16 bench is given it. core16_rows is reduced
+in the same way by a narrower rule. Each bench then simulates the read-aware
+netlist of its read, which it builds from the netlist that signoff hands it.
 
 signoff's netlist is slow to simulate because Magic spreads each coupling
 between two nets over many small capacitors between their nodes. Those
@@ -45,6 +47,17 @@ between a segment and one other net become one capacitor, placed on the
 segment's node with the most capacitance and on the other net's node that
 held the largest share. Resistors between two merged nodes are combined in
 parallel, and a capacitor whose two ends fall on one node is dropped.
+
+core16_rows keeps every net whole except the storage nodes of the data
+cells, and its VDD keeps the resistors under 20 Ohm as well
+(``--keep-short``). The drivers of the row periphery and the enable lines
+draw their current through those short pieces. On the wordline bench at
+tt, before the bench set its cells, merging them made the wordline 10.0 ps
+early and the unselected lines 7.3 mV high against signoff's netlist, and
+gathering the couplings of the periphery's nets moved the enable lines'
+crossings by up to 1.0 ps. With the cells set, the rule now used stays
+within 0.03 ps, 0.05 points of enable match and 0.03 mV of signoff's
+netlist (run AM).
 
 Three cheaper rules were tried on core16 with trial versions of the
 reduction, which are not kept, and rejected. Each was compared with
@@ -91,13 +104,91 @@ cell's storage node carries the read current from the access device to the
 pull-down, so its contact and local interconnect resistance sets the cell
 current, and joining its nodes drops it.
 
+Read-aware netlists
+-------------------
+
+In a read most nets of the array hold still, and a coupling between such a
+net and any other acts as a capacitance to ground. Each bench therefore
+simulates a read-aware netlist, in which every coupling capacitor with a
+quiet net at either end is moved to ground, at its own value, on both of
+its nodes, and every coupling between two nets that move is kept. Each net
+keeps its total capacitance, and no resistor or device changes. The
+couplings between the wordlines and the bitlines, which form a grid that
+fills KLU's factors, mostly go to ground.
+
+A net is quiet in a read when nothing drives it to change during the read
+and the bench measures nothing on it. A line that a bench holds with an
+ideal source is quiet. A net whose voltage a bench measures is never quiet,
+and neither is VDD, for the reason given under Rules. The tracking cells of
+the cluster that a read enables carry its tracking current, and those of
+the other cluster keep their couplings too, because the extraction names
+some of their nodes only by their position. The grounds keep their
+couplings, because the row and cluster grounds carry the read current.
+
+=============== ============ ====================== ===================================================
+Read            Netlist      Rows and clusters read Quiet nets
+=============== ============ ====================== ===================================================
+cells bench     core16       row 3, cluster 0       the other wordlines and the storage nodes of their
+                                                    cells, EN1[0] to EN1[3], every bitline and DBL
+read probe      core16       row 3, cluster 0       the other wordlines and the storage nodes of their
+                                                    cells, EN1[0] to EN1[3]
+read cycle      core16       rows 3 and 12, both    the other wordlines and the storage nodes of their
+                                                    cells
+wordline bench  core16_rows  rows 0 and 15, both    every bitline and DBL, and the storage nodes of
+                                                    rows 1 to 14
+=============== ============ ====================== ===================================================
+
+The cells bench holds every bitline and DBL with sources and takes its
+currents from them, averaged over flat windows in which no coupling
+carries current. It writes every row before its reads, and the write only
+sets the data. The read probe and the read cycle measure the bitlines and
+DBL, which float. The wordline bench measures every wordline and enable
+line that a read leaves off, through both reads, for its unselected_lines
+row, so every wordline and enable line keeps its couplings. So do the nets
+of the wordline drivers, which move when the address changes between the
+reads. The bench measures all that it measured before.
+
+A read-aware netlist's factors gain about 246,000 fill-in entries on
+core16's read probe, against 416,000 for the reduced netlist, and about
+774,000 on core16_rows' wordline bench against 999,000. With eight runs in
+parallel the read probe and the read cycle cost 20 s to 26 s per simulated
+ns on their read-aware netlists against 43 s to 49 s on the reduced
+netlist, the cells bench 8.9 s against 20.0 s, and the wordline bench
+74.8 s against 111.8 s, at tt and for the probes also at ff_1v98_m40
+(run AP).
+
+The wordline bench sets one storage node of every cell, in a checkerboard,
+before its operating point. Without that, ngspice's operating point left
+the cells at their metastable point, 0.79 V on both storage nodes at tt,
+and they resolved during the first read, whose wordline then came out
+8 ps late against a read from set cells (run AM). The storage nodes of the
+rows not read are then quiet. With the initial conditions, ngspice's
+operating point took 15 s to 151 s in the bench's 21 runs of run AN, where
+it took 3 s to 10 s without them (run AM).
+
+Each bench builds its read-aware netlist when it runs, from the netlist
+that signoff hands it in ``SIGNOFF_NETLIST``, into ``read_aware.spice`` in
+its run folder, so that a planted fault reaches it. The quiet nets of each
+read are named in the module that owns the read, by name or by a regular
+expression over the whole net name. ``aketrack.extract.read_aware`` does
+the work. It fails when a name or an expression finds no net, or names or
+matches VDD, and it reads the written netlist back and fails when any
+net's total moves by more than 0.01%. It also serves alone::
+
+    python3 -m aketrack.extract.read_aware build/reduced/core16.spice quiet.spice --cell core16 \
+        --quiet 'WL[0]' --quiet-matching 'xr0c[0-9]+_qb?'
+
 Acceptance
 ----------
 
-``aketrack.extract.rc_compare`` runs in ``make check`` after signoff and holds the
-reduced netlist to signoff's own at tt, ff_1v98_m40 and ss_1v62_125. It fails
-when a netlist, a run or a figure is missing, and when any figure is outside
-its tolerance.
+``aketrack.extract.rc_compare`` runs in ``make check`` after signoff and holds
+each read-aware netlist that a bench simulates directly to signoff's own
+netlist of the same layout, at tt, ff_1v98_m40 and ss_1v62_125: core16's on
+the read probe and the cells bench, and core16_rows' on the wordline bench.
+Holding a read-aware netlist to the reduced one instead would let the two
+tolerances add up. rc_compare builds each read-aware netlist from the reduced
+netlist as its bench does. It fails when a netlist, a run or a figure is
+missing, and when any figure is outside its tolerance.
 
 The read probe holds core16 with ideal wordline and enable drivers. Every
 bitline and the dummy bitline start at VDD and float, every cell starts from
@@ -118,21 +209,85 @@ dummy bitline falls through half the supply. A split is V(reference line)
 minus V(falling line), signed by the data that the row holds, so a column
 that would read the wrong bit counts negative.
 
-======================= ============================================= ===========
+======================= ============================================= =====================
 Figure                  Taken at                                      Tolerance
-======================= ============================================= ===========
+======================= ============================================= =====================
 Bitline split           the dummy bitline's half fall, each column,   2 mV
                         each k
 Dummy bitline fall      from the enables' 50% rise to half the        0.2 ps
                         supply, each k
 Cells bench currents    every cell and tracking current it prints     1%
-======================= ============================================= ===========
+Wordline bench delays   the wordline's delay and rise and the least   0.2 ps
+                        lead, each read
+Enable rise match       each read                                     0.2 ps as a share of
+                                                                      the read's wordline
+                                                                      rise
+Unselected lines        the highest line, each read                   2 mV
+======================= ============================================= =====================
 
-Both netlists run at the read step of 3 ps. The reduced netlist also runs at
-1 ps, and its figures at the read step must lie within 1 mV and 0.1 ps of
-those, which judges the step. The probe also runs the cells bench on both
-netlists at its own 10 ps step. The table gives the worst figure of each
-kind on the shielded core in run AE.
+Both netlists run at the read step of 3 ps. The read-aware netlist of the
+read probe also runs at 1 ps, and its figures at the read step must lie
+within 1 mV and 0.1 ps of those, which judges the step. The cells bench runs
+on both netlists at its own 10 ps step.
+
+One run of the wordline bench on signoff's netlist of core16_rows took
+10.3 minutes at tt with other work on the machine (run AL), and in
+``make check`` it would be the longest run. rc_compare therefore runs each
+of the bench's two reads alone, 1.02 ns from the bench's start with the
+address and code of that read from the outset, and holds each read's
+figures. That cut the longest run from 10.6 minutes in run AO to 6.2 in
+run AN, and rc_compare from 10.7 minutes to 7.4. It leaves out the first read's
+wordline fall and the change of address before the second read, in which
+the unselected wordlines bump by up to 53.9 mV at ff_1v98_m40, below the
+highest line of the reads themselves. ``--whole-rows`` runs the bench's two
+reads in one transient, as signoff does. Run AO held the read-aware netlist
+that way at the three corners, and those bumps too came within 0.4 mV of
+signoff's netlist.
+
+The table gives the worst figure of each kind in run AN, a whole
+``make check``, and for the wordline bench in one transient in run AO.
+
+=========== ============================ ===== ==================== ============ ============
+Corner      Comparison                   Count Worst                Difference   Tolerance
+=========== ============================ ===== ==================== ============ ============
+tt          netlists, split              64    k = 6, col 7         0.990 mV     2 mV
+tt          netlists, fall               4     k = 4                0.039 ps     0.2 ps
+tt          netlists, current            40    cell 0               0.403%       1%
+tt          step, split                  64    k = 8, col 4         0.165 mV     1 mV
+tt          step, fall                   4     k = 8                0.020 ps     0.1 ps
+tt          wordline, each read, timing  6     row 0, rise          0.052 ps     0.2 ps
+tt          wordline, each read, match   2     row 0                0.065 points 0.267 points
+tt          wordline, each read, lines   2     row 15               0.045 mV     2 mV
+tt          wordline, one run, timing    3     lead                 0.030 ps     0.2 ps
+tt          wordline, one run, match     1                          0.028 points 0.264 points
+tt          wordline, one run, lines     1                          0.045 mV     2 mV
+ff_1v98_m40 netlists, split              64    k = 6, col 7         1.091 mV     2 mV
+ff_1v98_m40 netlists, fall               4     k = 4                0.027 ps     0.2 ps
+ff_1v98_m40 netlists, current            40    cell 12              0.278%       1%
+ff_1v98_m40 step, split                  64    k = 8, col 12        0.245 mV     1 mV
+ff_1v98_m40 step, fall                   4     k = 8                0.028 ps     0.1 ps
+ff_1v98_m40 wordline, each read, timing  6     row 0, rise          0.046 ps     0.2 ps
+ff_1v98_m40 wordline, each read, match   2     row 0                0.066 points 0.324 points
+ff_1v98_m40 wordline, each read, lines   2     row 15               0.068 mV     2 mV
+ff_1v98_m40 wordline, one run, timing    3     delay                0.030 ps     0.2 ps
+ff_1v98_m40 wordline, one run, match     1                          0.015 points 0.320 points
+ff_1v98_m40 wordline, one run, lines     1                          0.068 mV     2 mV
+ss_1v62_125 netlists, split              64    k = 8, col 7         0.666 mV     2 mV
+ss_1v62_125 netlists, fall               4     k = 4                0.061 ps     0.2 ps
+ss_1v62_125 netlists, current            40    cell 0               0.655%       1%
+ss_1v62_125 step, split                  64    k = 8, col 7         0.098 mV     1 mV
+ss_1v62_125 step, fall                   4     k = 4                0.013 ps     0.1 ps
+ss_1v62_125 wordline, each read, timing  6     row 0, rise          0.051 ps     0.2 ps
+ss_1v62_125 wordline, each read, match   2     row 0                0.049 points 0.200 points
+ss_1v62_125 wordline, each read, lines   2     row 15               0.026 mV     2 mV
+ss_1v62_125 wordline, one run, timing    3     lead                 0.040 ps     0.2 ps
+ss_1v62_125 wordline, one run, match     1                          0.010 points 0.198 points
+ss_1v62_125 wordline, one run, lines     1                          0.026 mV     2 mV
+=========== ============================ ===== ==================== ============ ============
+
+Before the benches simulated read-aware netlists, the reduced netlist of
+core16 was held to signoff's in the same way, without the wordline bench.
+Its worst figures were those below (run AE).
 
 =========== ==================== ======= ============ ============ ==========
 Corner      Comparison           Count   Worst        Difference   Tolerance
@@ -160,6 +315,8 @@ Time steps
 Every bench sets its maximum time step. The read step was chosen by
 ``python3 -m aketrack.extract.rc_compare --step-study`` on the reduced
 netlist of the shielded core at the three corners and four codes (run AC).
+The study now runs on the read-aware netlists of its two probes, and it has
+not been run on them yet.
 It runs two probes at each setting. One is the read probe above. The other
 is a read cycle of 1.5 ns with its quiet phases: row 3 of cluster 0 is read
 as above, its wordline and enables fall 400 ps after they rose, an ideal
@@ -237,14 +394,15 @@ netlist against the median of the other 15 columns at each code and corner.
 Before the shield, on the unshielded core at the 3 ps step, it was 49 mV
 against 292 mV at tt and k = 4 and -89 mV against 158 mV at k = 8 (the unshielded
 half of run AD). With the shield it lies within 1.6% of the median everywhere
-(run AE).
+(run AE), and within 1.3% with the ramp of 78.2 ps that run AN took from the
+wordline bench.
 
 =========== ===================== ===================== ===================== =====================
 Corner      k = 4                 k = 5                 k = 6                 k = 8
 =========== ===================== ===================== ===================== =====================
-tt          323.7 / 322.1 mV      263.3 / 262.8 mV      223.5 / 223.8 mV      172.8 / 174.7 mV
-ff_1v98_m40 360.9 / 359.9 mV      294.9 / 295.0 mV      251.6 / 252.1 mV      194.3 / 196.3 mV
-ss_1v62_125 290.5 / 288.4 mV      235.3 / 234.8 mV      198.7 / 198.9 mV      152.3 / 154.7 mV
+tt          324.1 / 322.2 mV      264.3 / 263.3 mV      224.4 / 223.8 mV      172.4 / 173.5 mV
+ff_1v98_m40 363.6 / 361.3 mV      296.4 / 294.8 mV      251.6 / 249.4 mV      194.1 / 193.8 mV
+ss_1v62_125 290.3 / 288.1 mV      235.4 / 234.7 mV      198.9 / 198.9 mV      153.0 / 155.0 mV
 =========== ===================== ===================== ===================== =====================
 
 Each entry gives column 7's split and then the median of the others.
