@@ -36,10 +36,12 @@ $(BUILD)/extracted/sense_amp.spice: $(BUILD)/gds/sense_amp.gds netlist/sense_amp
 $(BUILD)/reduced/core16.spice: $(BUILD)/extracted/core16.spice aketrack/extract/rc_reduce.py
 	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16
 
-# The wordlines and enable lines are labels of the tiler, not ports, and
-# the extraction writes the names of inner nets in lower case.
+# Every net but the data cells' storage nodes is kept whole, and so is VDD.
+# The periphery's drivers draw their current through VDD's short pieces, and
+# merging them made the wordline 10 ps early against signoff's netlist, and
+# gathering the periphery nets' couplings moved the enable lines by 1 ps.
 $(BUILD)/reduced/core16_rows.spice: $(BUILD)/extracted/core16_rows.spice aketrack/extract/rc_reduce.py
-	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16_rows --keep-matching '(?i)WL\[[0-9]+\]' --keep-matching '(?i)EN[0-9]+\[[0-3]\]'
+	$(PYTHON) -m aketrack.extract.rc_reduce $< $@ --cell core16_rows --keep-short --keep-matching '(?!xcore_xr[0-9]+c[0-9]+_qb?$$).*'
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -49,13 +51,14 @@ layout_check: $(BUILD)/gds/core16.gds
 	$(PYTHON) -m aketrack.checks.strap_check $< --pitch 8
 
 # The second method for the median read current reads the values that signoff
-# just measured, and the reduced netlist is held to signoff's own after it.
+# just measured. The read-aware netlists that the benches build from the
+# reduced ones are held to signoff's own netlists after it.
 signoff: all $(BUILD)/extracted/sense_amp.spice
 	signoff run signoff/sram16.toml
 	$(PYTHON) -m aketrack.benches.offset_point --netlist $(BUILD)/extracted/sense_amp.spice --folder $(BUILD)/offset_point
 	$(PYTHON) -m aketrack.benches.sink_table --runs $(BUILD)/signoff/sram16/spec/cells --check benches/offset_sinks.csv
 	$(PYTHON) -m aketrack.benches.cell_current_check --runs $(BUILD)/signoff/sram16/spec/cells --folder $(BUILD)/cell_current_check
-	$(PYTHON) -m aketrack.extract.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --folder $(BUILD)/rc_compare
+	$(PYTHON) -m aketrack.extract.rc_compare --reference $(BUILD)/extracted/core16.spice --reduced $(BUILD)/reduced/core16.spice --reference-rows $(BUILD)/extracted/core16_rows.spice --reduced-rows $(BUILD)/reduced/core16_rows.spice --folder $(BUILD)/rc_compare
 	$(PYTHON) -m aketrack.study.tracking --runs $(BUILD)/signoff/sram16/spec/cells --output $(BUILD)/tracking/core16.rst
 
 check: test layout_check signoff
