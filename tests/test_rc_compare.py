@@ -577,3 +577,63 @@ def test_wordline_jobs_run_each_read_alone_or_both_together():
                                                  "tt/reference/3ps/wordline_row15_code3"]
     whole = rc.wordline_jobs("tt", "reference", Path("rows.spice"), RAMP, whole=True)
     assert len(whole) == 1 and whole[0].read is None and str(whole[0].folder) == "tt/reference/3ps/wordline"
+
+
+# the wordline bench at the read step against 1 ps
+
+def wordline_step_runs(change=None):
+    found = {}
+    for corner in rc.CORNERS:
+        for step in (rc.READ_STEP, rc.FINE_STEP):
+            found[(corner, "read-aware", "wordline", step)] = dict(WORDLINE)
+    for key, figures in (change or {}).items():
+        found[key].update(figures)
+    return found
+
+
+def test_wordline_step_of_equal_runs_passes():
+    table, failed = rc.wordline_step_report(wordline_step_runs())
+    assert failed == []
+    assert f"| tt | core16_rows read-aware, {rc.READ_STEP.name} against 1 ps | wordline and enable timing | 3 |" in table
+
+
+def test_wordline_step_just_past_each_step_tolerance_fails_and_just_inside_passes():
+    key = ("ss_1v62_125", "read-aware", "wordline", rc.READ_STEP)
+    inside = {"wl_delay_ps": WORDLINE["wl_delay_ps"] + 0.099, "unselected_mv": WORDLINE["unselected_mv"] - 0.99}
+    assert rc.wordline_step_report(wordline_step_runs({key: inside}))[1] == []
+    past = {"wl_delay_ps": WORDLINE["wl_delay_ps"] + 0.101, "unselected_mv": WORDLINE["unselected_mv"] - 1.01}
+    _, failed = rc.wordline_step_report(wordline_step_runs({key: past}))
+    assert [line.split(":")[0] for line in failed] == ["ss_1v62_125 unselected_mv", "ss_1v62_125 wl_delay_ps"]
+
+
+def test_wordline_step_holds_the_match_to_the_step_share_of_the_rise():
+    tolerance = 100 * rc.STEP_PS / WORDLINE["wl_rise_ps"]
+    key = ("tt", "read-aware", "wordline", rc.READ_STEP)
+    inside = {"en_rise_match_pct": WORDLINE["en_rise_match_pct"] + 0.99 * tolerance}
+    assert rc.wordline_step_report(wordline_step_runs({key: inside}))[1] == []
+    past = {"en_rise_match_pct": WORDLINE["en_rise_match_pct"] - 1.01 * tolerance}
+    assert len(rc.wordline_step_report(wordline_step_runs({key: past}))[1]) == 1
+
+
+@pytest.mark.parametrize("step", [rc.READ_STEP, rc.FINE_STEP])
+def test_wordline_step_without_a_run_fails(step):
+    found = wordline_step_runs()
+    del found[("ff_1v98_m40", "read-aware", "wordline", step)]
+    with pytest.raises(rc.CompareError, match=f"no wordline run of the read-aware netlist at {step.name} at ff_1v98_m40"):
+        rc.wordline_step_report(found)
+
+
+def test_wordline_step_jobs_run_each_read_at_the_step_and_at_1_ps(tmp_path, monkeypatch):
+    monkeypatch.setattr(rc, "read_aware_netlists", lambda *args, **kwargs: {"wordline": Path("aware.spice")})
+    monkeypatch.setattr(rc, "execute", lambda jobs, *args: jobs)
+    rows = tmp_path / "rows.spice"
+    rows.write_text("")
+    jobs = rc.wordline_step_study(rows, LIMITS, tmp_path, 1, RAMP, rc.Step(5))
+    assert sorted({(job.corner, job.step.max_ps) for job in jobs}) == sorted(
+        (corner, ps) for corner in rc.CORNERS for ps in (1, 5))
+    assert len(jobs) == 2 * len(rc.CORNERS) * len(rc.wordline_bench.READS)
+
+
+def test_wordline_step_without_the_netlist_fails(tmp_path):
+    with pytest.raises(rc.CompareError, match="missing netlist"):
+        rc.wordline_step_study(tmp_path / "rows.spice", LIMITS, tmp_path, 1, RAMP)

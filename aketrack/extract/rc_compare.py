@@ -386,16 +386,16 @@ def compare(reference, other, split_mv=NETLIST_MV, fall_ps=NETLIST_PS, match_pct
 
 # The enable rise match is a share of the wordline's rise in the same run,
 # so it is held to the share of that rise that the delay tolerance is.
-def wordline_compare(reference, other):
+def wordline_compare(reference, other, lines_mv=NETLIST_MV, delay_ps=NETLIST_PS):
     rows = compare({n: v for n, v in reference.items() if not n.endswith("_pct")},
-                   {n: v for n, v in other.items() if not n.endswith("_pct")})
+                   {n: v for n, v in other.items() if not n.endswith("_pct")}, lines_mv, delay_ps)
     for name in sorted(n for n in reference if n.endswith("_pct")):
         rise = reference.get(name.removesuffix("en_rise_match_pct") + "wl_rise_ps")
         if rise is None or rise <= 0:
             raise CompareError(f"the wordline bench's reference run gives no wordline rise to hold {name} to")
         if name not in other:
             raise CompareError(f"figure {name} is in one run's results and not the other's")
-        rows += compare({name: reference[name]}, {name: other[name]}, match_pct=100 * NETLIST_PS / rise)
+        rows += compare({name: reference[name]}, {name: other[name]}, match_pct=100 * delay_ps / rise)
     missing = sorted(n for n in other if n.endswith("_pct") and n not in reference)
     if missing:
         raise CompareError(f"figure {missing[0]} is in one run's results and not the other's")
@@ -524,10 +524,10 @@ def rows_files(*paths):
 
 # The wordline bench's reads, each alone from the bench's start, or both in
 # one transient as signoff runs them.
-def wordline_jobs(corner, kind, netlist, ramp, whole=False):
+def wordline_jobs(corner, kind, netlist, ramp, whole=False, step=WORDLINE_STEP):
     if whole:
-        return [Job(corner, kind, "wordline", netlist, WORDLINE_STEP, ramp)]
-    return [Job(corner, kind, "wordline", netlist, WORDLINE_STEP, ramp, read=read) for read in wordline_bench.READS]
+        return [Job(corner, kind, "wordline", netlist, step, ramp)]
+    return [Job(corner, kind, "wordline", netlist, step, ramp, read=read) for read in wordline_bench.READS]
 
 
 # signoff's netlists and the read-aware ones at the read step, the read
@@ -697,6 +697,29 @@ def study_report(found, costs, steps=STUDY_STEPS):
     return "\n".join(lines), chosen
 
 
+# The wordline bench takes the read step as well, so its read-aware netlist
+# of core16_rows is held at the read step to a run at 1 ps, read by read.
+def wordline_step_study(reduced_rows, limits, folder, workers, ramp, step=READ_STEP, whole_rows=False):
+    rows_files(reduced_rows)
+    settings = corner_settings(limits)
+    aware = read_aware_netlists(None, folder, reduced_rows, probes=())
+    jobs = [job for corner in CORNERS for setting in (step, FINE_STEP)
+            for job in wordline_jobs(corner, "read-aware", aware["wordline"], ramp, whole_rows, setting)]
+    return execute(jobs, settings, None, folder, workers)
+
+
+def wordline_step_report(found, step=READ_STEP):
+    lines = ["| Corner | Runs compared | Figure | Count | Worst | First | Second | Difference | Tolerance |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    failed = []
+    for corner in CORNERS:
+        rows = wordline_compare(figures_of(found, corner, "read-aware", "wordline", FINE_STEP),
+                                figures_of(found, corner, "read-aware", "wordline", step), STEP_MV, STEP_PS)
+        lines += table_rows(corner, f"{ROWS_CELL} read-aware, {step.name} against 1 ps", rows, WORDLINE_KINDS)
+        failed += outside(corner, rows, "at 1 ps", f"at {step.name}")
+    return "\n".join(lines), failed
+
+
 COST_CORNERS = ("tt", "ff_1v98_m40")
 
 
@@ -759,6 +782,9 @@ def main(argv=None):
     study.add_argument("--step-study", action="store_true",
                        help="run the read probe and the read cycle on their read-aware netlists alone at "
                             f"{', '.join(s.name for s in STUDY_STEPS)} and choose the read step")
+    study.add_argument("--wordline-step", action="store_true",
+                       help=f"run the wordline bench's read-aware netlist of {ROWS_CELL} at the read step and at "
+                            "1 ps, and hold it to the step tolerance")
     study.add_argument("--cost-study", action="store_true",
                        help="run the probes and benches on the reduced netlists and on their read-aware "
                             "netlists, and print the cost of each")
@@ -777,6 +803,16 @@ def main(argv=None):
                 return 1
             print(f"\nchosen read step: {chosen.name}, in the module: {READ_STEP.name}")
             return 0 if chosen == READ_STEP else 1
+        if args.wordline_step:
+            found, costs = wordline_step_study(args.reduced_rows, args.limits, args.folder, args.jobs, ramp,
+                                               whole_rows=args.whole_rows)
+            table, failed = wordline_step_report(found)
+            print(table)
+            print()
+            print(cost_table(costs))
+            for line in failed:
+                print(f"rc_compare: outside the step tolerance: {line}", file=sys.stderr)
+            return 1 if failed else 0
         if args.cost_study:
             found, costs = cost_study(args.reduced, args.reduced_rows, args.limits, args.folder, args.jobs, ramp)
             print(cost_table(costs))
