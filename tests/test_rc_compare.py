@@ -637,3 +637,20 @@ def test_wordline_step_jobs_run_each_read_at_the_step_and_at_1_ps(tmp_path, monk
 def test_wordline_step_without_the_netlist_fails(tmp_path):
     with pytest.raises(rc.CompareError, match="missing netlist"):
         rc.wordline_step_study(tmp_path / "rows.spice", LIMITS, tmp_path, 1, RAMP)
+
+
+def test_wordline_step_given_on_the_command_line_is_judged(monkeypatch, capsys):
+    judged = []
+    monkeypatch.setattr(rc, "driver_ramp", lambda folder: (RAMP, "ff_1v98_m40"))
+    monkeypatch.setattr(rc, "wordline_step_study", lambda *args: judged.append(args[5]) or (wordline_step_runs(), {}))
+    monkeypatch.setattr(rc, "wordline_step_report", lambda found, step: ("table", []))
+    assert rc.main(["--wordline-step", "3"]) == 0
+    assert rc.main(["--wordline-step"]) == 0
+    assert judged == [rc.Step(3), rc.READ_STEP]
+
+
+@pytest.mark.parametrize("ps", ["1", "0", "-5"])
+def test_wordline_step_not_above_1_ps_fails(ps):
+    with pytest.raises(SystemExit) as raised:
+        rc.main(["--wordline-step", ps])
+    assert raised.value.code == 2

@@ -782,13 +782,15 @@ def main(argv=None):
     study.add_argument("--step-study", action="store_true",
                        help="run the read probe and the read cycle on their read-aware netlists alone at "
                             f"{', '.join(s.name for s in STUDY_STEPS)} and choose the read step")
-    study.add_argument("--wordline-step", action="store_true",
-                       help=f"run the wordline bench's read-aware netlist of {ROWS_CELL} at the read step and at "
-                            "1 ps, and hold it to the step tolerance")
+    study.add_argument("--wordline-step", type=int, nargs="?", const=READ_STEP.max_ps, metavar="PS",
+                       help=f"run the wordline bench's read-aware netlist of {ROWS_CELL} at the read step, or at "
+                            "PS, and at 1 ps, and hold it to the step tolerance")
     study.add_argument("--cost-study", action="store_true",
                        help="run the probes and benches on the reduced netlists and on their read-aware "
                             "netlists, and print the cost of each")
     args = parser.parse_args(argv)
+    if args.wordline_step is not None and args.wordline_step <= FINE_STEP.max_ps:
+        parser.error(f"--wordline-step {args.wordline_step} is no step to hold to {FINE_STEP.name}")
     try:
         ramp, corner = driver_ramp(args.rises)
         print(f"wordline and enable ramp: {ramp:g} ps from 0 to VDD, from the fastest rise, at {corner}")
@@ -803,10 +805,11 @@ def main(argv=None):
                 return 1
             print(f"\nchosen read step: {chosen.name}, in the module: {READ_STEP.name}")
             return 0 if chosen == READ_STEP else 1
-        if args.wordline_step:
-            found, costs = wordline_step_study(args.reduced_rows, args.limits, args.folder, args.jobs, ramp,
-                                               whole_rows=args.whole_rows)
-            table, failed = wordline_step_report(found)
+        if args.wordline_step is not None:
+            step = Step(args.wordline_step)
+            found, costs = wordline_step_study(args.reduced_rows, args.limits, args.folder, args.jobs, ramp, step,
+                                               args.whole_rows)
+            table, failed = wordline_step_report(found, step)
             print(table)
             print()
             print(cost_table(costs))
