@@ -532,7 +532,7 @@ def test_report_fails_on_the_wordline_bench_just_past_its_tolerance():
 def test_report_fails_on_the_step_just_past_its_tolerance():
     key = ("tt", "read-aware", "read", rc.READ_STEP)
     _, failed = rc.report(all_runs({key: {"k6_split_9_mv": 60.0 + 1.01}}))
-    assert failed == ["tt k6_split_9_mv: 60 at 1 ps against 61.01 at 3ps"]
+    assert failed == ["tt k6_split_9_mv: 60 at 1 ps against 61.01 at 5ps"]
 
 
 @pytest.mark.parametrize("probe, step", [("wordline", rc.WORDLINE_STEP), ("cells", rc.CELLS_STEP),
@@ -547,7 +547,7 @@ def test_report_without_a_run_fails(probe, step):
 def test_cost_table_gives_the_fixed_part_apart():
     costs = {("tt", "read-aware", "read", rc.READ_STEP): [(2.0, 0.1, FIXED), (4.0, 0.1, (5.0, 4.5, 1.0))]}
     table = rc.cost_table(costs)
-    assert "| tt | read-aware | read | 3ps | 2 | 30.0 s | 0.100 ns | 10.5 s: 4.0 s, 4.5 s, 2.0 s |" in table
+    assert "| tt | read-aware | read | 5ps | 2 | 30.0 s | 0.100 ns | 10.5 s: 4.0 s, 4.5 s, 2.0 s |" in table
 
 
 def test_each_read_run_alone_holds_its_match_to_its_own_rise():

@@ -45,7 +45,7 @@ class Step:
 
 # The read step of every read-type bench, chosen by the step study as the
 # largest that keeps the probes within the step tolerance of a 1 ps run.
-READ_STEP = Step(3)
+READ_STEP = Step(5)
 FINE_STEP = Step(1)
 STUDY_STEPS = (Step(10), Step(5), Step(3), Step(2), Step(1), Step(10, 1), Step(5, 1))
 
