@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aketrack.benches import cells_bench  # noqa: E402
+from aketrack.benches import cells_bench, wordline_bench  # noqa: E402
 from aketrack.study import pattern_probe as probe  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -225,3 +226,100 @@ def test_netlist_without_the_core_fails(tmp_path, capsys):
     (tmp_path / "cell.spice").write_text(".subckt bitcell BL BLB WL VDD VSS\n.ends\n")
     assert probe.main(["--netlist", str(tmp_path / "cell.spice"), "--folder", str(tmp_path / "run")]) == 1
     assert "no subcircuit core16" in capsys.readouterr().err
+
+
+# core16_rows through its row periphery
+
+def rows_deck(step=200):
+    ports = wordline_bench.core_netlist.rows_ports(probe.COLUMNS) + ["VSSC0", "VSSC1"]
+    return probe.deck(".lib models.lib tt\n.temp 27\n", "core16_rows.spice", ports, 1.8, step, probe.ROWS_CELL)
+
+
+def source(text, name):
+    return next(l for l in text.splitlines() if l.startswith(name + " ")).split(" ", 3)[3]
+
+
+def test_rows_deck_drives_the_block_and_no_wordline():
+    text = rows_deck()
+    instance = next(l for l in text.splitlines() if l.startswith("xblock "))
+    assert instance.endswith(" core16_rows") and " wlen " in instance
+    assert not [l for l in text.splitlines() if re.match(r"v(wl|en)\d", l)]
+    assert f"tran 200p {probe.stop_ps()}p 0 200p" in text
+
+
+def test_rows_deck_pulses_wlen_once_a_cycle():
+    edges = [index * probe.CYCLE_PS + edge for index in range(len(probe.cycles()))
+             for edge in (probe.WLEN_RISE_PS, probe.WLEN_FALL_PS)]
+    assert source(rows_deck(), "vwlen") == cells_bench.pulses(edges, 1.8, probe.stop_ps())
+
+
+def level_at(wave, ps):
+    numbers = [float(w.rstrip("p")) for w in wave[len("pwl("):-1].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    level = points[0][1]
+    for t, v in points:
+        if t <= ps:
+            level = v
+    return level
+
+
+@pytest.mark.parametrize("bit", [0, 1, 2, 3])
+def test_rows_deck_sets_each_cycles_address_before_its_wlen_rises(bit):
+    text = rows_deck()
+    wave = source(text, f"vra{bit}")
+    for index, (_, row) in enumerate(probe.cycles()):
+        rise = index * probe.CYCLE_PS + probe.WLEN_RISE_PS
+        fall = index * probe.CYCLE_PS + probe.WLEN_FALL_PS
+        expected = 1.8 * ((row >> bit) & 1)
+        # the address holds from its WLEN's rise until the WLEN has fallen
+        assert level_at(wave, rise) == expected and level_at(wave, fall + probe.RAMP_PS) == expected
+
+
+def test_rows_deck_address_changes_only_while_wlen_is_low():
+    for index in range(1, len(probe.cycles())):
+        change = (index - 1) * probe.CYCLE_PS + probe.ADDRESS_PS
+        assert (index - 1) * probe.CYCLE_PS + probe.WLEN_FALL_PS + probe.RAMP_PS < change
+        assert change + probe.RAMP_PS < index * probe.CYCLE_PS + probe.WLEN_RISE_PS
+
+
+def test_rows_deck_holds_the_code():
+    text = rows_deck()
+    assert source(text, "vtrim0") == f"{1.8 * (probe.PATTERN_CODE & 1):g}"
+    assert source(text, "vtrim1") == f"{1.8 * (probe.PATTERN_CODE >> 1 & 1):g}"
+
+
+def test_rows_deck_sets_every_storage_node_of_the_block():
+    conditions = " ".join(l for l in rows_deck().splitlines() if l.startswith(".ic"))
+    for r in range(cells_bench.ROWS):
+        for c in range(probe.COLUMNS):
+            q = 1.8 * probe.initial(r, c)
+            assert f"v(xblock.xcore_xr{r}c{c}_q)={q:g} v(xblock.xcore_xr{r}c{c}_qb)={1.8 - q:g}" in conditions
+
+
+def test_rows_deck_saves_only_the_measured_nets():
+    text = rows_deck()
+    saves = [l for l in text.splitlines() if l.startswith(".save")]
+    measured = {l.split()[4] for l in text.splitlines() if l.startswith(".meas")}
+    assert len(saves) == 1 and set(saves[0].split()[1:]) == measured
+
+
+def test_sample_lies_inside_the_rows_wordline_pulse():
+    # the far end of the wordline is high from about 580 ps to 1630 ps at tt
+    assert probe.WLEN_RISE_PS + 560 < probe.SAMPLE_PS < probe.WLEN_FALL_PS + 470
+
+
+def test_rows_netlist_without_the_block_fails(tmp_path, capsys):
+    (tmp_path / "core.spice").write_text(".subckt core16 a b\n.ends\n")
+    assert probe.main(["--cell", "core16_rows", "--netlist", str(tmp_path / "core.spice"),
+                       "--folder", str(tmp_path / "run")]) == 1
+    assert "no complete subcircuit core16_rows" in capsys.readouterr().err
+
+
+def test_unknown_cell_fails(capsys):
+    with pytest.raises(SystemExit):
+        probe.main(["--cell", "nokit_core"])
+    assert "invalid choice" in capsys.readouterr().err
+
+
+def test_each_cell_has_its_own_default_netlist():
+    assert probe.NETLISTS == {"core16": "build/reduced/core16.spice", "core16_rows": "build/reduced/core16_rows.spice"}
