@@ -35,7 +35,8 @@ RAMP_PS = wordline_bench.RAMP_PS
 ADDRESS_PS = (READ_PS - PULSE_PS) // 2
 
 # A read counts as started from its own precharged state only when the
-# previous read's wordline and enables are below this share of the supply.
+# previous read's wordline and first enable line are below this share of
+# the supply.
 REST_SHARE = 0.1
 
 LOG = "read.log"
@@ -87,7 +88,7 @@ def wordline_enable(vdd):
 
 
 # The precharge switch closes once the wordline enable has fallen and opens
-# a ramp before the next read's rises.
+# a ramp before the next read's wordline enable rises.
 def precharge(vdd):
     points = [(0, 0.0)]
     for start, after in zip(read_starts(), read_starts()[1:]):
@@ -102,10 +103,10 @@ def node(name):
 
 # the names of the measurements of read n, without their probes
 def read_names(order):
-    names = [f"t_wlen{order}", f"t_en{order}", f"t_dbl{order}", f"wl{order}"]
+    found = [f"t_wlen{order}", f"t_en{order}", f"t_dbl{order}", f"wl{order}"]
     if order > 1:
-        names += [f"rest_wl{order}", f"rest_en{order}"]
-    return names + [f"{line}{c}_{order}" for c in range(COLUMNS) for line in ("bl", "blb")]
+        found += [f"rest_wl{order}", f"rest_en{order}"]
+    return found + [f"{line}{c}_{order}" for c in range(COLUMNS) for line in ("bl", "blb")]
 
 
 def names():
@@ -299,7 +300,7 @@ def ground_quiet(text, patterns):
     lines = text.splitlines()
     for line in lines:
         words = line.split()
-        if len(words) >= 4 and words[0][0].lower() in "rcx" and not words[0].startswith("."):
+        if len(words) >= 4 and words[0][0].lower() in "rc":
             nets.update(net_of(w) for w in words[1:3])
     quiet = set()
     for pattern, expression in zip(patterns, expressions):
@@ -307,7 +308,7 @@ def ground_quiet(text, patterns):
         if not matched:
             raise StudyError(f"the quiet net expression '{pattern}' matches no net of the netlist")
         quiet |= matched
-    if any(net.lower() in ("vdd", "0") for net in quiet):
+    if any(net.lower() == "vdd" for net in quiet):
         raise StudyError("VDD keeps its couplings and cannot be a quiet net")
     out = []
     moved = 0
