@@ -195,7 +195,8 @@ def test_recorded_tt_run_gives_every_read():
 
 
 @pytest.mark.xfail(reason="finding S1: the enables lead the wordline by about 220 ps at tt, so the dummy bitline "
-                          "is half down before the accessed wordline begins to rise", strict=True)
+                          "is half down before the accessed wordline begins to rise", strict=True,
+                   raises=AssertionError)
 def test_every_column_of_the_recorded_tt_run_reads_right():
     result = judge((CASES / "rows_read_tt_code0_ngspice.txt").read_text())
     assert min(read.smallest[0] for read in result.reads) > 0

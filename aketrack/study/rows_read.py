@@ -144,6 +144,9 @@ def saved_nodes(probes):
     return sorted(node(probes.far[line]) for line in lines)
 
 
+# Every initial condition costs each iteration of the operating point a
+# search of the circuit matrix, so on core16_rows the operating point takes
+# minutes, most of all at tt, where it falls back on gmin stepping.
 def initial_levels(vdd):
     levels = [f"v(bl{c})={vdd:g} v(blb{c})={vdd:g}" for c in range(COLUMNS)] + [f"v(dbl)={vdd:g}"]
     for r in range(ROWS):
