@@ -323,3 +323,11 @@ def test_unknown_cell_fails(capsys):
 
 def test_each_cell_has_its_own_default_netlist():
     assert probe.NETLISTS == {"core16": "build/reduced/core16.spice", "core16_rows": "build/reduced/core16_rows.spice"}
+
+
+def test_rows_tt_output_reads_every_bit_back():
+    lines, errors = probe.figures((CASES / "pattern_probe_rows_tt_ngspice.txt").read_text())
+    assert errors == []
+    assert figure(lines, "bits_read") == [80] and figure(lines, "errors") == [0]
+    assert figure(lines, "cost_s_per_ns") == pytest.approx([173.640 / 20])
+    assert figure(lines, "smallest_split_mv")[0] > 100
