@@ -32,7 +32,17 @@ def peaks(mv=5.0):
     return {name: mv for name in bench.peaks()}
 
 
-def log(crossings, quiet, seconds=60.0, drop=None, extra=""):
+# every cell at its rails on a 1.8 V supply when the first read starts
+def levels(**changed):
+    values = {"supply": 1.8}
+    for r, c in bench.cells():
+        values[f"high_r{r}c{c}"] = 1.8
+        values[f"low_r{r}c{c}"] = 0.0
+    values.update(changed)
+    return values
+
+
+def log(crossings, quiet, seconds=60.0, drop=None, extra="", cells=None):
     lines = ["Circuit: * wordline bench", "", "  Measurements for Transient Analysis", ""]
     for name, ps in crossings.items():
         if name != drop:
@@ -40,6 +50,9 @@ def log(crossings, quiet, seconds=60.0, drop=None, extra=""):
     for name, mv in quiet.items():
         if name != drop:
             lines.append(f"{name} = {mv * 1e-3:.6e} at= 1.0e-10")
+    for name, volts in (cells or levels()).items():
+        if name != drop:
+            lines.append(f"{name} = {volts:.6e}")
     lines += [extra, "", f"Transient analysis time = {seconds}", ""]
     return "\n".join(lines)
 
@@ -232,9 +245,9 @@ def test_deck_measures_only_saved_nodes():
 
 def test_recorded_tt_run_gives_every_figure():
     found = dict(bench.figures((CASES / "wordline_tt_ngspice.txt").read_text())[0])
-    assert found["wl_delay_ps"] == pytest.approx(517.61, abs=0.01)
-    assert found["wl_rise_ps"] == pytest.approx(73.70, abs=0.01)
-    assert found["unselected_mv"] == pytest.approx(72.07, abs=0.01)
+    assert found["wl_delay_ps"] == pytest.approx(520.11, abs=0.01)
+    assert found["wl_rise_ps"] == pytest.approx(75.42, abs=0.01)
+    assert found["unselected_mv"] == pytest.approx(64.85, abs=0.01)
 
 
 # The step response of the twelve driver pfets into WL[0]'s extracted wiring
@@ -340,11 +353,108 @@ def test_a_read_alone_is_read_on_its_own_figures():
     assert found["cost_s_per_ns"] == pytest.approx(60 / (bench.stop_ps(second) / 1000))
 
 
-def test_every_cell_starts_from_a_checkerboard():
+def deck_lines(reads=bench.READS):
     names = [f"WL[{r}]" for r in range(bench.ROWS)] + [bench.enable_name(k, g) for k in range(2) for g in range(4)]
     probes = bench.Probes({n: f"{n}_far" for n in names}, {0: "m0", 15: "m15"})
-    text = bench.deck("h.spice", "n.spice", bench.core_netlist.rows_ports(16) + ["VSSC0", "VSSC1"], probes, 1.8)
-    levels = [word for line in text.splitlines() if line.startswith(".ic ") for word in line.split()[1:]]
-    assert len(levels) == bench.ROWS * bench.COLUMNS
-    assert "v(xblock.xcore_xr0c0_q)=0" in levels and "v(xblock.xcore_xr0c1_q)=1.8" in levels
-    assert "v(xblock.xcore_xr15c15_q)=0" in levels and "v(xblock.xcore_xr15c14_q)=1.8" in levels
+    ports = bench.core_netlist.rows_ports(16) + ["VSSC0", "VSSC1"]
+    return bench.deck("h.spice", "n.spice", ports, probes, 1.8, reads=reads).splitlines()
+
+
+def test_every_cell_is_written_to_a_checkerboard():
+    lines = deck_lines()
+    switches = {tuple(line.split()[1:3]) for line in lines if line.startswith("swrite")}
+    assert len(switches) == 2 * bench.ROWS * bench.COLUMNS
+    assert ("xblock.xcore_xr0c0_qb", "VDD") in switches and ("xblock.xcore_xr0c0_q", "VSS") in switches
+    assert ("xblock.xcore_xr0c1_q", "VDD") in switches and ("xblock.xcore_xr0c1_qb", "VSS") in switches
+    assert ("xblock.xcore_xr15c15_qb", "VDD") in switches and ("xblock.xcore_xr15c14_q", "VDD") in switches
+    assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
+
+
+# the switches close for the operating point and open long before the first read
+def test_write_ends_before_the_first_read():
+    lines = deck_lines()
+    assert "vwrite WRITE 0 pwl(0p 1.8 1p 0)" in lines
+    assert ".model cellwrite sw vt=0.9 vh=0 ron=100 roff=1e12" in lines
+    assert bench.WRITE_PS < bench.START_PS
+    assert all(line.endswith("WRITE 0 cellwrite") for line in lines if line.startswith("swrite"))
+
+
+@pytest.mark.parametrize("reads", [bench.READS, bench.READS[1:]])
+def test_every_storage_node_is_measured_when_the_first_read_starts(reads):
+    lines = deck_lines(reads)
+    saved = set(next(line for line in lines if line.startswith(".save")).split()[1:])
+    measured = {line.split()[2]: line.split()[4] for line in lines if line.startswith(".meas") and " find " in line}
+    assert measured["supply"] == "v(VDD)" and measured["high_r0c1"] == "v(xblock.xcore_xr0c1_q)"
+    assert measured["low_r0c1"] == "v(xblock.xcore_xr0c1_qb)" and measured["high_r3c1"] == "v(xblock.xcore_xr3c1_qb)"
+    assert set(measured) == set(bench.cell_names()) and set(measured.values()) <= saved
+    assert all(line.endswith(f"at={bench.START_PS}p") for line in lines if " find " in line)
+
+
+@pytest.mark.parametrize("name, volts, fails", [
+    ("high_r0c1", 0.901 * 1.8, False), ("high_r0c1", 0.899 * 1.8, True),
+    ("high_r7c8", 0.899 * 1.8, True), ("low_r0c1", 0.099 * 1.8, False),
+    ("low_r0c1", 0.101 * 1.8, True), ("low_r12c0", 0.101 * 1.8, True),
+])
+def test_a_cell_just_off_its_rails_fails(name, volts, fails):
+    text = log(times(), peaks(), cells=levels(**{name: volts}))
+    if fails:
+        with pytest.raises(bench.BenchError, match="1 cells do not hold their data"):
+            bench.figures(text)
+    else:
+        bench.figures(text)
+
+
+def test_the_first_cell_off_its_rails_is_named():
+    text = log(times(), peaks(), cells=levels(high_r9c4=0.8, low_r2c5=0.9))
+    with pytest.raises(bench.BenchError, match="2 cells .* first row 2 column 5 with 1.800 V and 0.900 V"):
+        bench.figures(text)
+
+
+def test_cells_are_judged_by_the_supply_of_the_run():
+    bench.figures(log(times(), peaks(), cells=levels(supply=1.62, high_r0c0=1.47)))
+    with pytest.raises(bench.BenchError, match="1 cells"):
+        bench.figures(log(times(), peaks(), cells=levels(supply=1.98, high_r0c0=1.78)))
+
+
+def test_missing_cell_measurement_fails():
+    with pytest.raises(bench.BenchError, match="missing"):
+        figures(drop="low_r15c15")
+
+
+def test_run_without_a_supply_fails():
+    with pytest.raises(bench.BenchError, match="supply is at 0 V"):
+        bench.figures(log(times(), peaks(), cells=levels(supply=0.0)))
+
+
+# ngspice's own lines when no operating point is found, which stop the transient
+NO_OPERATING_POINT = """Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xblock.xcore_xr0c0_q"
+tran simulation(s) aborted"""
+
+
+def test_operating_point_that_does_not_converge_fails():
+    text = "\n".join(["Circuit: * wordline bench", NO_OPERATING_POINT, "No. of Data Rows : 0",
+                      "Transient analysis time = 0", ""])
+    with pytest.raises(bench.BenchError, match="Transient op failed"):
+        bench.figures(text)
+
+
+def test_failed_operating_point_fails_even_beside_measurements():
+    with pytest.raises(bench.BenchError, match="operating point could not be simulated"):
+        figures(extra=NO_OPERATING_POINT)
+
+
+def test_netlist_without_a_storage_node_fails():
+    _, body = bench.subcircuit(small_rows())
+    bench.check_storage_nodes(body)
+    _, body = bench.subcircuit(small_rows().replace("xcore_xr4c9_qb ", "xcore_xr4c9_qx "))
+    with pytest.raises(bench.BenchError, match="1 storage nodes are not in the netlist, first xcore_xr4c9_qb"):
+        bench.check_storage_nodes(body)

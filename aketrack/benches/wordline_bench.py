@@ -198,7 +198,17 @@ def probes(text):
     lines += [enable_name(k, g) for k in range(ROWS // CLUSTER) for g in range(4)]
     far = {line: far_gate(net, line) for line in lines}
     middle = {read.row: column_gate(net, f"WL[{read.row}]", read.row, CLUSTER_SIDE_COLUMN) for read in READS}
+    check_storage_nodes(body)
     return ports, Probes(far, middle)
+
+
+# A switch to a node that the netlist lacks makes a new node and writes no
+# cell, so every storage node is looked for first.
+def check_storage_nodes(body):
+    known = {w.lower() for words in body for w in words[1:] if "=" not in w}
+    missing = [n for r, c in cells() for n in storage_nodes(r, c) if n.lower() not in known]
+    if missing:
+        raise BenchError(f"{len(missing)} storage nodes are not in the netlist, first {missing[0]}")
 
 
 def pwl(points):
@@ -289,12 +299,70 @@ def read_aware_netlist(source, folder):
 
 # Every cell starts from a checkerboard. Without it the operating point
 # leaves the cells at their metastable point, and they resolve during the
-# first read, which then sees their load as no read does. One node of each
-# cell is enough to set it, and ngspice's operating point slows with every
-# node that an initial condition holds.
+# first read, which then sees their load as no read does. Switches from
+# both storage nodes to their rails write each cell in the operating point
+# and open in the first picosecond; with one node written the operating
+# point took twice the iterations. An .ic on the storage nodes sets them as
+# well, but in each iteration of the operating point ngspice then clears
+# the matrix row of every node that an .ic holds, looking for each of the
+# circuit's nodes in it, and that took most of a run's fixed part.
+WRITE_PS = 1
+WRITE_OHMS = 100
+
+
+def stored(row, column):
+    return (row + column) % 2
+
+
+def storage_nodes(row, column):
+    high, low = ("q", "qb") if stored(row, column) else ("qb", "q")
+    return f"xcore_xr{row}c{column}_{high}", f"xcore_xr{row}c{column}_{low}"
+
+
+def cells():
+    return [(r, c) for r in range(ROWS) for c in range(COLUMNS)]
+
+
 def initial_levels(vdd):
-    return [".ic " + " ".join(f"v(xblock.xcore_xr{r}c{c}_q)={vdd * ((r + c) % 2):g}" for c in range(COLUMNS))
-            for r in range(ROWS)]
+    lines = [f"vwrite WRITE 0 pwl(0p {vdd:g} {WRITE_PS}p 0)",
+             f".model cellwrite sw vt={vdd / 2:g} vh=0 ron={WRITE_OHMS} roff=1e12"]
+    for r, c in cells():
+        high, low = storage_nodes(r, c)
+        lines += [f"swrite{r}c{c}h xblock.{high} VDD WRITE 0 cellwrite",
+                  f"swrite{r}c{c}l xblock.{low} VSS WRITE 0 cellwrite"]
+    return lines
+
+
+# Each storage node must lie within this share of the supply of its rail
+# when the first read starts.
+CELL_MARGIN = 0.1
+
+
+def cell_measures(reads=READS):
+    at = read_starts(reads)[0]
+    lines = [f".meas tran supply find v(VDD) at={at}p"]
+    for r, c in cells():
+        high, low = storage_nodes(r, c)
+        lines += [f".meas tran high_r{r}c{c} find {node(high)} at={at}p",
+                  f".meas tran low_r{r}c{c} find {node(low)} at={at}p"]
+    return lines
+
+
+def cell_names():
+    return ["supply"] + [f"{side}_r{r}c{c}" for r, c in cells() for side in ("high", "low")]
+
+
+def check_cells(found):
+    supply = found["supply"]
+    if supply <= 0:
+        raise BenchError(f"the supply is at {supply:g} V when the first read starts")
+    wrong = [(r, c) for r, c in cells()
+             if found[f"high_r{r}c{c}"] < (1 - CELL_MARGIN) * supply or found[f"low_r{r}c{c}"] > CELL_MARGIN * supply]
+    if wrong:
+        r, c = wrong[0]
+        raise BenchError(f"{len(wrong)} cells do not hold their data when the first read starts, first row {r} "
+                         f"column {c} with {found[f'high_r{r}c{c}']:.3f} V and {found[f'low_r{r}c{c}']:.3f} V "
+                         f"on a {supply:.3f} V supply")
 
 
 # The bench reads both rows in one transient. A read may also be run alone,
@@ -329,20 +397,23 @@ def deck(header, netlist, ports, probes, vdd, max_step_ps=MAX_STEP_PS, reads=REA
 
     names = measures(probes, vdd, reads)
     saved = sorted({probes.far[l] for l in probes.far} | set(probes.middle.values()))
-    lines.append(".save v(WLEN) " + " ".join(node(n) for n in saved))
+    saved += [n for r, c in cells() for n in storage_nodes(r, c)]
+    lines.append(".save v(WLEN) v(VDD) " + " ".join(node(n) for n in saved))
     lines += names
+    lines += cell_measures(reads)
     lines += [".control", "set num_threads=1", f"tran {max_step_ps}p {stop_ps(reads)}p 0 {max_step_ps}p",
               "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def figures(log, reads=READS):
-    expected = dict.fromkeys(list(crossings(reads=reads)) + list(peaks(reads=reads)))
+    expected = dict.fromkeys(list(crossings(reads=reads)) + list(peaks(reads=reads)) + cell_names())
     try:
         found = ngspice.measurements(log, expected)
         seconds = ngspice.transient_seconds(log)
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
+    check_cells({name: found[name][0] for name in cell_names()})
     at = {name: 1e12 * value for name, (value, _) in found.items()}
 
     delays, rises, matches, leads = [], [], [], []
