@@ -178,6 +178,43 @@ net's total moves by more than 0.01%. It also serves alone::
     python3 -m aketrack.extract.read_aware build/reduced/core16.spice quiet.spice --cell core16 \
         --quiet 'WL[0]' --quiet-matching 'xr0c[0-9]+_qb?'
 
+The periphery's supply networks
+------------------------------
+
+On core16_rows most of the matrix that remains after the quiet couplings
+are grounded is the periphery's VSS and VDD, 4,633 and 3,695 resistors,
+nearly all over 100 Ohm. The pieces of those nets that only periphery
+devices touch carry no cell current, so a rule for them was tried and not
+kept. A trial version of the reduction eliminated such a piece exactly
+when it carried no terminal or only MOSFET gates, which moved to its
+strongest neighbour, and when its time constant was under 0.03 ps and its
+elimination added no more resistors than it removed. Each pair of its
+neighbours i and j gained a conductance g_i g_j / G, its capacitors were
+shared among its neighbours by their conductance to it, and a resistor
+that a parallel path bypassed through a thousandth of its resistance was
+dropped. No resistance between two remaining pieces moved by more than
+0.14%.
+
+The extraction gives nearly every device terminal a piece of its own, so of
+the 2,064 supply pieces on the periphery's side only 132 carry no
+terminal, and most of those join a piece that an array device or a dummy
+load also touches. The rule eliminated 40 pieces of VDD and dropped 501
+weak resistors. The fill-in of KLU's factors fell by 3.8% on the earlier
+reduced netlist and by 0.9% on the one now used. On the
+wordline bench it moved no figure by more than 0.07 ps and 0.16 mV at tt,
+ff_1v98_m40 and ss_1v62_125 (run AR), and it saved 3.0% on the earlier
+reduced netlist and about 2% on the one now used, with eight runs in parallel
+(runs AS and AT), so it is not kept.
+
+Cheaper versions broke the figures. Moving the periphery's bodies as well
+delayed the first read's wordline by 1.85 ps. Merging even the 20 Ohm
+links of the periphery's VSS lowered the highest unselected line by
+5.4 mV, because the drivers that hold the quiet lines low sit on it, and
+merging every resistor between two periphery pieces made the wordline
+17.6 ps early (run AU). The periphery's supply resistance is part of the
+row path's delay, and the extraction leaves few pieces that can go without
+it.
+
 Acceptance
 ----------
 
