@@ -179,7 +179,7 @@ net's total moves by more than 0.01%. It also serves alone::
         --quiet 'WL[0]' --quiet-matching 'xr0c[0-9]+_qb?'
 
 The periphery's supply networks
-------------------------------
+-------------------------------
 
 On core16_rows most of the matrix that remains after the quiet couplings
 are grounded is the periphery's VSS and VDD, 4,633 and 3,695 resistors,
@@ -236,8 +236,8 @@ from the row driver's fastest 10% to 90% rise of the wordline bench's 21
 runs, divided by 0.8, at all three corners. rc_compare reads that rise from
 the wordline bench's folder and fails when the folder, a run or the figure
 is missing. Before the driver was drawn the ramps were 60 ps at tt and
-ss_1v62_125 and 40 ps at ff_1v98_m40, and the step study below was made
-with them. One run is made for each of k = 4, 5, 6 and 8 enabled
+ss_1v62_125 and 40 ps at ff_1v98_m40, and run AC of the step study below
+was made with them. One run is made for each of k = 4, 5, 6 and 8 enabled
 tracking cells, and it stops once the dummy bitline has fallen below 45% of
 the supply.
 
@@ -262,10 +262,11 @@ Enable rise match       each read                                     0.2 ps as 
 Unselected lines        the highest line, each read                   2 mV
 ======================= ============================================= =====================
 
-Both netlists run at the read step of 3 ps. The read-aware netlist of the
-read probe also runs at 1 ps, and its figures at the read step must lie
-within 1 mV and 0.1 ps of those, which judges the step. The cells bench runs
-on both netlists at its own 10 ps step.
+Both netlists of core16 run the read probe at the read step of 5 ps. The
+read-aware netlist of the read probe also runs at 1 ps, and its figures at
+the read step must lie within 1 mV and 0.1 ps of those, which judges the
+step. The cells bench runs on both netlists at its own 10 ps step, and the
+wordline bench on both netlists of core16_rows at its own 3 ps step.
 
 One run of the wordline bench on signoff's netlist of core16_rows took
 10.3 minutes at tt with other work on the machine (run AL), and in
@@ -273,7 +274,8 @@ One run of the wordline bench on signoff's netlist of core16_rows took
 of the bench's two reads alone, 1.02 ns from the bench's start with the
 address and code of that read from the outset, and holds each read's
 figures. That cut the longest run from 10.6 minutes in run AO to 6.2 in
-run AN, and rc_compare from 10.7 minutes to 7.4. It leaves out the first read's
+run AN, and rc_compare from 10.7 minutes to 7.4. With the read step of
+5 ps rc_compare took 5.9 minutes on 8 cores (run BC). It leaves out the first read's
 wordline fall and the change of address before the second read, in which
 the unselected wordlines bump by up to 53.9 mV at ff_1v98_m40, below the
 highest line of the reads themselves. ``--whole-rows`` runs the bench's two
@@ -281,46 +283,53 @@ reads in one transient, as signoff does. Run AO held the read-aware netlist
 that way at the three corners, and those bumps too came within 0.4 mV of
 signoff's netlist.
 
-The table gives the worst figure of each kind in run AN, a whole
-``make check``, and for the wordline bench in one transient in run AO.
+The table gives the worst figure of each kind in run BC, a run of
+rc_compare alone on the machine with the read step of 5 ps, and for the
+wordline bench in one transient in run AO, at 3 ps.
 
 =========== ============================ ===== ==================== ============ ============
 Corner      Comparison                   Count Worst                Difference   Tolerance
 =========== ============================ ===== ==================== ============ ============
-tt          netlists, split              64    k = 6, col 7         0.990 mV     2 mV
-tt          netlists, fall               4     k = 4                0.039 ps     0.2 ps
-tt          netlists, current            40    cell 0               0.403%       1%
-tt          step, split                  64    k = 8, col 4         0.165 mV     1 mV
-tt          step, fall                   4     k = 8                0.020 ps     0.1 ps
-tt          wordline, each read, timing  6     row 0, rise          0.052 ps     0.2 ps
-tt          wordline, each read, match   2     row 0                0.065 points 0.267 points
-tt          wordline, each read, lines   2     row 15               0.045 mV     2 mV
+tt          netlists, split              64    k = 6, col 7         0.924 mV     2 mV
+tt          netlists, fall               4     k = 4                0.035 ps     0.2 ps
+tt          netlists, current            40    cell 0               0.481%       1%
+tt          step, split                  64    k = 6, col 4         0.531 mV     1 mV
+tt          step, fall                   4     k = 8                0.076 ps     0.1 ps
+tt          wordline, each read, timing  6     row 0, rise          0.055 ps     0.2 ps
+tt          wordline, each read, match   2     row 0                0.067 points 0.267 points
+tt          wordline, each read, lines   2     row 15               0.036 mV     2 mV
 tt          wordline, one run, timing    3     lead                 0.030 ps     0.2 ps
 tt          wordline, one run, match     1                          0.028 points 0.264 points
 tt          wordline, one run, lines     1                          0.045 mV     2 mV
-ff_1v98_m40 netlists, split              64    k = 6, col 7         1.091 mV     2 mV
-ff_1v98_m40 netlists, fall               4     k = 4                0.027 ps     0.2 ps
-ff_1v98_m40 netlists, current            40    cell 12              0.278%       1%
-ff_1v98_m40 step, split                  64    k = 8, col 12        0.245 mV     1 mV
-ff_1v98_m40 step, fall                   4     k = 8                0.028 ps     0.1 ps
-ff_1v98_m40 wordline, each read, timing  6     row 0, rise          0.046 ps     0.2 ps
-ff_1v98_m40 wordline, each read, match   2     row 0                0.066 points 0.324 points
-ff_1v98_m40 wordline, each read, lines   2     row 15               0.068 mV     2 mV
+ff_1v98_m40 netlists, split              64    k = 4, col 7         1.033 mV     2 mV
+ff_1v98_m40 netlists, fall               4     k = 4                0.024 ps     0.2 ps
+ff_1v98_m40 netlists, current            40    cell 12              0.329%       1%
+ff_1v98_m40 step, split                  64    k = 8, col 4         0.830 mV     1 mV
+ff_1v98_m40 step, fall                   4     k = 8                0.092 ps     0.1 ps
+ff_1v98_m40 wordline, each read, timing  6     row 0, rise          0.050 ps     0.2 ps
+ff_1v98_m40 wordline, each read, match   2     row 0                0.071 points 0.323 points
+ff_1v98_m40 wordline, each read, lines   2     row 15               0.055 mV     2 mV
 ff_1v98_m40 wordline, one run, timing    3     delay                0.030 ps     0.2 ps
 ff_1v98_m40 wordline, one run, match     1                          0.015 points 0.320 points
 ff_1v98_m40 wordline, one run, lines     1                          0.068 mV     2 mV
-ss_1v62_125 netlists, split              64    k = 8, col 7         0.666 mV     2 mV
-ss_1v62_125 netlists, fall               4     k = 4                0.061 ps     0.2 ps
-ss_1v62_125 netlists, current            40    cell 0               0.655%       1%
-ss_1v62_125 step, split                  64    k = 8, col 7         0.098 mV     1 mV
-ss_1v62_125 step, fall                   4     k = 4                0.013 ps     0.1 ps
-ss_1v62_125 wordline, each read, timing  6     row 0, rise          0.051 ps     0.2 ps
-ss_1v62_125 wordline, each read, match   2     row 0                0.049 points 0.200 points
-ss_1v62_125 wordline, each read, lines   2     row 15               0.026 mV     2 mV
+ss_1v62_125 netlists, split              64    k = 8, col 0         0.625 mV     2 mV
+ss_1v62_125 netlists, fall               4     k = 4                0.056 ps     0.2 ps
+ss_1v62_125 netlists, current            40    cell 0               0.789%       1%
+ss_1v62_125 step, split                  64    k = 6, col 4         0.194 mV     1 mV
+ss_1v62_125 step, fall                   4     k = 4                0.031 ps     0.1 ps
+ss_1v62_125 wordline, each read, timing  6     row 0, rise          0.054 ps     0.2 ps
+ss_1v62_125 wordline, each read, match   2     row 0                0.051 points 0.200 points
+ss_1v62_125 wordline, each read, lines   2     row 15               0.020 mV     2 mV
 ss_1v62_125 wordline, one run, timing    3     lead                 0.040 ps     0.2 ps
 ss_1v62_125 wordline, one run, match     1                          0.010 points 0.198 points
 ss_1v62_125 wordline, one run, lines     1                          0.026 mV     2 mV
 =========== ============================ ===== ==================== ============ ============
+
+The step rows repeat the study's figures at 5 ps (run BA) and are the
+closest to their tolerances, 0.830 mV and 0.092 ps at ff_1v98_m40. Against
+run AN at 3 ps the worst split between the netlists fell from 1.091 mV to
+1.033 mV, and the largest difference of the cells bench's currents rose
+from 0.655% to 0.789% at ss_1v62_125.
 
 Before the benches simulated read-aware netlists, the reduced netlist of
 core16 was held to signoff's in the same way, without the wordline bench.
@@ -349,64 +358,92 @@ ss_1v62_125 step, fall           4       k = 4        0.013 ps     0.1 ps
 Time steps
 ----------
 
-Every bench sets its maximum time step. The read step was chosen by
-``python3 -m aketrack.extract.rc_compare --step-study`` on the reduced
-netlist of the shielded core at the three corners and four codes (run AC).
-The study now runs on the read-aware netlists of its two probes, and it has
-not been run on them yet.
-It runs two probes at each setting. One is the read probe above. The other
-is a read cycle of 1.5 ns with its quiet phases: row 3 of cluster 0 is read
-as above, its wordline and enables fall 400 ps after they rose, an ideal
-switch of 50 Ohm restores every bitline and the dummy bitline between
-520 ps and 720 ps, and row 12 of cluster 1, which holds the complementary
-word, is read from 800 ps. Each setting's figures are compared with those at
-1 ps, and the chosen step is the largest, with or without ``.options
-trtol=1``, that stays within 1 mV and 0.1 ps at every corner and code, half
-the tolerance of the netlist comparison.
+Every bench sets its maximum time step. The read step is chosen by
+``python3 -m aketrack.extract.rc_compare --step-study``, which runs the
+read-aware netlists of its two probes, built from the reduced netlist of
+the core with the dummy bitline and the enable lines shielded, at the three
+corners and four codes. Run BA took the 77.8 ps ramp of the wordline
+bench's fastest rise, at ff_1v98_m40. The study runs two probes at each
+setting. One is the read probe above. The other is a read cycle of 1.5 ns
+with its quiet phases: row 3 of cluster 0 is read as above, its wordline
+and enables fall 400 ps after they rose, an ideal switch of 50 Ohm restores
+every bitline and the dummy bitline between 520 ps and 720 ps, and row 12
+of cluster 1, which holds the complementary word, is read from 800 ps. Each
+setting's figures are compared with those at 1 ps, and the chosen step is
+the largest, with or without ``.options trtol=1``, that stays within 1 mV
+and 0.1 ps at every corner and code, half the tolerance of the netlist
+comparison. Of two settings of one step that both hold, the cheaper is
+taken.
 
 =========== ============ ======================= ======================= ========================
 Corner      Step         Read probe, split, fall Read cycle, split, fall Cost, read probe, cycle
 =========== ============ ======================= ======================= ========================
-tt          10 ps        1.353 mV, 0.214 ps      2.398 mV, 0.214 ps      20.4 s, 14.0 s
-tt          10 ps trtol  1.527 mV, 0.233 ps      2.576 mV, 0.233 ps      18.0 s, 14.2 s
-tt          5 ps         0.410 mV, 0.049 ps      0.613 mV, 0.049 ps      28.7 s, 23.8 s
-tt          5 ps trtol   0.410 mV, 0.049 ps      0.617 mV, 0.049 ps      28.3 s, 25.4 s
-tt          3 ps         0.191 mV, 0.012 ps      0.211 mV, 0.012 ps      38.4 s, 39.9 s
-tt          2 ps         0.068 mV, 0.007 ps      0.068 mV, 0.007 ps      57.2 s, 60.8 s
-ff_1v98_m40 10 ps        3.978 mV, 0.166 ps      4.983 mV, 0.174 ps      20.3 s, 14.6 s
-ff_1v98_m40 10 ps trtol  5.677 mV, 0.186 ps      5.919 mV, 0.186 ps      20.1 s, 15.3 s
-ff_1v98_m40 5 ps         0.797 mV, 0.048 ps      1.214 mV, 0.050 ps      28.4 s, 26.5 s
-ff_1v98_m40 5 ps trtol   0.797 mV, 0.048 ps      1.211 mV, 0.048 ps      28.6 s, 26.5 s
-ff_1v98_m40 3 ps         0.388 mV, 0.014 ps      0.484 mV, 0.015 ps      41.5 s, 36.4 s
-ff_1v98_m40 2 ps         0.270 mV, 0.011 ps      0.335 mV, 0.012 ps      60.5 s, 59.4 s
-ss_1v62_125 10 ps        0.993 mV, 0.240 ps      0.993 mV, 0.249 ps      17.8 s, 15.4 s
-ss_1v62_125 10 ps trtol  0.994 mV, 0.248 ps      0.994 mV, 0.256 ps      17.4 s, 14.8 s
-ss_1v62_125 5 ps         0.267 mV, 0.050 ps      0.267 mV, 0.050 ps      26.1 s, 22.3 s
-ss_1v62_125 5 ps trtol   0.267 mV, 0.050 ps      0.267 mV, 0.050 ps      28.3 s, 21.8 s
-ss_1v62_125 3 ps         0.079 mV, 0.013 ps      0.086 mV, 0.018 ps      40.1 s, 38.0 s
-ss_1v62_125 2 ps         0.030 mV, 0.006 ps      0.030 mV, 0.007 ps      59.1 s, 58.6 s
+tt          10 ps        2.619 mV, 0.298 ps      2.619 mV, 0.299 ps      8.7 s, 8.4 s
+tt          10 ps trtol  2.189 mV, 0.312 ps      2.209 mV, 0.312 ps      8.7 s, 9.6 s
+tt          5 ps         0.531 mV, 0.076 ps      0.531 mV, 0.076 ps      17.6 s, 14.2 s
+tt          5 ps trtol   0.531 mV, 0.076 ps      0.531 mV, 0.076 ps      16.2 s, 15.3 s
+tt          3 ps         0.143 mV, 0.018 ps      0.204 mV, 0.020 ps      23.4 s, 18.7 s
+tt          2 ps         0.075 mV, 0.008 ps      0.075 mV, 0.009 ps      27.2 s, 29.0 s
+ff_1v98_m40 10 ps        4.234 mV, 0.362 ps      4.234 mV, 0.361 ps      8.6 s, 7.3 s
+ff_1v98_m40 10 ps trtol  3.935 mV, 0.369 ps      3.952 mV, 0.369 ps      8.5 s, 7.6 s
+ff_1v98_m40 5 ps         0.830 mV, 0.092 ps      0.830 mV, 0.091 ps      13.4 s, 14.4 s
+ff_1v98_m40 5 ps trtol   0.830 mV, 0.092 ps      0.830 mV, 0.091 ps      12.5 s, 14.7 s
+ff_1v98_m40 3 ps         0.274 mV, 0.031 ps      0.291 mV, 0.030 ps      21.5 s, 18.5 s
+ff_1v98_m40 2 ps         0.102 mV, 0.012 ps      0.102 mV, 0.011 ps      32.4 s, 28.3 s
+ss_1v62_125 10 ps        0.649 mV, 0.157 ps      0.658 mV, 0.159 ps      9.7 s, 7.2 s
+ss_1v62_125 10 ps trtol  0.587 mV, 0.158 ps      0.592 mV, 0.162 ps      10.9 s, 7.9 s
+ss_1v62_125 5 ps         0.194 mV, 0.031 ps      0.195 mV, 0.030 ps      14.6 s, 13.8 s
+ss_1v62_125 5 ps trtol   0.194 mV, 0.031 ps      0.197 mV, 0.030 ps      14.2 s, 16.3 s
+ss_1v62_125 3 ps         0.085 mV, 0.011 ps      0.085 mV, 0.010 ps      22.8 s, 19.2 s
+ss_1v62_125 2 ps         0.025 mV, 0.005 ps      0.034 mV, 0.006 ps      33.4 s, 27.1 s
 =========== ============ ======================= ======================= ========================
 
-The costs are seconds per simulated ns with eight runs in parallel. The
-read and trim benches therefore take a maximum step of 3 ps. A 5 ps step
-holds the single read at every corner but moves the second read of the cycle
-at ff_1v98_m40, k = 8, by 1.21 mV on column 8, whose BL runs beside the
-enable lines of cluster 1 in the clamp strip. Truncation control does not
-pay on this core: ``trtol=1`` moved the figures as much as the plain step or
-more and saved no time at any step. The same study on the unshielded core
-(run AB) also chose 3 ps, where 5 ps moved the single read by 1.46 mV and
-0.108 ps at ff_1v98_m40.
+The costs are seconds per simulated ns with eight runs in parallel and the
+machine otherwise idle. At 1 ps the probes cost 50.0 s to 58.0 s. The study
+chose 5 ps, and the read and trim benches take it as their maximum step.
+Over the three corners the read probe costs 15.2 s per ns at 5 ps against
+22.6 s at 3 ps, and the read cycle 14.1 s against 18.8 s.
 
-The read cycle also shows a fault of the layout that the single read of
-cluster 0 cannot. In its second read at k = 8, column 8 reads the wrong bit,
-because the enable line EN1[3] runs beside BL[8] with 3.9 fF of coupling
-and kicks it up as it rises (design review finding C2). The step study
-compares each setting with the 1 ps run of the same netlist, so the fault
-does not bear on the choice of step. With k = 4 and no enable beside a
-falling line, the columns whose falling line stands beside a strap or the
-cluster column develop about 240 mV at tt against about 330 mV for the
-others, because the lines inside a group fall in pairs and spare each
-other's coupling (run AC).
+The 10 ps step fails at every corner. At ff_1v98_m40 and k = 5 it moves
+every column of the first read by about 4.2 mV, at most 4.234 mV on
+column 4, and at tt and k = 8 by up to 2.619 mV. At ss_1v62_125 the splits
+hold and the dummy bitline's fall moves by up to 0.162 ps. At 5 ps the
+columns of a read move together, by 0.757 mV to 0.830 mV in the first read
+at ff_1v98_m40 and k = 8, and the fall by at most 0.092 ps. Truncation
+control does not pay on this core: ``trtol=1`` moved the figures at 5 ps
+as much as the plain step, and it saved time in some runs and lost it in
+others, 14.9 s per ns against 14.7 s on average over the six rows.
+
+The study of the core with only the dummy bitline shielded chose 3 ps
+(run AC), because at 5 ps the second read of the cycle at ff_1v98_m40 and
+k = 8 moved column 8 by 1.21 mV. Column 8's BL runs beside the enable lines
+of cluster 1 in the clamp strip, and EN1[3] kicked it up as it rose with
+3.9 fF of coupling, so that the column read the wrong bit at k = 8 (design
+review finding C2). With the enable lines shielded, column 8 reads the
+right bit at every code and corner, and at 5 ps it moves by at most
+0.511 mV in the second read, where the other columns move by up to
+0.736 mV (run BA).
+
+In the second read the columns at the edges of each group of four, 0, 3,
+4, 7, 8, 11, 12 and 15, develop less split than the others, 126 mV to
+133 mV at tt and k = 8 against 166 mV to 180 mV, and 235 mV to 246 mV
+against 317 mV to 333 mV at k = 4. Column 8 lies within the edge columns'
+range at every code and corner. The first read develops 322 mV to 326 mV
+on every column at tt and k = 4 (run BA). The same study on the
+unshielded core (run AB) also chose 3 ps, where 5 ps moved the single read
+by 1.46 mV and 0.108 ps at ff_1v98_m40.
+
+The wordline bench of core16_rows keeps a step of 3 ps, because the read
+step moves its wordline. ``python3 -m aketrack.extract.rc_compare
+--wordline-step 5`` runs each of the bench's two reads on its read-aware
+netlist at 5 ps and at 1 ps at the three corners, and holds them to 1 mV
+and 0.1 ps. At 5 ps the wordline's rise moved by 0.275 ps at tt and by
+0.304 ps at ff_1v98_m40, and by 0.096 ps at ss_1v62_125. The enable rise
+match held at every corner, at most 0.118 points against a tolerance of
+0.133 points at tt, and the unselected lines moved by at most 0.125 mV
+(run BB). A read cost 44 s per simulated ns at
+5 ps and 168 s to 196 s at 1 ps, with eight runs in parallel. The bench's
+own 3 ps step has not yet been held to a 1 ps run in the same way.
 
 The cells bench keeps a 10 ps step. Its currents are averages over flat
 windows at the end of each phase, and at 10 ps they agree with signoff's
@@ -431,7 +468,8 @@ netlist against the median of the other 15 columns at each code and corner.
 Before the shield, on the unshielded core at the 3 ps step, it was 49 mV
 against 292 mV at tt and k = 4 and -89 mV against 158 mV at k = 8 (the unshielded
 half of run AD). With the shield it lies within 1.6% of the median everywhere
-(run AE), and within 1.3% with the ramp of 78.2 ps that run AN took from the
+(run AE), within 1.0% at the 5 ps step with the ramp of 77.8 ps (run BC),
+and within 1.3% with the ramp of 78.2 ps that run AN took from the
 wordline bench.
 
 =========== ===================== ===================== ===================== =====================
