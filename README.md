@@ -43,12 +43,14 @@ signoff also runs `aketrack.checks.coupling` as the bench of the rows dbl_coupli
 
 `.ci/run` installs the packages these need, stops with a message when a tool is missing, calls `make check` and prints signoff/pending. doc/budget.rst gives the time of a whole `make check`.
 
-Three studies stay outside `make check` because of their cost.
+Five studies stay outside `make check` because of their cost. doc/budget.rst gives the cost that each one measured.
 
 ```
-python3 -m aketrack.extract.rc_compare --step-study   # the read probe and a read cycle at seven steps
-python3 -m aketrack.study.pattern_probe               # a 20 ns write and read pattern on core16
-python3 -m aketrack.study.tail_study                  # cells bench mismatch samples at three more corners
+python3 -m aketrack.extract.rc_compare --step-study        # the read probe and a read cycle at seven steps
+python3 -m aketrack.extract.rc_compare --cost-study        # each bench on the reduced and the read-aware netlists
+python3 -m aketrack.study.rows_read --read-aware           # rows 0, 7, 8 and 15 of core16_rows read through its row periphery
+python3 -m aketrack.study.pattern_probe --cell core16_rows # a 20 ns write and read pattern, also on core16
+python3 -m aketrack.study.tail_study                       # cells bench mismatch samples at three more corners
 ```
 
 ## Repository
@@ -58,7 +60,7 @@ python3 -m aketrack.study.tail_study                  # cells bench mismatch sam
 | cells | Magic Tcl generators of the leaf cells and the gate tiles of the periphery, with the design rules and sizes they use |
 | tiler | Magic Tcl that places the cells into the array core, the row periphery, the enable drivers and core16_rows, and the build script |
 | netlist | SPICE schematics of the leaf cells, written apart from the layouts |
-| aketrack | Python in packages by role. checks holds the layout checks, extract the netlist reduction, its comparison with signoff's netlist and the bitline loads, benches the command benches and their second simulations, and study the tracking arithmetic and the studies run outside `make check`. The shared ngspice and GDS readers and the core's schematic writer stay at the top |
+| aketrack | Python in packages by role. checks holds the layout checks, extract the netlist reduction, its comparison with signoff's netlist and the bitline loads, benches the command benches and their second simulations, and study the tracking arithmetic and the studies run outside `make check`. The shared ngspice and GDS readers, the model header of the project's own decks and the core's schematic writer stay at the top |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | cell descriptions, the budget table and the design review table |
 | tests | pytest. cases holds inputs written here, fixtures files taken from elsewhere, faults the planted patches |
