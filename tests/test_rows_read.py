@@ -30,14 +30,25 @@ def values(split_mv=50.0):
     return found
 
 
-def synthetic_log(change=None, drop=None, extra="", seconds="400.0", simulated="5.79e-09"):
+# rusage all, whose fixed part is 3 s of reading, 4.5 s of expansion and the
+# 92.5 s of the operating point outside the transient
+def rusage(seconds):
+    return ["Netlist loading time = 3", "Subckt and Param expansion time = 4.5", "Netlist parsing time = 0.5",
+            f"Total analysis time (seconds) = {seconds + 92.5}", f"Transient analysis time = {seconds}"]
+
+
+FIXED = (3.0, 4.5, 92.5)
+
+
+def synthetic_log(change=None, drop=None, extra="", seconds=400.0, simulated="5.79e-09", usage=None):
     found = values()
     found.update(change or {})
     lines = ["Note: Compatibility modes selected: hs a", extra, "  Measurements for Transient Analysis", ""]
     for name, value in found.items():
         if name != drop:
             lines.append(f"{name:<20}=  {value:e}" if isinstance(value, float) else f"{name:<20}=  {value}")
-    lines += ["", "", f"Transient analysis time = {seconds}", f"simulated_to = {simulated}", "ngspice-45 done"]
+    lines += ["", ""] + (rusage(seconds) if usage is None else usage)
+    lines += [f"simulated_to = {simulated}", "ngspice-45 done"]
     return "\n".join(lines) + "\n"
 
 
@@ -63,6 +74,7 @@ def test_figures_of_an_even_run():
     assert first.wordline_share == pytest.approx(0.01 / VDD)
     assert first.splits == pytest.approx((50.0,) * study.COLUMNS)
     assert result.cost == pytest.approx(400.0 / 5.79)
+    assert result.fixed == pytest.approx(FIXED)
 
 
 # rows 0 and 7 hold 0 and 1 in column 4, rows 8 and 15 in column 10
@@ -180,13 +192,32 @@ def test_missing_run_time_fails():
         judge(synthetic_log().replace("Transient analysis time = 400.0\n", ""))
 
 
+@pytest.mark.parametrize("line", ["Netlist loading time", "Subckt and Param expansion time",
+                                  "Total analysis time (seconds)"])
+def test_missing_fixed_part_fails(line):
+    usage = [entry for entry in rusage(400.0) if not entry.startswith(line)]
+    with pytest.raises(study.StudyError, match=re.escape(line)):
+        judge(synthetic_log(usage=usage))
+
+
+def test_total_shorter_than_the_transient_fails():
+    usage = [entry if not entry.startswith("Total") else "Total analysis time (seconds) = 399.9"
+             for entry in rusage(400.0)]
+    with pytest.raises(study.StudyError, match="shorter than the transient"):
+        judge(synthetic_log(usage=usage))
+
+
 def test_garbled_simulated_time_fails():
     with pytest.raises(study.StudyError, match="not a number"):
         judge(synthetic_log(simulated="5.7.9"))
 
 
+# the tt run at code 0 of run RECORDED_RUN
+RECORDED = CASES / "rows_read_tt_code0_ngspice.txt"
+
+
 def test_recorded_tt_run_gives_every_read():
-    result = judge((CASES / "rows_read_tt_code0_ngspice.txt").read_text())
+    result = judge(RECORDED.read_text())
     assert [read.row for read in result.reads] == list(study.READ_ROWS)
     assert result.simulated_ns == pytest.approx(5.79, abs=0.01)
     # the enables lead the wordline so far that it has not begun to rise when the dummy bitline is half down
@@ -198,7 +229,7 @@ def test_recorded_tt_run_gives_every_read():
                           "is half down before the accessed wordline begins to rise", strict=True,
                    raises=AssertionError)
 def test_every_column_of_the_recorded_tt_run_reads_right():
-    result = judge((CASES / "rows_read_tt_code0_ngspice.txt").read_text())
+    result = judge(RECORDED.read_text())
     assert min(read.smallest[0] for read in result.reads) > 0
 
 
@@ -286,49 +317,63 @@ def test_deck_sets_every_storage_node_and_bitline():
 
 # quiet nets
 
-NETLIST = """.subckt core16_rows a b
-R0 wl[3] wl[3]__n1 10
-C0 wl[3]__n1 BL[0]__n2 2e-15
-C1 BL[0] BLB[0] 1e-15
-C2 wl[3] wl[3]__n1 3e-15
-C3 VDD BL[0] 4e-15
-C4 wl[4]__x 0 5e-15
-.ends core16_rows
-"""
+def test_quiet_nets_leave_the_rows_read_and_the_lines_that_move():
+    names, patterns = study.quiet_nets(0)
+    assert names[:12] == [f"wl[{r}]" for r in range(16) if r not in study.READ_ROWS]
+    assert not any(f"wl[{r}]" in names for r in study.READ_ROWS)
+    assert {"en0[1]", "en0[3]", "en1[2]", "TRIM[0]", "TRIM[1]"} <= set(names)
+    assert not {"en0[0]", "en1[0]", "VDD", "VSS", "VSSC0", "VSSC1", "DBL", "WLEN", "RA[0]"} & set(names)
+    assert not any(n.upper().startswith(("BL", "BLB")) for n in names)
+    storage = [f"xcore_xr{r}c{c}_{side}" for r in range(16) for c in range(16) for side in ("q", "qb")]
+    quiet = {n for n in storage if any(re.fullmatch(p, n) for p in patterns)}
+    assert quiet == {n for n in storage if int(re.match(r"xcore_xr(\d+)", n).group(1)) not in study.READ_ROWS}
+    assert not any(re.fullmatch(p, "xcore_xt1_qb") for p in patterns)
 
 
-def totals(text):
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("C"):
-            for node in words[1:3]:
-                net = study.net_of(node)
-                found[net] = found.get(net, 0.0) + float(words[3])
-    return {net: round(value, 20) for net, value in found.items() if net != "0"}
+@pytest.mark.parametrize("code, quiet", [(0, (1, 2, 3)), (1, (2, 3)), (2, (3,)), (3, ())])
+def test_the_code_decides_the_quiet_enable_lines(code, quiet):
+    names = study.quiet_nets(code)[0]
+    assert [n for n in names if n.startswith("en")] == [f"en{k}[{g}]" for k in range(2) for g in quiet]
 
 
-def test_quiet_net_couplings_move_to_ground_on_both_nets():
-    text, quiet, moved = study.ground_quiet(NETLIST, [r"wl\[3\]"])
-    assert quiet == ["wl[3]"] and moved == 1
-    assert "C0a wl[3]__n1 0 2e-15" in text and "C0b BL[0]__n2 0 2e-15" in text
-    assert "C1 BL[0] BLB[0] 1e-15" in text and "C2 wl[3] wl[3]__n1 3e-15" in text
-    assert totals(text) == totals(NETLIST)
+# the ports and one row of a core16_rows netlist, enough to name every quiet net
+def quiet_netlist(skip=""):
+    ports = " ".join(wordline_bench.core_netlist.rows_ports(study.COLUMNS) + ["VSSC0", "VSSC1"])
+    nets = [f"wl[{r}]" for r in range(16)] + [f"en{k}[{g}]" for k in range(2) for g in range(4)]
+    nets += ["TRIM[0]", "TRIM[1]"] + [f"xcore_xr{r}c0_{side}" for r in range(16) for side in ("q", "qb")]
+    nets = [n for n in nets if n != skip]
+    lines = [f".subckt {study.CELL} {ports}", "X0 xcore_xr0c0_q wl[0] BL[0] VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"]
+    lines += [f"C{i} {net} BL[0] 1e-15" for i, net in enumerate(nets)]
+    lines += [f"C{len(nets)} BL[0] VDD 2e-15", f".ends {study.CELL}"]
+    return "\n".join(lines) + "\n"
 
 
-def test_couplings_between_moving_nets_stay():
-    text, _, moved = study.ground_quiet(NETLIST, [r"wl\[4\]"])
-    assert moved == 0 and text.splitlines() == NETLIST.splitlines()
+def test_read_aware_netlist_grounds_the_quiet_couplings(tmp_path):
+    source = tmp_path / "rows.spice"
+    source.write_text(quiet_netlist())
+    found = study.read_aware.build(source, tmp_path / "aware.spice", study.CELL, *study.quiet_nets(3))
+    text = (tmp_path / "aware.spice").read_text()
+    assert found["quiet"] == 12 + 2 + 24 and found["moved"] == 38
+    assert re.search(r"^C\d+ wl\[0\] BL\[0\] 1e-15$", text, re.MULTILINE)
+    assert re.search(r"^C\d+ wl\[1\] 0 1e-15$", text, re.MULTILINE)
+    assert re.search(r"^C\d+ BL\[0\] VDD 2e-15$", text, re.MULTILINE)
 
 
-def test_quiet_expression_that_finds_no_net_fails():
-    with pytest.raises(study.StudyError, match="matches no net"):
-        study.ground_quiet(NETLIST, [r"wl\[9\]"])
+@pytest.mark.parametrize("missing", ["wl[3]", "en1[2]", "TRIM[1]"])
+def test_quiet_net_missing_from_the_netlist_fails(tmp_path, missing):
+    source = tmp_path / "rows.spice"
+    source.write_text(quiet_netlist(missing))
+    with pytest.raises(study.StudyError, match=re.escape(f"no net {missing}")):
+        study.checked(study.read_aware.build, source, tmp_path / "aware.spice", study.CELL, *study.quiet_nets(0))
 
 
-def test_vdd_cannot_be_quiet():
-    with pytest.raises(study.StudyError, match="VDD keeps its couplings"):
-        study.ground_quiet(NETLIST, ["vdd"])
+def test_every_quiet_net_is_in_the_built_netlist():
+    netlist = ROOT / study.NETLIST
+    parsed = study.read_aware.parse(netlist.read_text(), study.CELL)
+    for code in study.CODES:
+        names, patterns = study.quiet_nets(code)
+        quiet = study.read_aware.quiet_nets(parsed, names, patterns)
+        assert len(quiet) == len(names) + 12 * study.COLUMNS * 2
 
 
 # comparing two studies
@@ -348,9 +393,59 @@ def test_largest_change_in_either_order(first, second):
 
 
 def test_studies_of_other_runs_fail():
-    other = study.Result(study.Run("tt", 1), result().reads, 1.0, 1.0)
+    other = study.Result(study.Run("tt", 1), result().reads, 1.0, 1.0, FIXED)
     with pytest.raises(study.StudyError, match="same runs"):
         study.differences([result()], [other])
+
+
+# the clamp column
+
+def test_clamp_column_against_the_median_of_the_others():
+    change = split_change(3, study.CLAMP_COLUMN, -20.0) | split_change(3, 0, 10.0) | split_change(3, 15, 90.0)
+    rows = study.clamp_rows([result(change)])
+    assert [(row, run.code) for run, row, _, _ in rows] == [(r, 0) for r in study.READ_ROWS]
+    _, row, split, median = rows[2]
+    assert row == 8 and split == pytest.approx(-20.0) and median == pytest.approx(50.0)
+    assert "| tt | 0 | 8 | -20.0 mV | 50.0 mV | -70.0 mV |" in study.clamp_table(rows)
+
+
+def test_read_without_the_clamp_column_fails():
+    short = study.Result(RUN, [study.Read(0, (1.0,) * 8, 40.0, 320.0, 0.0)], 1.0, 1.0, FIXED)
+    with pytest.raises(study.StudyError, match="no column 8"):
+        study.clamp_rows([short])
+
+
+# the cost
+
+@pytest.mark.parametrize("costs", [(2.0, 9.0, 4.0), (9.0, 4.0, 2.0)])
+def test_cost_spread_in_either_order(costs):
+    assert study.spread(costs) == "2.0 s to 9.0 s, median 4.0 s"
+
+
+def test_cost_table_gives_the_fixed_part():
+    table = study.cost_table([result()])
+    assert "| tt | 0 | 5.790 ns | 400.0 s | 69.1 s | 100.0 s: 3.0 s, 4.5 s, 92.5 s |" in table
+    assert "fixed part: 100.0 s to 100.0 s, median 100.0 s" in table
+
+
+# the runs
+
+def test_every_corner_at_every_code_by_default():
+    runs = study.chosen_runs(["tt", "ss_1v62_125"], [0, 3])
+    assert runs == [study.Run("tt", 0), study.Run("tt", 3), study.Run("ss_1v62_125", 0), study.Run("ss_1v62_125", 3)]
+
+
+def test_named_runs_in_their_order():
+    runs = study.chosen_runs(["tt"], [0], ["ff_1v98_m40:3", "tt:1"])
+    assert runs == [study.Run("ff_1v98_m40", 3), study.Run("tt", 1)]
+
+
+@pytest.mark.parametrize("named, message", [(["tt"], "names no run"), (["tt:x"], "names no run"),
+                                            ([":2"], "names no run"), (["tt:4"], "no code 4"),
+                                            (["tt:1", "tt:1"], "named twice")])
+def test_garbled_run_fails(named, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.chosen_runs(["tt"], [0], named)
 
 
 # command line
@@ -382,4 +477,21 @@ def test_judging_a_folder_of_logs(tmp_path, capsys):
     assert study.main(["--judge", "--corners", "tt", "--codes", "0", "--folder", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "| 7 | 0 | tt | 50.0 mV | 0 | 40.0 ps | 320.0 ps | 0.6% |" in out
+    assert "| tt | 0 | 15 | 50.0 mV | 50.0 mV | +0.0 mV |" in out
     assert "69.1 s" in out
+
+
+def test_missing_netlist_of_a_read_aware_study_fails(tmp_path, capsys):
+    assert study.main(["--read-aware", "--netlist", str(tmp_path / "absent.spice"), "--folder",
+                       str(tmp_path / "run")]) == 1
+    assert "missing netlist" in capsys.readouterr().err
+
+
+def test_judging_named_runs(tmp_path, capsys):
+    for corner, code in (("ff_1v98_m40", 3), ("tt", 1)):
+        where = tmp_path / corner / f"code{code}"
+        where.mkdir(parents=True)
+        (where / study.LOG).write_text(synthetic_log())
+    assert study.main(["--judge", "--runs", "ff_1v98_m40:3", "tt:1", "--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "| 15 | 3 | ff_1v98_m40 |" in out and "| 0 | 1 | tt |" in out and "over 2 runs" in out

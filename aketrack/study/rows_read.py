@@ -1,23 +1,22 @@
 import argparse
-import os
-import re
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from aketrack import ngspice
+from aketrack import models, ngspice
 from aketrack.benches import wordline_bench
-from aketrack.extract import rc_compare
-from aketrack.study import tail_study
+from aketrack.extract import rc_compare, read_aware
+from aketrack.extract.rc_reduce import ReduceError
 
 CELL = wordline_bench.CELL
 NETLIST = "build/reduced/core16_rows.spice"
 FOLDER = "build/rows_read"
 LIMITS = "signoff/sram16.limits.toml"
 CORNERS = rc_compare.CORNERS
-CODES = tuple(wordline_bench.CODE_GROUPS)
+CODE_GROUPS = wordline_bench.CODE_GROUPS
+CODES = tuple(CODE_GROUPS)
 COLUMNS = wordline_bench.COLUMNS
 ROWS = wordline_bench.ROWS
 CLUSTER = wordline_bench.CLUSTER
@@ -25,6 +24,10 @@ MAX_STEP_PS = wordline_bench.MAX_STEP_PS
 
 # the nearest and the farthest row of each cluster, read in this order
 READ_ROWS = (0, 7, 8, 15)
+
+# BL[8] runs beside the enable lines of cluster 1 in the clamp strip, so
+# its split is printed against the median of the other columns.
+CLAMP_COLUMN = 8
 
 # Each read gets the wordline bench's whole pulse and spacing, so that its
 # wordline and enables are down before the next read's precharge ends.
@@ -49,7 +52,7 @@ class StudyError(RuntimeError):
 def checked(call, *args):
     try:
         return call(*args)
-    except (wordline_bench.BenchError, rc_compare.CompareError, tail_study.StudyError,
+    except (wordline_bench.BenchError, rc_compare.CompareError, models.ModelError, ReduceError,
             ngspice.NgspiceError) as error:
         raise StudyError(str(error)) from None
 
@@ -260,12 +263,14 @@ class Run:
         return Path(self.corner) / f"code{self.code}"
 
 
+# The fixed part is the seconds of reading, expansion and operating point.
 @dataclass(frozen=True)
 class Result:
     run: Run
     reads: list
     seconds: float
     simulated_ns: float
+    fixed: tuple
 
     @property
     def cost(self):
@@ -275,86 +280,63 @@ class Result:
 def judge(log, run, vdd):
     what = f"{run.corner} code {run.code}"
     found = reads(log, vdd, what)
-    seconds, simulated = checked(rc_compare.cost, log, what)
-    return Result(run, found, seconds, simulated)
+    seconds, simulated, fixed = checked(rc_compare.cost, log, what)
+    return Result(run, found, seconds, simulated, fixed)
 
 
 def header(corner, settings):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise StudyError("PDK_ROOT is not set")
     process, vdd, temp = settings[corner]
-    combined = Path(pdk) / "sky130A" / "libs.tech" / "combined"
-    text = checked(tail_study.header, corner, process, vdd, temp, 1, combined)
-    return text.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"), vdd
+    return checked(models.header, corner, process, vdd, temp), vdd
 
 
-# Quiet nets: a net is the node name before the first '__', as the
-# extraction names the pieces of a net.
-def net_of(node_name):
-    return node_name.split("__", 1)[0]
+# A net is quiet in the study's transient when nothing drives it to change
+# and nothing is measured on it: the wordlines and the storage nodes of the
+# rows not read, the enable lines that the code leaves off in both
+# clusters, and TRIM, which sources hold at the code. The bitlines and the
+# dummy bitline float and are measured, the address and WLEN change between
+# the reads, and the grounds carry the read current, so all of these keep
+# their couplings, and so does VDD. The extraction writes the names of
+# inner nets in lower case.
+def quiet_nets(code):
+    names = [f"wl[{r}]" for r in range(ROWS) if r not in READ_ROWS]
+    names += [f"en{k}[{g}]" for k in range(ROWS // CLUSTER) for g in range(4) if g not in CODE_GROUPS[code]]
+    names += [f"TRIM[{i}]" for i in range(2)]
+    patterns = [rf"xcore_xr{r}c\d+_qb?" for r in range(ROWS) if r not in READ_ROWS]
+    return names, patterns
 
 
-# Moves every coupling that touches a quiet net to ground on both of its
-# nets, so that each net keeps its total capacitance.
-def ground_quiet(text, patterns):
-    expressions = [re.compile(p, re.IGNORECASE) for p in patterns]
-    nets = set()
-    lines = text.splitlines()
-    for line in lines:
-        words = line.split()
-        if len(words) >= 4 and words[0][0].lower() in "rc":
-            nets.update(net_of(w) for w in words[1:3])
-    quiet = set()
-    for pattern, expression in zip(patterns, expressions):
-        matched = {net for net in nets if expression.fullmatch(net)}
-        if not matched:
-            raise StudyError(f"the quiet net expression '{pattern}' matches no net of the netlist")
-        quiet |= matched
-    if any(net.lower() == "vdd" for net in quiet):
-        raise StudyError("VDD keeps its couplings and cannot be a quiet net")
-    out = []
-    moved = 0
-    for line in lines:
-        words = line.split()
-        if len(words) == 4 and words[0][0].lower() == "c":
-            a, b = words[1], words[2]
-            if "0" not in (a, b) and net_of(a) != net_of(b) and (net_of(a) in quiet or net_of(b) in quiet):
-                out += [f"{words[0]}a {a} 0 {words[3]}", f"{words[0]}b {b} 0 {words[3]}"]
-                moved += 1
-                continue
-        out.append(line)
-    return "\n".join(out) + "\n", sorted(quiet), moved
-
-
-def prepare_netlist(netlist, quiet, folder):
+# The netlist as given, or a read-aware netlist for each code, because the
+# code decides which enable lines are quiet.
+def prepare_netlists(netlist, codes, folder, aware):
     path = Path(netlist)
     if not path.is_file():
         raise StudyError(f"missing netlist {netlist}")
-    text = path.read_text()
-    ports, probes = checked(wordline_bench.probes, text)
-    if not quiet:
-        return path.resolve(), ports, probes, None
-    grounded, nets, moved = ground_quiet(text, quiet)
-    copy = Path(folder) / "quiet.spice"
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(grounded)
-    return copy.resolve(), ports, probes, (nets, moved)
+    ports, probes = checked(wordline_bench.probes, path.read_text())
+    if not aware:
+        return {code: path.resolve() for code in codes}, ports, probes, []
+    netlists, notes = {}, []
+    for code in codes:
+        target = (Path(folder) / "read_aware" / f"code{code}.spice").resolve()
+        found = checked(read_aware.build, path, target, CELL, *quiet_nets(code))
+        netlists[code] = target
+        notes.append(read_aware.summary(f"{CELL} at code {code}", found))
+    return netlists, ports, probes, notes
 
 
 def run_one(run, netlist, ports, probes, settings, step, folder):
-    models, vdd = header(run.corner, settings)
+    text, vdd = header(run.corner, settings)
     where = Path(folder) / run.folder
     where.mkdir(parents=True, exist_ok=True)
-    (where / "header.spice").write_text(models)
+    (where / "header.spice").write_text(text)
     text = deck((where / "header.spice").resolve(), netlist, ports, probes, vdd, run.code, step)
     log = checked(ngspice.run, where, Path(LOG).stem, text)
     return judge(log, run, vdd)
 
 
-def simulate(runs, netlist, ports, probes, settings, step, folder, workers):
+def simulate(runs, netlists, ports, probes, settings, step, folder, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda run: run_one(run, netlist, ports, probes, settings, step, folder), runs))
+        return list(pool.map(lambda run: run_one(run, netlists[run.code], ports, probes, settings, step, folder),
+                             runs))
 
 
 # judges the logs that an earlier study left in its folder
@@ -383,13 +365,39 @@ def split_table(results):
     return "\n".join(lines)
 
 
+def spread(values):
+    return f"{min(values):.1f} s to {max(values):.1f} s, median {statistics.median(values):.1f} s"
+
+
 def cost_table(results):
-    lines = ["| Corner | Code | Simulated | Transient | Seconds per simulated ns |", "|---|---|---|---|---|"]
-    lines += [f"| {r.run.corner} | {r.run.code} | {r.simulated_ns:.3f} ns | {r.seconds:.1f} s | {r.cost:.1f} s |"
-              for r in results]
-    costs = [r.cost for r in results]
-    lines.append(f"\ncost per simulated ns over {len(results)} runs: {min(costs):.1f} s to {max(costs):.1f} s, "
-                 f"median {statistics.median(costs):.1f} s")
+    lines = ["| Corner | Code | Simulated | Transient | Seconds per simulated ns | "
+             "Fixed part: reading, expansion, operating point |", "|---|---|---|---|---|---|"]
+    for r in results:
+        reading, expansion, point = r.fixed
+        lines.append(f"| {r.run.corner} | {r.run.code} | {r.simulated_ns:.3f} ns | {r.seconds:.1f} s | "
+                     f"{r.cost:.1f} s | {sum(r.fixed):.1f} s: {reading:.1f} s, {expansion:.1f} s, {point:.1f} s |")
+    lines.append(f"\ncost per simulated ns over {len(results)} runs: {spread([r.cost for r in results])}")
+    lines.append(f"fixed part: {spread([sum(r.fixed) for r in results])}")
+    return "\n".join(lines)
+
+
+# the clamp column's split in every read against the median of the others
+def clamp_rows(results, column=CLAMP_COLUMN):
+    rows = []
+    for result in results:
+        for read in result.reads:
+            if not 0 <= column < len(read.splits) or len(read.splits) < 2:
+                raise StudyError(f"a read of {len(read.splits)} columns has no column {column} and others")
+            others = [split for c, split in enumerate(read.splits) if c != column]
+            rows.append((result.run, read.row, read.splits[column], statistics.median(others)))
+    return rows
+
+
+def clamp_table(rows, column=CLAMP_COLUMN):
+    lines = [f"| Corner | Code | Row | Column {column} | Median of the others | Difference |",
+             "|---|---|---|---|---|---|"]
+    lines += [f"| {run.corner} | {run.code} | {row} | {split:.1f} mV | {median:.1f} mV | {split - median:+.1f} mV |"
+              for run, row, split, median in rows]
     return "\n".join(lines)
 
 
@@ -421,15 +429,38 @@ def difference_table(rows):
     return "\n".join(lines)
 
 
+# every corner at every code, or the runs named as CORNER:CODE
+def chosen_runs(corners, codes, named=None):
+    if named:
+        runs = []
+        for text in named:
+            corner, _, code = text.rpartition(":")
+            if not corner or not code.isdigit():
+                raise StudyError(f"'{text}' names no run, a run is CORNER:CODE")
+            runs.append(Run(corner, int(code)))
+    else:
+        runs = [Run(corner, code) for corner in corners for code in codes]
+    unknown = [run.code for run in runs if run.code not in CODES]
+    if unknown:
+        raise StudyError(f"no code {unknown[0]}, the codes are {', '.join(map(str, CODES))}")
+    twice = [run for run in runs if runs.count(run) > 1]
+    if twice:
+        raise StudyError(f"{twice[0].corner} code {twice[0].code} is named twice")
+    return runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"reads of rows {', '.join(map(str, READ_ROWS))} of {CELL} "
                                                  "through its row periphery and enable drivers, with their cost")
     parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--read-aware", action="store_true",
+                        help="simulate each code's read-aware netlist, built from the netlist with the study's "
+                             "quiet nets")
     parser.add_argument("--max-step-ps", type=int, default=MAX_STEP_PS)
-    parser.add_argument("--quiet", action="append", default=[], metavar="EXPRESSION",
-                        help="a net whose couplings are moved to ground, as a regular expression; may repeat")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--codes", nargs="+", type=int, default=list(CODES))
+    parser.add_argument("--runs", nargs="+", metavar="CORNER:CODE", help="these runs in this order, "
+                                                                       "instead of every corner at every code")
     parser.add_argument("--limits", default=LIMITS, help="file that names the corners")
     parser.add_argument("--folder", default=FOLDER)
     parser.add_argument("--jobs", type=int, default=8)
@@ -439,24 +470,26 @@ def main(argv=None):
     try:
         if args.max_step_ps <= 0 or args.jobs < 1:
             raise StudyError("the maximum step and the number of jobs must be positive")
-        unknown = [c for c in args.codes if c not in CODES]
-        if unknown:
-            raise StudyError(f"no code {unknown[0]}, the codes are {', '.join(map(str, CODES))}")
-        settings = checked(rc_compare.corner_settings, args.limits, tuple(args.corners))
-        runs = [Run(corner, code) for corner in args.corners for code in args.codes]
+        runs = chosen_runs(args.corners, args.codes, args.runs)
+        corners = tuple(dict.fromkeys(run.corner for run in runs))
+        settings = checked(rc_compare.corner_settings, args.limits, corners)
         if args.judge:
             results = rejudge(runs, settings, args.folder)
         else:
-            netlist, ports, probes, quiet = prepare_netlist(args.netlist, args.quiet, args.folder)
-            if quiet:
-                print(f"rows_read: {quiet[1]} couplings of {len(quiet[0])} quiet nets moved to ground")
+            codes = sorted({run.code for run in runs})
+            netlists, ports, probes, notes = prepare_netlists(args.netlist, codes, args.folder, args.read_aware)
+            for note in notes:
+                print(f"rows_read: {note}")
             step = rc_compare.Step(args.max_step_ps)
-            results = simulate(runs, netlist, ports, probes, settings, step, args.folder, args.jobs)
+            results = simulate(runs, netlists, ports, probes, settings, step, args.folder, args.jobs)
         compared = differences(results, rejudge(runs, settings, args.against)) if args.against else None
+        clamp = clamp_table(clamp_rows(results))
     except StudyError as error:
         print(f"rows_read: {error}", file=sys.stderr)
         return 1
     print(split_table(results))
+    print()
+    print(clamp)
     print()
     print(cost_table(results))
     if compared:
