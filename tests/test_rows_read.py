@@ -13,10 +13,13 @@ VDD = 1.8
 RUN = study.Run("tt", 0)
 
 
-# Every read's enable line crosses half the supply 300 ps after its start,
-# the dummy bitline 40 ps later, and every column holds split_mv.
+# Every cell is at its rails when the first read starts, every read's enable
+# line crosses half the supply 300 ps after its start, the dummy bitline
+# 40 ps later, and every column holds split_mv.
 def values(split_mv=50.0):
-    found = {}
+    found = {"supply": VDD}
+    for r, c in wordline_bench.cells():
+        found.update({f"high_r{r}c{c}": VDD, f"low_r{r}c{c}": 0.0})
     for order, (row, start) in enumerate(zip(study.READ_ROWS, study.read_starts()), start=1):
         start *= 1e-12
         found.update({f"t_wlen{order}": start + 20e-12, f"t_en{order}": start + 300e-12,
@@ -155,6 +158,23 @@ def test_line_just_under_the_rest_limit_passes():
     judge(synthetic_log({"rest_wl2": study.REST_SHARE * VDD - 0.001}))
 
 
+@pytest.mark.parametrize("name, margin, fails", [("high_r3c5", -0.001, True), ("high_r3c5", 0.001, False),
+                                                 ("low_r12c0", 0.001, True), ("low_r12c0", -0.001, False)])
+def test_cell_just_off_its_rails_fails(name, margin, fails):
+    limit = (1 - wordline_bench.CELL_MARGIN) * VDD if name.startswith("high") else wordline_bench.CELL_MARGIN * VDD
+    text = synthetic_log({name: limit + margin})
+    if fails:
+        with pytest.raises(study.StudyError, match="tt code 0: 1 cells do not hold their data"):
+            judge(text)
+    else:
+        judge(text)
+
+
+def test_missing_cell_measurement_fails():
+    with pytest.raises(study.StudyError, match="missing.*low_r15c15"):
+        judge(synthetic_log(drop="low_r15c15"))
+
+
 # ngspice output
 
 def test_missing_measurement_fails():
@@ -212,7 +232,7 @@ def test_garbled_simulated_time_fails():
         judge(synthetic_log(simulated="5.7.9"))
 
 
-# the tt run at code 0 of run RECORDED_RUN
+# the tt run at code 0 of run CD, read-aware at 5 ps
 RECORDED = CASES / "rows_read_tt_code0_ngspice.txt"
 
 
@@ -296,8 +316,15 @@ def level_at(wave, ps):
 def test_precharge_is_open_from_each_read_until_its_wordline_enable_falls():
     control = study.precharge(VDD)
     for start in study.read_starts():
-        for ps in range(start - study.RAMP_PS, start + study.PULSE_PS + study.RAMP_PS + 1, 10):
+        opened = max(start - study.RAMP_PS, wordline_bench.WRITE_PS)
+        for ps in range(opened, start + study.PULSE_PS + study.RAMP_PS + 1, 10):
             assert level_at(control, ps) == 0.0, ps
+
+
+def test_precharge_holds_the_bitlines_in_the_operating_point():
+    control = study.precharge(VDD)
+    assert level_at(control, 0) == VDD
+    assert level_at(control, wordline_bench.WRITE_PS) == 0.0
 
 
 def test_precharge_closes_between_reads():
@@ -306,13 +333,19 @@ def test_precharge_closes_between_reads():
         assert level_at(study.precharge(VDD), (start + study.PULSE_PS + after) / 2) == VDD
 
 
-def test_deck_sets_every_storage_node_and_bitline():
-    text = make_deck()
-    conditions = " ".join(l for l in text.splitlines() if l.startswith(".ic"))
-    for r in range(study.ROWS):
-        for c in range(study.COLUMNS):
-            assert f"v(xblock.xcore_xr{r}c{c}_q)=" in conditions
-    assert "v(dbl)=1.8" in conditions and "uic" not in text
+def test_cells_are_written_with_the_data_that_the_splits_are_signed_by():
+    for r, c in wordline_bench.cells():
+        high, _ = wordline_bench.storage_nodes(r, c)
+        assert high.endswith("_q") == bool(study.stored(r, c))
+
+
+def test_deck_writes_every_cell_through_switches():
+    lines = make_deck().splitlines()
+    written = [l for l in lines if l.startswith("swrite")]
+    assert len(written) == 2 * study.ROWS * study.COLUMNS
+    assert "swrite0c1h xblock.xcore_xr0c1_q VDD WRITE 0 cellwrite" in written
+    assert "swrite0c1l xblock.xcore_xr0c1_qb VSS WRITE 0 cellwrite" in written
+    assert not any(l.startswith(".ic") for l in lines) and "uic" not in "\n".join(lines)
 
 
 # quiet nets

@@ -90,10 +90,12 @@ def wordline_enable(vdd):
     return wordline_bench.pwl(points)
 
 
-# The precharge switch closes once the wordline enable has fallen and opens
-# a ramp before the next read's wordline enable rises.
+# The precharge switch holds every bitline and the dummy bitline at VDD in
+# the operating point and opens in the first picosecond, as the cells'
+# write switches do. It closes once each read's wordline enable has fallen
+# and opens a ramp before the next read's wordline enable rises.
 def precharge(vdd):
-    points = [(0, 0.0)]
+    points = [(0, vdd), (wordline_bench.WRITE_PS, 0.0)]
     for start, after in zip(read_starts(), read_starts()[1:]):
         close = start + PULSE_PS + RAMP_PS
         points += [(close, 0.0), (close + RAMP_PS, vdd), (after - 2 * RAMP_PS, vdd), (after - RAMP_PS, 0.0)]
@@ -113,7 +115,8 @@ def read_names(order):
 
 
 def names():
-    return [name for order in range(1, len(READ_ROWS) + 1) for name in read_names(order)]
+    found = [name for order in range(1, len(READ_ROWS) + 1) for name in read_names(order)]
+    return found + wordline_bench.cell_names()
 
 
 # The dummy bitline's fall runs from the 50% rise of the read's first
@@ -147,18 +150,6 @@ def saved_nodes(probes):
     return sorted(node(probes.far[line]) for line in lines)
 
 
-# Every initial condition costs each iteration of the operating point a
-# search of the circuit matrix, so on core16_rows the operating point takes
-# minutes, most of all at tt, where it falls back on gmin stepping.
-def initial_levels(vdd):
-    levels = [f"v(bl{c})={vdd:g} v(blb{c})={vdd:g}" for c in range(COLUMNS)] + [f"v(dbl)={vdd:g}"]
-    for r in range(ROWS):
-        for c in range(COLUMNS):
-            q = vdd * stored(r, c)
-            levels.append(f"v({storage_node(r, c)})={q:g} v({storage_node(r, c, 'qb')})={vdd - q:g}")
-    return [f".ic {level}" for level in levels]
-
-
 # the block between ideal supplies and grounds, its ports on plain node names
 def deck_start(title, models, netlist, ports, vdd):
     return [f"* {title}", models.rstrip("\n"), f".include {netlist}", ".option noinit klu",
@@ -189,11 +180,14 @@ def deck(header, netlist, ports, probes, vdd, code, step):
     for name in [f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)] + ["dbl"]:
         lines.append(f"s{name} {name} vdd pch 0 precharge")
 
-    # bitlines precharged and left floating, cells written
-    lines += initial_levels(vdd)
+    # cells written as in the wordline bench, each checked when the first read starts
+    lines += wordline_bench.initial_levels(vdd)
     bitlines = " ".join(f"v(bl{c}) v(blb{c})" for c in range(COLUMNS))
-    lines.append(f".save v(wlen) v(dbl) {bitlines} " + " ".join(f"v({n})" for n in saved_nodes(probes)))
+    cells = [wordline_bench.node(n) for cell in wordline_bench.cells() for n in wordline_bench.storage_nodes(*cell)]
+    lines.append(f".save v(wlen) v(dbl) {bitlines} " + " ".join(f"v({n})" for n in saved_nodes(probes))
+                 + " v(VDD) " + " ".join(cells))
     lines += measures(probes, vdd)
+    lines += wordline_bench.cell_measures()
 
     # the run ends at the last read's half fall
     last = read_starts()[-1]
@@ -237,6 +231,10 @@ def reads(log, vdd, what):
     except ngspice.NgspiceError as error:
         raise StudyError(f"{what}: {error}") from None
     values = {name: value for name, (value, _) in found.items()}
+    try:
+        wordline_bench.check_cells({name: values[name] for name in wordline_bench.cell_names()})
+    except wordline_bench.BenchError as error:
+        raise StudyError(f"{what}: {error}") from None
     result = []
     for order, row in enumerate(READ_ROWS, start=1):
         for name in (f"rest_wl{order}", f"rest_en{order}"):
