@@ -157,14 +157,22 @@ netlist, the cells bench 8.9 s against 20.0 s, and the wordline bench
 74.8 s against 111.8 s, at tt and for the probes also at ff_1v98_m40
 (run AP).
 
-The wordline bench sets one storage node of every cell, in a checkerboard,
-before its operating point. Without that, ngspice's operating point left
-the cells at their metastable point, 0.79 V on both storage nodes at tt,
-and they resolved during the first read, whose wordline then came out
-8 ps late against a read from set cells (run AM). The storage nodes of the
-rows not read are then quiet. With the initial conditions, ngspice's
-operating point took 15 s to 151 s in the bench's 21 runs of run AN, where
-it took 3 s to 10 s without them (run AM).
+The wordline bench writes a checkerboard into every cell in its operating
+point. Without that, ngspice's operating point left the cells at their
+metastable point, 0.79 V on both storage nodes at tt, and they resolved
+during the first read, whose wordline then came out 8 ps late against a
+read from set cells (run AM). The storage nodes of the rows not read are
+then quiet. The bench first set the cells with initial conditions, and the
+operating point then took 15 s to 151 s in the bench's 21 runs of run AN,
+because in each of its iterations ngspice clears the matrix row of every
+node that an initial condition holds by searching all of the circuit's
+nodes for it. The bench now closes a 100 Ohm switch from each storage node
+to its rail in the operating point and opens it in the first picosecond.
+That cut the fixed part of a run at tt from 57.8 s to 12.7 s (run BD) and
+left every figure of the bench the same at tt, ff_1v98_m40 and
+ss_1v62_125 (run BE). The bench fails when a storage node is more than a
+tenth of the supply off its rail as the first read starts. The read study
+of core16_rows writes its cells in the same way.
 
 Each bench builds its read-aware netlist when it runs, from the netlist
 that signoff hands it in ``SIGNOFF_NETLIST``, into ``read_aware.spice`` in
