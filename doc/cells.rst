@@ -787,3 +787,62 @@ drives the twelve fingers with that fall into the same lumped wordline and
 gives 63.4 ps. The bench's figure is 16% above it, which the driver's drain
 junctions and the extracted wiring inside the tile account for; the test
 of the bench holds the three in that order.
+
+Reads through the row periphery
+-------------------------------
+
+``aketrack.study.rows_read`` reads core16_rows through its drawn row
+periphery and enable drivers, outside ``make check``. It reads rows 0, 7,
+8 and 15 in that order in one transient with one operating point, at one
+trim code a run. Every cell holds the checkerboard of the core16 probes,
+written through switches in the operating point as in the wordline bench,
+so the nearest and the farthest row of each cluster hold complementary
+words. Each read has the wordline bench's WLEN pulse and spacing. A switch
+holds every bitline and the dummy bitline at VDD between the reads and
+opens before each WLEN rise, so each read starts from its own precharged
+state with its lines floating. Each column's split is taken at the dummy
+bitline's half fall and signed by the data, and the run ends at the last
+read's half fall. A read counts only when the previous read's wordline and
+first enable line are below a tenth of the supply when it starts, and the
+study fails when a cell is off its rails as the first read starts.
+
+Runs CD and CE read at tt, ff_1v98_m40 and ss_1v62_125 and the four codes
+on each code's read-aware netlist at the 5 ps read step. The table gives,
+for each run, the smallest split of the four reads, which is column 8 of
+row 8 in every run, the range over the four reads of the dummy bitline's
+fall from the enables' 50% rise and of the time from WLEN's 50% rise to
+the half fall, and the accessed wordline's highest level at a half fall
+as a share of the supply.
+
+=========== ==== ============== ============= ============== =============
+Corner      Code Smallest split Dummy bitline WLEN to half   Wordline at
+                 (mV)           fall (ps)     fall (ps)      half fall (%)
+=========== ==== ============== ============= ============== =============
+tt          0    -3.2           48.0 to 49.8  348.7 to 351.7 0.5
+tt          1    -3.9           41.9 to 42.3  342.3 to 343.0 0.5
+tt          2    -5.0           36.9 to 37.7  339.7 to 342.5 0.5
+tt          3    -7.6           31.3 to 33.6  337.2 to 342.2 0.6
+ff_1v98_m40 0    -2.8           31.1 to 32.3  253.1 to 254.8 0.6
+ff_1v98_m40 1    -3.4           27.1 to 27.2  248.2 to 249.5 0.7
+ff_1v98_m40 2    -4.5           23.1 to 24.0  246.5 to 249.6 0.7
+ff_1v98_m40 3    -6.4           19.1 to 21.1  245.2 to 250.1 0.8
+ss_1v62_125 0    -3.1           80.6 to 83.3  514.3 to 520.5 0.4
+ss_1v62_125 1    -3.8           69.9 to 70.9  502.9 to 505.4 0.4
+ss_1v62_125 2    -4.8           62.8 to 63.2  499.6 to 500.8 0.4
+ss_1v62_125 3    -8.1           53.7 to 56.1  494.1 to 498.0 0.4
+=========== ==== ============== ============= ============== =============
+
+No read develops a split. The enables lead the wordline by about 220 ps
+at tt, so the dummy bitline is half down while the accessed wordline is
+still under 1% of the supply, and no cell has begun to discharge its
+bitline. This is finding S1, which the timing controller has to mend, and
+the test of the recorded tt run holds it as a listed miss. What the study
+does show is the coupling that remains. The other columns stay within
+1.9 mV of zero, while column 8 moves by 2.8 mV to 8.1 mV in the reads of
+cluster 1, by more at the higher codes, which raise more of cluster 1's
+enable lines beside BL[8]. Its sign follows the data, so the same line
+moves in rows 8 and 15. Here the bitlines carry only the core's 14.7 fF.
+The column periphery brings a bitline to 66.2 fF, so the same charge would
+move it by about a quarter as much in sram16.
+
+The cost of the study is in doc/budget.rst.
