@@ -306,8 +306,8 @@ def nets(netlist):
 # Nets named whole or by a regular expression over their whole name. A name
 # or an expression that finds no net fails, so that a misspelt kept net
 # cannot fall back to a storage node's treatment.
-def chosen_nets(netlist, names=(), patterns=()):
-    present = nets(netlist)
+def chosen_nets(netlist, names=(), patterns=(), present=None):
+    present = nets(netlist) if present is None else present
     chosen = set()
     for name in names:
         if name not in present:

@@ -1,11 +1,10 @@
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-from aketrack.extract.rc_reduce import (Element, Netlist, ReduceError, deviations, largest, net_of, nets, parse,
-                                       totals, write)
+from aketrack.extract.rc_reduce import (Element, Netlist, ReduceError, chosen_nets, deviations, largest, net_of, nets,
+                                       parse, totals, write)
 
 GROUND = "0"
 
@@ -20,26 +19,13 @@ NET_TOLERANCE = 1e-4
 
 
 def quiet_nets(netlist, names=(), patterns=()):
-    present = nets(netlist) - {GROUND}
-    quiet = set()
     for name in names:
         if name.upper() == SUPPLY:
             raise ReduceError(f"{name} is never quiet")
-        if name not in present:
-            raise ReduceError(f"no net {name} in {netlist.name}")
-        quiet.add(name)
-    for pattern in patterns:
-        try:
-            expression = re.compile(pattern)
-        except re.error as error:
-            raise ReduceError(f"'{pattern}' is not a regular expression: {error}") from None
-        found = {net for net in present if expression.fullmatch(net)}
-        if not found:
-            raise ReduceError(f"no net of {netlist.name} matches '{pattern}'")
-        supplies = sorted(net for net in found if net.upper() == SUPPLY)
-        if supplies:
-            raise ReduceError(f"'{pattern}' matches {supplies[0]}, which is never quiet")
-        quiet |= found
+    quiet = chosen_nets(netlist, names, patterns, present=nets(netlist) - {GROUND})
+    supplies = sorted(net for net in quiet if net.upper() == SUPPLY)
+    if supplies:
+        raise ReduceError(f"an expression matches {supplies[0]}, which is never quiet")
     return quiet
 
 
