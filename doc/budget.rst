@@ -5,120 +5,206 @@ This page compares what has been measured on core16 with the timing budget
 and the cost budget of the specification. Every figure names the run that
 made it, from the table of runs at the end.
 
-The simulation cost still breaks the budget
--------------------------------------------
+The cost of each kind of run
+----------------------------
 
-The benches of core16 now run on the reduced RC netlist that
-doc/reduced_netlist.rst describes. The cells bench costs 23.4 s per
-simulated ns on it alone on the machine (run L), against 95.4 s on
-signoff's own netlist in the same conditions (run M). With eight runs in
-parallel, as in a whole sign-off run, it costs 29.7 s per ns at the median
-and 24.3 s to 36.5 s over its 61 runs (run N). That misses the 20 s per ns
-aimed at for eight runs in parallel, and it is six times the 4 s per ns at
-which the specification asks for the bench set to be revisited.
-
-The read benches cost more than the cells bench, because they need a 3 ps
-maximum step where the cells bench takes 10 ps (doc/reduced_netlist.rst,
-Time steps). At 3 ps the read probe on the reduced netlist of the shielded
-core costs 36.8 s to 41.5 s per simulated ns with eight runs in parallel,
-and the read cycle 36.4 s to 39.9 s (runs AC and AE). A 5 ps step would cost
-26 s to 29 s, but it moved a split of the read cycle by 1.21 mV at
-ff_1v98_m40, past the 1 mV that the step may take. Truncation control
-(``trtol=1``) saved nothing at any step. The pattern benches take a 200 ps
-step, and a 20 ns write and read pattern on core16 costs 3.7 s per ns alone
-(run J).
-
-A whole ``signoff run`` of the configuration took 6.1 minutes on 8 cores
-with the cells bench alone (run N), where it took 32.5 minutes on
-signoff's netlist (run A). With the precharge and offset benches added,
-its spec check took 6.0 minutes (run W).
-
-Projected cost of the sram16 rows
----------------------------------
-
-sram16 does not exist yet, so its cost per simulated ns is taken as 1.5 times
-core16's, for about 2,500 devices against core16's 1648. The simulated time
-is the specification's: reads start precharged and last about 0.75 ns, the
-read bench reads rows 0, 7, 8 and 15 plainly and under the noise step back to
-back, and the trim bench reads one row at the four codes, about 820 ns of
-read-type runs in all. The checkerboard is 128 ns and March C- 320 ns, at
-three corners each. The read-type cost is run AC's and AE's 39 s per ns on
-core16 at the 3 ps step with eight runs in parallel, and the cost alone is
-taken as that divided by run N's ratio of 1.27.
+The benches of core16 and core16_rows run on read-aware netlists, in
+which the couplings of the nets that a read leaves quiet are moved to
+ground (doc/reduced_netlist.rst). The read-type benches run at a 5 ps
+maximum step, which the step study chose on those netlists (run BA), and
+the wordline bench keeps 3 ps, because at 5 ps its wordline's rise moved
+by 0.30 ps against a 1 ps run (run BB). At 3 ps that rise still moved by
+0.118 ps at ff_1v98_m40, past the 0.1 ps that the step may take (run BF),
+which stays open (doc/reduced_netlist.rst, Time steps). The table gives
+the cost per simulated ns with eight runs in parallel on the machine, at
+tt unless it says otherwise, before and after each of these levers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 14 13 13
+   :widths: 30 23 23 24
+
+   * - Run
+     - Reduced netlist
+     - Read-aware netlist, same step
+     - Read-aware netlist, 5 ps
+   * - cells bench on core16, 10 ps
+     - 20.0 s (run AP)
+     - 8.9 s (run AP)
+     - keeps 10 ps
+   * - rc_compare's read probe on core16, 3 ps
+     - 45.9 s, 42.7 s at ff_1v98_m40 (run AP)
+     - 23.0 s, 25.9 s at ff_1v98_m40 (run AP)
+     - 15.2 s (run BA)
+   * - read cycle of the step study on core16, 3 ps
+     - 49.0 s, 46.3 s at ff_1v98_m40 (run AP)
+     - 24.4 s, 20.3 s at ff_1v98_m40 (run AP)
+     - 14.1 s (run BA)
+   * - wordline bench on core16_rows, 3 ps
+     - 111.8 s (run AP)
+     - 74.8 s (run AP)
+     - keeps 3 ps
+   * - read of rows 0, 7, 8 and 15 of core16_rows, 3 ps
+     - 102.8 s to 106.4 s, median 105.8 s (run CA)
+     - 63.8 s to 67.9 s, median 65.8 s (run CB)
+     - 50.8 s to 56.2 s, median 54.1 s (run CD)
+
+The read study of core16_rows (doc/cells.rst) is the nearest measure so far
+of a read on sram16's read path. Its figures are the median of eight runs,
+at tt at the four codes and at ff_1v98_m40 and ss_1v62_125 at codes 0 and
+3. Alone on the machine it costs 41.6 s
+per simulated ns at tt (run DB), so eight in parallel cost 1.25 times a
+run alone. It misses the aim of 30 s per ns with eight in parallel by 1.8
+times. Its read-aware netlist moved the dummy bitline's fall by up to
+0.5 ps at code 0 against the reduced netlist at 3 ps, past the 0.2 ps that
+a netlist may take, while the smallest splits agreed within 0.3 mV (runs
+CA and CB). Its quiet nets are the study's own and are not accepted
+against signoff's netlist, so sram16's read bench needs its own accepted
+set.
+
+The write and read pattern of ``aketrack.study.pattern_probe``, 20 ns at
+the 200 ps pattern step, costs 10.8 s to 11.4 s per simulated ns on
+core16_rows (run DA) and 2.6 s to 2.7 s on core16 (run DE), eight in
+parallel. core16_rows costs 4.2 times core16 in a pattern, where its
+row periphery drives every wordline and enable line.
+
+Each run also pays a fixed part before its transient: reading the deck,
+expanding subcircuits and the operating point. Loading the models from the
+continuous files that signoff's header names, instead of the kit's
+combined ``.lib`` section, cut a run's wall time from 19.2 s to 14.7 s
+with the same figures (run AQ). Writing the cells through switches in the
+operating point, instead of initial conditions, cut the wordline bench's
+fixed part at tt from 57.8 s to 12.7 s (run BD), and the read study's from
+a median of 94.5 s to 21.9 s with eight in parallel (runs CA and CD). A
+rule for the periphery's own supply networks saved 2% to 3% and is not
+kept (runs AR to AT).
+
+Count of CI with sram16
+-----------------------
+
+sram16 is not assembled yet, so its cost is taken from core16_rows, the
+part of it that is drawn. sram16 adds the column periphery and the
+timing controller, about 750 devices to core16_rows' 3,111, so its cost
+per simulated ns and its fixed part are taken as 1.25 times those of
+core16_rows: 67.6 s per ns and 27 s with eight in parallel, 52.0 s per ns
+and 15.5 s alone (runs CD and DB), and 13.9 s per ns for the patterns
+(run DA). Alone and eight in parallel cost the same within 3% in a
+pattern on an earlier reduction of core16_rows (runs AX and AY). A read is
+taken as 1.0 ns from CLK to the last Q bit with the bitlines restored after it, and
+a read of the trim bench, which ends at sense enable, as 0.8 ns. The read
+bench reads the tail row plainly and under the noise step, the trim bench
+reads it at the four codes, and edge_read reads sram16_edge like the read
+bench. Every read-type row runs at the 21 corners and 40 mismatch samples
+at tt, and the planted fault tracking_access_doubled runs split_mc's 40
+samples. The comparison with signoff's netlist reads once at each code and
+once under the noise step at three corners, on signoff's netlist and the
+read-aware netlist at 5 ps and on the read-aware netlist at 1 ps. signoff's
+netlist of core16_rows costs 2.9 times the read-aware one, and 1 ps costs
+3.35 times 5 ps (runs BC and BA). The checkerboard is 64 cycles and March
+C- 160 cycles, of 1.5 ns each. Every run pays its fixed part once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 12 18 14 14
 
    * - Rows
      - Runs
-     - Simulated ns
-     - Step
-     - s per ns on sram16, eight in parallel / alone
+     - Simulated ns in all
+     - s per ns, eight in parallel / alone
      - Processor-minutes, eight in parallel
      - Processor-minutes, alone
-   * - read, trim, the doubled-width fault and edge_read
-     - 183
-     - 820
-     - 3 ps
-     - 58.5 / 46
-     - 800
-     - 630
-   * - checker and march
-     - 6
-     - 1,344
-     - 200 ps
-     - 7.0 / 5.6
-     - 157
-     - 125
-   * - reduced netlist against signoff's on sram16
-     - 45
-     - single reads
-     - 3 ps and 1 ps
-     - (estimate of the specification)
-     - 75
-     - 59
-   * - cells on core16 (measured, run N)
+   * - read: split, split_noise, access, read_energy
      - 61
-     - 75
-     - 10 ps
-     - 29.7 / 23.4
-     - 37
-     - 29
-   * - reduced netlist against signoff's on core16 (measured, run AE)
-     - 42
-     - 6
-     - 3 ps, 1 ps, 10 ps
-     - mixed
-     - 19
-     - 19
-   * - offset on sense_amp (measured, runs W and Z)
-     - 120
-     - 2,400
-     - 1 ps
-     - 0.27 / 0.27
-     - 11
-     - 11
-   * - wordline on core16_rows (measured, run AH)
+     - 122
+     - 67.6 / 52.0
+     - 165
+     - 121
+   * - trim: trim_monotonic, trim_span
+     - 61
+     - 195
+     - 67.6 / 52.0
+     - 248
+     - 185
+   * - edge_read: edge_split, edge_split_noise, edge_access
      - 21
-     - 59
-     - 3 ps
-     - 67 / 53 (alone taken as run N's ratio)
-     - 66
-     - 52
+     - 42
+     - 67.6 / 52.0
+     - 57
+     - 42
+   * - the fault tracking_access_doubled on split_mc
+     - 40
+     - 80
+     - 67.6 / 52.0
+     - 108
+     - 80
+   * - comparison on sram16, signoff's netlist at 5 ps
+     - 15
+     - 12
+     - 196 / 151
+     - 53
+     - 38
+   * - comparison on sram16, read-aware netlist at 5 ps and 1 ps
+     - 30
+     - 24
+     - 67.6 and 226 / 52.0 and 174
+     - 72
+     - 53
+   * - checker
+     - 3
+     - 288
+     - 13.9 / 13.9
+     - 68
+     - 67
+   * - march
+     - 3
+     - 720
+     - 13.9 / 13.9
+     - 168
+     - 167
+   * - offset on sense_amp, precharge, the build, the layout checks, the
+       tests and the other steps of ``make check``
+     -
+     -
+     -
+     - 16
+     - 14
 
-The sum is about 1,170 processor-minutes with eight runs in parallel, about
-146 minutes of CI on 8 cores. On 2 cores, where two runs share the machine
-and the cost alone applies, the sum of about 920 processor-minutes is about
-460 minutes. Both are past the 60 minutes of the CI budget, by 2.3 times on
-8 cores and 7 times on 2. For 60 minutes on 8 cores the read-type rows may
-take about 180 processor-minutes, which is 13 s per simulated ns on sram16,
-or about 9 s per ns on core16 at the read step. The reduction that kept the
-tracking cells' storage nodes whole and joined the data cells' storage nodes
-and VDD saved 15% and failed the comparison (run AD), and truncation control
-saved nothing, so shorter reads are the lever left. One March C- run would
-take 30 minutes alone and 38 minutes with eight runs in parallel, at or past
-the 30 minutes allowed for one run.
+The sum is about 956 processor-minutes with eight runs in parallel. At
+the 84% packing that whole runs have shown, about 400 processor-minutes in
+60 minutes, that is about 143 minutes of CI on 8 cores, 2.4 times the
+60 minutes. On 2 cores, where the cost alone applies, the 767
+processor-minutes take about 457 minutes. The count does not fit 60
+minutes on 8 cores. The patterns, the comparison on sram16 and the rest of
+``make check`` alone come to about 377 processor-minutes, so no cost of
+the read-type rows fits, where the aim was about 12 s per simulated ns
+with eight in parallel. One March C- run takes about 55 minutes, past the
+30 minutes allowed for one run, and after the build it is also the
+longest path through CI. The benches of core16 and core16_rows that stand
+in for sram16's (cells, coupling, wordline and their comparison, about
+142 processor-minutes in run DC) leave CI once sram16's benches measure
+the same figures, and are not counted. The table's last row is run DC's
+158 processor-minutes less those 142.
+
+The whole of today's ``.ci/run`` from a clean clone took 22.5 minutes on
+8 cores and 158 processor-minutes (run DC), 1.5 minutes past the 21 minutes
+aimed at. ``make check`` took 27.9 minutes before the operating point
+change and the 5 ps read step (run AN) and 20.1 minutes before the
+read-aware netlists and the acceptance on core16_rows (run AH). signoff's
+spec check took 15.4 minutes of run DC, most of it the wordline bench's 21
+runs, which cost 73.2 s to 81.2 s per simulated ns at its 3 ps step. On 2
+cores the 158 processor-minutes take at least 79 minutes, past the 60
+minutes, and that stays unmet.
+
+No lever measured so far closes the gap. The levers left are these.
+
+* The patterns, 236 processor-minutes, could take a shorter cycle or a
+  step coarser than 200 ps, accepted on the bits read as the 200 ps step
+  was. Neither is tried.
+* The read-type netlist. In a probe of the cost review, removing the
+  latches of the cells not accessed ran core16's read probe 1.5 times
+  faster but moved a split by 2.5 mV, so a form of it that keeps their
+  load exact is untried.
+* The read-type rows' 40 mismatch samples are 120 of their 183 runs.
+  The samples are the specification's and stay.
 
 Timing budget
 -------------
@@ -173,19 +259,26 @@ Timing budget
      -
    * - Wordline enable to the far end of the wordline
      - not estimated
-     - 517.6 ps at tt, 755.3 ps at ss_1v62_m40, the slowest corner, with
-       a 10% to 90% rise of 73.7 ps at tt and 98.9 ps at ss_1v62_125
-     - AH
+     - 520.1 ps at tt, 760.1 ps at ss_1v62_m40, the slowest corner, with
+       a 10% to 90% rise of 75.4 ps at tt and 100.7 ps at ss_1v62_125
+     - DC
    * - Lead of the enables over the wordline
      - 60 ps at tt, the detector and sense-enable buffer
-     - 217.9 ps at tt, 163.2 ps to 324.5 ps over the 21 corners
-     - AH
+     - 213.9 ps at tt, 159.8 ps to 320.4 ps over the 21 corners
+     - DC
+   * - WLEN to the dummy bitline's half fall through the row periphery
+     - not estimated
+     - 337 ps to 352 ps at tt, 245 ps to 255 ps at ff_1v98_m40 and 494 ps
+       to 521 ps at ss_1v62_125, over the four codes and rows 0, 7, 8 and
+       15, with no column periphery load
+     - CD, CE
    * - Simulation cost of the extracted core
      - 1 s to 4 s per simulated ns
-     - 23.4 s per ns alone on the reduced netlist and 29.7 s per ns with
-       eight runs in parallel, against 95.4 s per ns alone on signoff's
-       netlist
-     - L, N, M
+     - 15.2 s per ns for core16's read probe and 54.1 s per ns for a read
+       of core16_rows, each on its read-aware netlist at 5 ps with eight
+       runs in parallel, and 41.6 s per ns for the read of core16_rows
+       alone
+     - BA, CD, DB
 
 The bench's median read current at tt is compared with a DC operating
 point of one bitcell schematic with its bitline and wordline at VDD, which
@@ -219,9 +312,9 @@ Cost budget
      - N
    * - cells bench, one run of 1.23 ns
      - 20 s per simulated ns with eight runs in parallel
-     - 29.7 s per ns at the median with eight in parallel, 23.4 s per ns
-       alone
-     - N, L
+     - 8.9 s per ns with eight in parallel on the read-aware netlist,
+       against 20.0 s on the reduced netlist
+     - AP
    * - cells bench, 21 corners and 40 samples at tt (61 runs)
      - not set
      - 37 processor-minutes of transient time, 6.1 minutes on 8 cores for
@@ -236,21 +329,25 @@ Cost budget
      - not set
      - 11 processor-minutes
      - W, Z
-   * - Write and read pattern on core16, 20 ns
+   * - Write and read pattern, 20 ns at a 200 ps step
      - 5 s per simulated ns on sram16
-     - 3.7 s per ns alone at a 200 ps step, 14.3 s per ns at 10 ps
-     - J, K
-   * - Reduced netlist against signoff's, three corners (42 runs)
+     - 11.1 s per ns on core16_rows and 2.7 s on core16 with eight in
+       parallel, and 3.7 s per ns on core16 alone before the shields
+     - DA, DE, J
+   * - Read-aware netlists against signoff's, three corners
      - not set
-     - 2.6 minutes on 8 cores, 19 processor-minutes
-     - AE
+     - 5.9 minutes on 8 cores, 44.6 processor-minutes
+     - BC
+   * - Read of core16_rows, four reads of 5.8 ns in all
+     - 30 s per simulated ns with eight in parallel
+     - 54.1 s per ns with eight in parallel, 41.6 s alone, and a fixed
+       part of 21.9 s and 12.4 s
+     - CD, DB
    * - ``make check``
      - under 15 minutes on 8 cores
-     - 20.1 minutes in the working tree with core16_rows and its wordline
-       bench, and 135 processor-minutes, so at least 68 minutes on 2 cores.
-       Before them the whole of ``.ci/run`` from a clean clone took 9.4
-       minutes and 63.6 processor-minutes
-     - AH, AF
+     - 22.5 minutes for the whole of ``.ci/run`` from a clean clone, and
+       158 processor-minutes, so at least 79 minutes on 2 cores
+     - DC
 
 Runs
 ----
@@ -258,7 +355,11 @@ Runs
 Runs A to G were made before the reduced netlist existed, on signoff's own
 netlist of core16. Runs H to T, W and AB to AE were made with the reduced
 netlist, and runs U, V, X, Y, Z and AA need none. Runs A to Z and AB were
-made on the core before the dummy bitline was shielded.
+made on the core before the dummy bitline was shielded, and runs A to AH
+before the enable lines were shielded. From run AL on, the benches
+simulate read-aware netlists where the run says so. Runs AV to AZ were
+made on an earlier reduction of core16_rows, and of them only AX and AY
+are used here. Run CC was stopped before it ended and is not used.
 
 .. list-table::
    :header-rows: 1
@@ -406,3 +507,108 @@ made on the core before the dummy bitline was shielded.
    * - AH
      - ``make check`` in the working tree of the row periphery change
      - 8 cores, 20.1 minutes, 135 processor-minutes, SIGNOFF OPEN
+   * - AI
+     - ``python3 -m aketrack.checks.coupling`` on signoff's netlists of
+       core16 and core16_rows, before and after the enable line shield
+     -
+   * - AJ
+     - the read cycle of ``aketrack.extract.rc_compare`` at tt and k = 8
+       on the reduced netlists with and without the enable line shield,
+       with BL[8] saved
+     - 3 ps, 60 ps ramps, not part of the sign-off configuration
+   * - AK
+     - ``make check`` in the working tree of the enable line shield
+     - 8 cores, SIGNOFF OPEN
+   * - AL
+     - ``aketrack.benches.wordline_bench`` on signoff's netlist of
+       core16_rows at tt
+     - with other work on the machine, 10.3 minutes
+   * - AM
+     - the decks of ``aketrack.benches.wordline_bench`` at tt on signoff's
+       netlist of core16_rows and on reduced netlists made by each
+       reduction rule, with and without the cells set
+     - not part of the sign-off configuration
+   * - AN
+     - ``make check`` in the working tree of the read-aware netlists
+     - 8 cores, 27.9 minutes, 197 processor-minutes, SIGNOFF OPEN
+   * - AO
+     - ``python3 -m aketrack.extract.rc_compare --whole-rows --jobs 8``
+     - 8 cores, 10.7 minutes
+   * - AP
+     - ``python3 -m aketrack.extract.rc_compare --cost-study --jobs 8``
+     - eight in parallel, alone on the machine
+   * - AQ
+     - one deck of the project's own at tt with the kit's combined
+       ``.lib`` section and with the model header of ``aketrack.models``
+     - alone on the machine
+   * - AR
+     - ``aketrack.benches.wordline_bench`` on the reduced netlist of
+       core16_rows with and without the periphery's supply rule, against
+       signoff's netlist
+     - tt, ff_1v98_m40 and ss_1v62_125, a trial version of the reduction
+   * - AS, AT
+     - the wordline bench with and without the supply rule, eight in
+       parallel, on the earlier reduction of core16_rows (AS) and on the one
+       now used (AT)
+     - alone on the machine
+   * - AU
+     - the wordline bench at tt on trial reductions that also moved the
+       periphery's bodies, merged its VSS links under 20 Ohm or merged every
+       resistor between two periphery pieces
+     - not part of the sign-off configuration
+   * - AX, AY
+     - ``python3 -m aketrack.study.pattern_probe --cell core16_rows``, once
+       alone (AX) and eight at once (AY)
+     - an earlier reduction of core16_rows
+   * - BA
+     - ``python3 -m aketrack.extract.rc_compare --step-study --jobs 8`` on
+       the read-aware netlists of the core with both shields
+     - 168 runs eight in parallel, 77.8 ps ramp, 11.0 minutes, 68
+       processor-minutes
+   * - BB
+     - ``python3 -m aketrack.extract.rc_compare --wordline-step 5 --jobs 8``
+     - 12 runs eight in parallel, 3.7 minutes, 25 processor-minutes
+   * - BC
+     - ``python3 -m aketrack.extract.rc_compare --jobs 8`` at the read step
+       of 5 ps
+     - eight in parallel, alone on the machine, 5.9 minutes, 44.6
+       processor-minutes, exit 0
+   * - BD
+     - ``aketrack.benches.wordline_bench`` at tt with the cells set by
+       initial conditions and by switches
+     - alone on the machine
+   * - BE
+     - the same at tt, ff_1v98_m40 and ss_1v62_125
+     -
+   * - BF
+     - ``python3 -m aketrack.extract.rc_compare --wordline-step 3 --jobs 8``
+     - 12 runs eight in parallel, exit 1
+   * - CA
+     - ``python3 -m aketrack.study.rows_read`` at tt at the four codes and
+       at ff_1v98_m40 and ss_1v62_125 at codes 0 and 3
+     - the reduced netlist, 3 ps, eight in parallel, cells set by initial
+       conditions
+   * - CB
+     - the same runs with ``--read-aware``
+     - 3 ps, eight in parallel, cells set by initial conditions
+   * - CD
+     - the same runs with ``--read-aware --max-step-ps 5``
+     - 5 ps, eight in parallel, alone on the machine, 6.1 minutes
+   * - CE
+     - ``python3 -m aketrack.study.rows_read --read-aware --max-step-ps 5``
+       at ff_1v98_m40 and ss_1v62_125 at codes 1 and 2
+     - four in parallel
+   * - DA
+     - ``python3 -m aketrack.study.pattern_probe --cell core16_rows``, eight
+       at once
+     - alone on the machine
+   * - DB
+     - ``python3 -m aketrack.study.rows_read --read-aware --max-step-ps 5``
+       at tt and code 0
+     - alone on the machine
+   * - DC
+     - ``git clone`` of main, then ``.ci/run`` with an empty HOME
+     - 8 cores, exit 0, 22.5 minutes and 158 processor-minutes, SIGNOFF OPEN
+   * - DE
+     - ``python3 -m aketrack.study.pattern_probe``, eight at once on core16
+     - alone on the machine

@@ -680,8 +680,9 @@ Wordline bench
 --------------
 
 ``aketrack.benches.wordline_bench`` is a command bench of signoff on the
-reduced netlist of core16_rows, at the 21 corners and the read step of
-3 ps. It holds every bitline and the dummy bitline at VDD and reads twice
+read-aware netlist of core16_rows, at the 21 corners and a 3 ps step, which
+is finer than the read step of 5 ps because its wordline's rise moved by
+0.30 ps at 5 ps (doc/reduced_netlist.rst, Time steps). It holds every bitline and the dummy bitline at VDD and reads twice
 in one transient: row 0 at code 0, which raises one enable line of cluster
 0, and row 15 at code 3, which raises all four of cluster 1. Each read is a
 WLEN pulse of 900 ps with 40 ps edges, the reads start 1.8 ns apart, and
@@ -719,7 +720,7 @@ a read at the worst corner under 1.5 ns, and 900 ps for the row path leaves
 600 ps of that for the clock to WLEN, the dummy bitline's fall, the sense amplifier and the output
 latch. The aim of a 1 ns read, with the row path near 500 ps, is not met by
 this row periphery. The rise limit of 120 ps holds the drawn driver, which
-gives 99 ps at ss_1v62_125 against an aim of 80 ps there. The match of 15%
+gives 101 ps at ss_1v62_125 (run DC) against an aim of 80 ps there. The match of 15%
 is finding R2's, so that the tracking cells turn on with the accessed
 row's ramp. The lead must not change sign, because the delay stage exists
 to make the enables lead. How large it may be is finding S1's, which the
@@ -731,45 +732,46 @@ unselected line under the limit opens no cell.
 Results
 ~~~~~~~
 
-Run AH, a whole ``make check``, gave these figures. Every row holds at the
-21 corners. The slowest wordline is 755.3 ps from WLEN at ss_1v62_m40 and
-the slowest rise 98.9 ps at ss_1v62_125. The enable lines rise within 5.0%
-to 7.9% of the wordline, and they lead it by 163 ps at ff_1v98_m40 to
-325 ps at ss_1v62_m40. The highest unselected line is 100.3 mV at
-ff_1v98_125. At every corner it is EN0[3] in the read of row 15, whose
-track in the clamp strip lies beside EN1[0], which rises. The lead follows the delay
-pair, which drives the 50 um enable line of the predecoders, and the PA
-lines, which carry four NAND2 inputs and the bus while each enable
+Run DC, a whole ``.ci/run``, gave these figures. Every row holds at the
+21 corners. The slowest wordline is 760.1 ps from WLEN at ss_1v62_m40 and
+the slowest rise 100.7 ps at ss_1v62_125. The enable lines rise within
+5.2% to 8.7% of the wordline, and they lead it by 160 ps at ff_1v98_m40 to
+320 ps at ss_1v62_m40. The highest unselected line is 88.7 mV at
+ff_1v98_125. At every corner but sf_1v62_m40 it is EN0[3] in the read of
+row 15, whose track in the clamp strip lies beside EN1[0], which rises,
+and at sf_1v62_m40 it is WL[13] in the read of row 0. The lead follows the
+delay pair, which drives the 50 um enable line of the predecoders, and the
+PA lines, which carry four NAND2 inputs and the bus while each enable
 predecoder drives four inputs over a short bus.
 
 ============ ========== ========= ========== ========= ===========
 Corner       Delay (ps) Rise (ps) Enable     Lead (ps) Unselected
                                   match (%)            (mV)
 ============ ========== ========= ========== ========= ===========
-tt           517.6      73.7      6.6        217.9     72.1
-tt_1v62_m40  621.6      82.6      7.4        263.1     52.3
-tt_1v62_125  615.9      87.6      6.3        252.9     62.7
-tt_1v98_m40  436.9      64.3      7.0        187.3     84.2
-tt_1v98_125  471.4      70.9      6.1        195.8     92.8
-ss_1v62_m40  755.3      91.7      5.0        324.5     47.2
-ss_1v62_125  749.8      98.9      6.5        315.8     57.8
-ss_1v98_m40  512.3      70.4      7.7        222.9     77.7
-ss_1v98_125  558.7      78.9      6.8        237.9     85.6
-ff_1v62_m40  525.0      75.3      7.1        221.3     57.4
-ff_1v62_125  518.0      79.6      6.2        211.1     68.1
-ff_1v98_m40  383.9      60.7      7.1        163.2     89.0
-ff_1v98_125  407.3      65.7      5.6        167.4     100.3
-sf_1v62_m40  629.2      93.5      7.9        263.9     46.2
-sf_1v62_125  591.2      88.6      6.7        239.3     58.9
-sf_1v98_m40  437.5      69.1      7.9        185.1     77.0
-sf_1v98_125  457.4      72.1      6.4        187.2     88.8
-fs_1v62_m40  641.1      77.7      6.7        275.3     57.8
-fs_1v62_125  657.2      90.0      5.8        274.8     64.7
-fs_1v98_m40  445.9      61.2      6.3        194.0     90.1
-fs_1v98_125  493.0      71.3      5.7        208.4     95.7
+tt           520.1      75.4      6.8        213.9     64.1
+tt_1v62_m40  625.1      85.0      6.4        258.5     46.7
+tt_1v62_125  618.1      89.5      5.9        248.9     56.9
+tt_1v98_m40  439.5      66.0      7.5        183.4     73.4
+tt_1v98_125  473.3      72.7      6.8        193.0     82.8
+ss_1v62_m40  760.1      96.9      5.7        320.4     42.3
+ss_1v62_125  752.1      100.7     5.2        311.5     53.2
+ss_1v98_m40  515.1      72.4      6.8        218.8     68.4
+ss_1v98_125  560.7      80.8      5.8        234.6     77.3
+ff_1v62_m40  528.2      77.5      6.5        217.1     50.7
+ff_1v62_125  520.2      81.5      6.2        207.7     61.3
+ff_1v98_m40  386.2      62.2      7.4        159.8     77.2
+ff_1v98_125  409.2      67.4      7.2        165.0     88.7
+sf_1v62_m40  633.4      95.5      5.6        259.2     41.3
+sf_1v62_125  593.8      90.6      5.3        235.4     53.4
+sf_1v98_m40  440.3      71.2      6.4        181.2     67.1
+sf_1v98_125  459.5      73.9      6.3        184.2     79.1
+fs_1v62_m40  644.1      79.8      7.4        270.6     51.8
+fs_1v62_125  659.3      91.8      6.3        270.7     59.0
+fs_1v98_m40  448.3      62.9      8.7        190.2     78.7
+fs_1v98_125  494.8      73.1      7.2        205.5     85.4
 ============ ========== ========= ========== ========= ===========
 
-The bench costs 62.6 s to 71.4 s per simulated ns with the other benches
+The bench costs 73.2 s to 81.2 s per simulated ns with the other benches
 of the run beside it, and each run is 2.82 ns long.
 
 Hand calculation and second simulation

@@ -7,7 +7,7 @@ cost revision of the specification found five, E1 to E5, and the comparison of t
 reduced netlist found two faults in the drawn core, C1 and C2. The tracking arithmetic
 on core16's own currents found one more, T1, and the column periphery's
 benches found three, A1 to A3. A review of the read path plan found five,
-P1 to P5. Each row gives the case,
+P1 to P5, and a review of the cost plan six, B1 to B6. Each row gives the case,
 its severity, the fix or the reason there is none yet, and the test or run
 that covers it. A row marked open names the part that will cover it. The
 runs are named in doc/budget.rst.
@@ -100,30 +100,28 @@ Findings of the first review
      - The pattern benches need hundreds of simulated nanoseconds, which at
        the assumed cost would not fit a run or CI.
      - blocker
-     - The benches were split into checker and march. The benches of core16
-       now run on a reduced RC netlist, and the pattern benches take a
-       200 ps step, at which a 20 ns write and read pattern on core16 costs
-       3.7 s per simulated ns alone and reads all 80 bits back. Scaled to
-       sram16, one March C- run would take 30 minutes alone and 38 minutes
-       with eight runs in parallel, at or past the 30 minutes allowed for
-       one run. The patterns are about 157 of the 1,100 processor-minutes
-       projected with the read step of 3 ps. The severity stands until the
-       march bench is measured on sram16.
-     - Measured: the pattern probe and the cells bench on the reduced
-       netlist (doc/budget.rst, runs J, K, L and N), and the projection
-       from runs AC and AE. Open: the checker and march benches.
+     - The benches were split into checker and march. The benches run on
+       a reduced RC netlist, and the pattern benches take a 200 ps step, at
+       which a 20 ns write and read pattern reads all 80 bits back. On
+       core16_rows it costs 11.1 s per simulated ns with eight runs in
+       parallel, so one March C- run of 240 ns on sram16 is counted at
+       55 minutes, past the 30 minutes allowed for one run. The patterns
+       are 236 of the 956 processor-minutes of the count. The severity
+       stands.
+     - Measured: the pattern probe on core16 and core16_rows (runs DE and
+       DA) and the count in doc/budget.rst. Open: the checker and march
+       benches.
    * - R8
      - The planned bench load is several times the CI limit on a 2-core
        machine.
      - major
      - Bench minutes are counted from measured cost for 8 and 2 cores. The
        whole signoff run of core16 fell from 32.5 to 6.1 minutes on
-       8 cores. The read benches now take a 3 ps step, judged at the dummy
-       bitline's half fall, and the projection for every locked sram16 row
-       is about 137 minutes of CI on 8 cores and 435 on 2. The severity
-       stands.
-     - Measured: the projection in doc/budget.rst, from runs AC, AE, N and
-       J. Open: the read, trim, edge and pattern benches on sram16.
+       8 cores. The read benches take a 5 ps step on read-aware netlists,
+       and the count for every locked sram16 row is about 143 minutes of
+       CI on 8 cores and 457 on 2. The severity stands.
+     - Measured: the count in doc/budget.rst, from runs CD, DB, DA, BA and
+       BC. Open: the read, trim, edge and pattern benches on sram16.
    * - R9
      - Under a layout fault signoff lets a bench probe only nets labelled in
        the top cell, so a bench that probes inner bitlines would be void.
@@ -182,7 +180,12 @@ Cases of the second review
        because its delay pair drives the predecoders' enable line and the
        PA lines carry more load than the enable drivers' predecoder
        outputs. The timing controller's bench must bring it down to the
-       fixed part of the sense-enable path.
+       fixed part of the sense-enable path. The read study of core16_rows
+       shows the case. At the dummy bitline's half fall the accessed
+       wordline is under 1% of the supply and every split lies within
+       8.1 mV of zero, at three corners and four codes (runs CD and CE).
+       tests/test_rows_read.py holds this on run CD's tt log as a listed
+       miss.
    * - S2
      - Every split row reads row 3 in cluster 0, so a later wordline in the
        far rows of cluster 1 is never seen with mismatch.
@@ -236,13 +239,17 @@ Cases of the review of the cost revision
        in E1. The step was studied on its own: against a 1 ps run, the read
        probe's figures are now taken at the dummy bitline's half fall with
        60 ps and 40 ps ramps, and the study of a single read and a read
-       cycle chose 3 ps (run AC). The comparison runs both netlists at 3 ps
-       and holds the reduced one at 3 ps to a 1 ps run. The cells bench keeps 10 ps, at which its
+       cycle chose 3 ps (run AC), and on the read-aware netlists of the
+       core with both shields 5 ps (run BA). The comparison runs both
+       netlists at 5 ps and holds the read-aware one at 5 ps to a 1 ps run.
+       The wordline bench keeps 3 ps, because at 5 ps its wordline's rise
+       moved by 0.30 ps (run BB), and at 3 ps it still moved by 0.118 ps at
+       ff_1v98_m40 against the 0.1 ps allowed (run BF), which is open. The cells bench keeps 10 ps, at which its
        currents agree within 0.18%. The pattern benches take 200 ps, at which
        the pattern probe read all 80 bits right and its bitlines moved by
        0.02 mV against a 10 ps run.
-     - Runs AC, AE, J and K in doc/budget.rst. Open: the same comparison on
-       sram16's read and trim figures.
+     - Runs AC, BA, BB, BC, J and K in doc/budget.rst. Open: the same
+       comparison on sram16's read and trim figures.
    * - E3
      - The CI rows add up to about 2,800 simulated ns, which at 5 s per ns
        is about 30 minutes on 8 cores and 117 on 2, and no measurement
@@ -250,11 +257,10 @@ Cases of the review of the cost revision
      - blocker
      - Simulated time is cut first and every row is counted from measured
        cost. The measured cost does not support the specification's budget.
-       The step study was repeated after C1 was mended and chose 3 ps, at
-       39 s per simulated ns on core16 with eight runs in parallel. With
-       that the projection is about 137 minutes on 8 cores and 435 on 2.
-       The severity stands.
-     - The projection in doc/budget.rst, from runs AC and AE. Open: the
+       A read of core16_rows costs 54.1 s per simulated ns with eight runs
+       in parallel on its read-aware netlist at 5 ps, and the count is
+       about 143 minutes on 8 cores and 457 on 2. The severity stands.
+     - The count in doc/budget.rst, from runs CD, DB, DA and BA. Open: the
        cost measured on sram16.
    * - E4
      - A one-polarity offset bench prints the isolation lag plus the latch
@@ -273,11 +279,11 @@ Cases of the review of the cost revision
        element reads, adds 128 ns a corner, and gives runs that print fewer
        bits than the locked 1280.
      - major
-     - March C- stays one run per corner. At the measured pattern cost one
-       run is projected at 30 minutes alone on sram16, so it holds only if
-       sram16 costs no more than 1.5 times core16 and the run does not share
-       the machine with seven others.
-     - Projection in doc/budget.rst. Open: the march bench.
+     - March C- stays one run per corner. At the pattern cost measured on
+       core16_rows one run of 240 ns on sram16 is counted at 55 minutes, so
+       it fails the 30 minutes allowed for one run unless the pattern cost
+       falls by about half.
+     - The count in doc/budget.rst, from run DA. Open: the march bench.
 
 Found in the extracted core
 ---------------------------
@@ -339,8 +345,10 @@ Found in the extracted core
        the read cycle in tests/test_rc_compare.py on run AJ's log, which
        is no longer a listed miss, and ``aketrack.extract.rc_compare`` in
        ``make check``, which passes on the shielded core with its worst
-       split 1.18 mV against 2 mV (run AK). Open: the read bench (pending
-       row split), and the step study repeated on the shielded strip.
+       split 1.18 mV against 2 mV (run AK). The step study repeated on the
+       shielded strip chose 5 ps, and there column 8 moves by at most
+       0.51 mV against a 1 ps run, where the other columns move by up to
+       0.74 mV (run BA). Open: the read bench (pending row split).
 
 Found by the tracking arithmetic
 --------------------------------
@@ -434,15 +442,18 @@ Cases of the review of the read path plan
        simulated ns and patterns at 5 s per ns come to about 92 minutes of
        CI on 8 cores, past the 60 minutes that .ci/run is held to.
      - blocker
-     - Open. The step study chose 3 ps, at 39 s per ns on core16, and the
-       two levers tried did not close the gap. Truncation control saved
-       nothing, and the reduction that kept the tracking cells' storage
-       nodes whole and joined the data cells' storage nodes and VDD saved
-       15% but moved splits by 9.8 mV against signoff's netlist. The
-       projection is about 137 minutes on 8 cores. Shorter reads on sram16
-       are the lever left.
-     - The step study (run AC), the further reduction (run AD) and the
-       projection in doc/budget.rst. Open: the read benches on sram16 and
+     - Open. Read-aware netlists halved the cost of core16's read probe,
+       and the step study on them chose 5 ps, at 15.2 s per ns on core16
+       with eight runs in parallel (runs AP and BA). A read of core16_rows,
+       the drawn part of sram16's read path, costs 54.1 s per ns (run CD),
+       and the patterns on core16_rows 11.1 s per ns (run DA). The count
+       with every run that signoff makes is about 143 minutes on 8 cores.
+       Truncation control saved nothing, the reduction that joined the data
+       cells' storage nodes and VDD moved splits by 9.8 mV (run AD), and
+       the periphery's supply rule saved 2% to 3% (runs AS and AT).
+     - The step study (runs AC and BA), the read study of core16_rows
+       (runs CA, CB, CD and CE), the further reduction (run AD) and the count in
+       doc/budget.rst. Open: the read benches on sram16 and
        their measured CI time.
    * - P2
      - The comparison on sram16 against signoff's netlist at 1 ps would
@@ -487,3 +498,86 @@ Cases of the review of the read path plan
        ports, and fails on a name that finds no net.
      - tests/test_rc_reduce.py, with a kept net that is not a port. Open:
        the comparison on sram16.
+
+Cases of the review of the cost plan
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - sram16's read-type runs were budgeted at 20 s per simulated ns with
+       eight in parallel, while core16_rows alone cost about 54 s per ns
+       after its quiet couplings were grounded, and the only lever named
+       for the rest, the periphery's supply networks, was barred by the
+       reduction's own rules.
+     - blocker
+     - Open. A read of rows 0, 7, 8 and 15 of core16_rows through its row
+       periphery costs 105.8 s per ns with eight in parallel on the reduced
+       netlist at 3 ps, 65.8 s on its read-aware netlist and 54.1 s at
+       5 ps, 41.6 s alone. A rule for the periphery's own supply pieces was
+       written and accepted on the wordline bench within 0.07 ps and
+       0.16 mV, but saved only 2% to 3%, and is not kept. The count from
+       these figures is about 143 minutes on 8 cores, and the gap stays
+       open.
+     - The read study (runs CA, CB, CD, CE and DB), the supply rule (runs AR
+       to AT) and the count in doc/budget.rst.
+   * - B2
+     - The count left out runs and assumed perfect packing.
+     - blocker
+     - Done in the count. It includes the fault tracking_access_doubled's
+       40 runs of split_mc, a fixed part for every transient (a median of
+       21.9 s on core16_rows with eight in parallel, run CD), the
+       comparison on sram16 on signoff's netlist, and the 84% packing of
+       whole runs on 8 cores, about 400 processor-minutes in 60 minutes.
+     - doc/budget.rst, Count of CI with sram16.
+   * - B3
+     - On 2 cores today's ``make check`` already takes past 60 minutes.
+     - blocker
+     - The 60 minutes hold on the 8-core machine that the project runs on.
+       The count gives about 457 minutes on 2 cores, and today's
+       ``make check`` of 158 processor-minutes would take at least
+       79 minutes there. Both are recorded as unmet.
+     - doc/budget.rst, from run DC. The CI time of each landing.
+   * - B4
+     - The pattern budget was scaled from core16, while core16_rows costs
+       more at the same step, so one March C- run on sram16 passes the
+       30 minutes allowed.
+     - major
+     - Open. The pattern probe on core16_rows costs 10.8 s to 11.4 s per
+       simulated ns with eight in parallel, 4.2 times core16 (runs DA and
+       DE). One March C- run of 240 ns on sram16 is counted at 55 minutes.
+       The march bench's run length and time-out come from this figure.
+     - The pattern probe and the count in doc/budget.rst. Open: the march
+       bench.
+   * - B5
+     - The sense amplifier's own rows allowed it up to 80 mV of split while
+       the noise rows pass a read at 60 mV, and nothing compared Q with the
+       stored word.
+     - major
+     - Done for the amplifier. The rows sense_split_bl and
+       sense_split_blb hold the lag plus three-sigma offset under 59 mV,
+       the noise limit less the 1 mV that precharge may leave. Open: the
+       read bench's comparison of Q with the stored word and its own
+       binding row at 0 wrong bits.
+     - The rows sense_split_bl and sense_split_blb in ``make check`` (run
+       DC). Open: the read bench (pending row split, whose reason names
+       it).
+   * - B6
+     - A read-aware netlist held to the full reduced netlist, which is held
+       to signoff's, could sit 3 mV from signoff's netlist.
+     - minor
+     - Done. rc_compare holds each read-aware netlist that a bench
+       simulates directly to signoff's netlist of the same read, within
+       2 mV and 0.2 ps (1% for currents), at tt, ff_1v98_m40 and
+       ss_1v62_125 and the four codes. The worst split is 1.033 mV at
+       ff_1v98_m40 (run BC). Open: the calibration's guard band, which must
+       include the 1 mV step tolerance.
+     - ``aketrack.extract.rc_compare`` in ``make check`` (runs BC and DC).
+       Open: the calibration report (pending row calibration).

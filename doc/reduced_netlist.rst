@@ -450,8 +450,16 @@ and 0.1 ps. At 5 ps the wordline's rise moved by 0.275 ps at tt and by
 match held at every corner, at most 0.118 points against a tolerance of
 0.133 points at tt, and the unselected lines moved by at most 0.125 mV
 (run BB). A read cost 44 s per simulated ns at
-5 ps and 168 s to 196 s at 1 ps, with eight runs in parallel. The bench's
-own 3 ps step has not yet been held to a 1 ps run in the same way.
+5 ps and 168 s to 196 s at 1 ps, with eight runs in parallel.
+
+The bench's own 3 ps step misses the same tolerance by a little. Held to
+a 1 ps run with ``--wordline-step 3``, the rise of WL[15] at ff_1v98_m40
+moved by 0.118 ps, against 0.082 ps at tt and 0.058 ps at ss_1v62_125, and
+the other figures stayed within their tolerances (run BF). The rise's row
+allows 120 ps where the bench measures 62 ps there, so the verdict does
+not turn on it, but the step is not accepted. A 2 ps step is the next to
+try, at about 1.4 times the cost if the bench scales as the read probe did
+from 3 ps to 2 ps (run BA), and until then the miss stays open.
 
 The cells bench keeps a 10 ps step. Its currents are averages over flat
 windows at the end of each phase, and at 10 ps they agree with signoff's
