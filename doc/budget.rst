@@ -609,6 +609,10 @@ are used here. Run CC was stopped before it ended and is not used.
    * - DC
      - ``git clone`` of main, then ``.ci/run`` with an empty HOME
      - 8 cores, exit 0, 22.5 minutes and 158 processor-minutes, SIGNOFF OPEN
+   * - DD
+     - ``git clone`` of main with the documents of run DC, then ``.ci/run``
+       with an empty HOME
+     - 8 cores, exit 0, 20.7 minutes and 146 processor-minutes, SIGNOFF OPEN
    * - DE
      - ``python3 -m aketrack.study.pattern_probe``, eight at once on core16
      - alone on the machine

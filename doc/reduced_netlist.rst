@@ -339,6 +339,16 @@ run AN at 3 ps the worst split between the netlists fell from 1.091 mV to
 1.033 mV, and the largest difference of the cells bench's currents rose
 from 0.655% to 0.789% at ss_1v62_125.
 
+signoff's extraction of core16_rows is not the same from one build to the
+next. Two clean builds of identical layouts gave 23,737 and 23,732
+resistors with the same capacitors, and the wordline bench's figures moved
+between them by up to 0.71 ps of rise at ff_1v98_125, 1.2 points of enable
+match, 0.21 ps of lead and 0.13 mV (runs DC and DD), more than the 0.1 ps
+that the step may take. core16's cells bench moved by no more than
+0.02 uA. rc_compare therefore holds each build's read-aware netlists to
+that build's own extraction, and the step is judged within one build.
+signoff/pending keeps the matter open as a row of the tool.
+
 Before the benches simulated read-aware netlists, the reduced netlist of
 core16 was held to signoff's in the same way, without the wordline bench.
 Its worst figures were those below (run AE).
