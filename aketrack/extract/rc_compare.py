@@ -584,9 +584,12 @@ def outside(corner, rows, first, second):
             for row in rows if row[3] > row[4]]
 
 
+REPORT_HEAD = ("| Corner | Runs compared | Figure | Count | Worst | First | Second | Difference | Tolerance |",
+               "|---|---|---|---|---|---|---|---|---|")
+
+
 def report(found, step=READ_STEP):
-    lines = ["| Corner | Runs compared | Figure | Count | Worst | First | Second | Difference | Tolerance |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = list(REPORT_HEAD)
     failed = []
     for corner in CORNERS:
         cells = compare(figures_of(found, corner, "reference", "cells", CELLS_STEP),
@@ -697,8 +700,9 @@ def study_report(found, costs, steps=STUDY_STEPS):
     return "\n".join(lines), chosen
 
 
-# The wordline bench takes the read step as well, so its read-aware netlist
-# of core16_rows is held at the read step to a run at 1 ps, read by read.
+# The wordline bench's read-aware netlist of core16_rows is held at a step,
+# the read step unless one is given, to a run at 1 ps, read by read. The
+# bench itself keeps WORDLINE_STEP, because the read step moved its rise.
 def wordline_step_study(reduced_rows, limits, folder, workers, ramp, step=READ_STEP, whole_rows=False):
     rows_files(reduced_rows)
     settings = corner_settings(limits)
@@ -709,8 +713,7 @@ def wordline_step_study(reduced_rows, limits, folder, workers, ramp, step=READ_S
 
 
 def wordline_step_report(found, step=READ_STEP):
-    lines = ["| Corner | Runs compared | Figure | Count | Worst | First | Second | Difference | Tolerance |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = list(REPORT_HEAD)
     failed = []
     for corner in CORNERS:
         rows = wordline_compare(figures_of(found, corner, "read-aware", "wordline", FINE_STEP),
