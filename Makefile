@@ -46,9 +46,12 @@ $(BUILD)/reduced/core16_rows.spice: $(BUILD)/extracted/core16_rows.spice aketrac
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# signoff's lvs refuses a cell that holds no device, so the strap's ports are
+# matched here.
 layout_check: $(BUILD)/gds/core16.gds
 	$(PYTHON) -m aketrack.checks.xor_check $<
 	$(PYTHON) -m aketrack.checks.strap_check $< --pitch 8
+	$(PYTHON) -m aketrack.checks.port_check $(BUILD)/gds/strap.gds --cell strap --schematic netlist/strap.spice --folder $(BUILD)/port_check
 
 # The second method for the median read current reads the values that signoff
 # just measured. The read-aware netlists that the benches build from the

@@ -101,5 +101,10 @@ namespace eval aketrack {
         set enable_x [expr {$half + [rule m1_mcon_end]}]
         rect li 0 [expr {$pc_y - $half}] [expr {$enable_x + $half}] [expr {$wordline_y + $half}]
         cut mcon $enable_x $wordline_y
+
+        # ports
+        pin m1 0 $supply_low $width $height VDD inout power
+        pin m1 0 $ground_low $width $ground_high VSSC inout ground
+        pin li [expr {$tap_x - $half}] [expr {$y - $half}] [expr {$tap_x + $half}] [expr {$y + $half}] VSS inout ground
     }
 }

@@ -191,14 +191,39 @@ namespace eval aketrack {
         rect m2 [expr {$middle - $m2_half - $m2_end}] [expr {$y - $m2_half}] [expr {$middle + $m2_half + $m2_end}] [expr {$y + $m2_half}]
     }
 
+    # Neither cell has a tap, so the n-well and the substrate carry labels
+    # of their own, VDD and VSS, and the straps of the row join them.
+    proc sixt_pins {g} {
+        dict with g {}
+        pin m1 0 $supply_low $width $height VDD inout power
+        pin nwell 0 $nwell_bottom $width $height VDD inout power
+        pin m1 0 $ground_low $width $ground_high VGND inout ground
+        pin pwell 0 0 $width $nwell_bottom VSS inout ground
+    }
+
+    proc bitline_pin {g x name} {
+        set line [expr {[rule m2_width] / 2.0}]
+        pin m2 [expr {$x - $line}] 0 [expr {$x + $line}] [dict get $g height] $name
+    }
+
     proc bitcell {} {
         set g [sixt_geometry]
         new_cell bitcell
         set p [sixt_devices $g]
         sixt_rails $g $p
-        sixt_bitline $g [dict get $g bitline_x]
-        sixt_bitline $g [expr {[dict get $g width] - [dict get $g bitline_x]}]
+        set left [dict get $g bitline_x]
+        set right [expr {[dict get $g width] - $left}]
+        sixt_bitline $g $left
+        sixt_bitline $g $right
         sixt_wordline $g $p
+
+        # ports
+        bitline_pin $g $left BL
+        bitline_pin $g $right BLB
+        set m3_half [expr {[rule via2] / 2.0 + [rule m3_via2_enclosure]}]
+        set y [dict get $g wordline_y]
+        pin m3 0 [expr {$y - $m3_half}] [dict get $g width] [expr {$y + $m3_half}] WL input
+        sixt_pins $g
     }
 
     # The dummy bitline takes the right access device and bitline contact.
@@ -233,5 +258,10 @@ namespace eval aketrack {
 
         # access gates to the clamp
         rect li [expr {$x4 + [size length] / 2.0}] [expr {$pc_y - $half}] $width [expr {$pc_y + $half}]
+
+        # ports
+        bitline_pin $g [expr {$width - $bitline_x}] DBL
+        pin li [expr {$width - 2 * $half}] [expr {$pc_y - $half}] $width [expr {$pc_y + $half}] EN input
+        sixt_pins $g
     }
 }

@@ -74,5 +74,10 @@ namespace eval aketrack {
 
         # row ground to the cluster ground track
         via1 $middle_x [expr {($ground_low + $ground_high) / 2.0}]
+
+        # ports
+        pin m1 0 $supply_low $width $height VDD inout power
+        pin m2 [expr {$vss_x - $line}] 0 [expr {$vss_x + $line}] $height VSS inout ground
+        pin m1 0 $ground_low $width $ground_high VSSC inout ground
     }
 }

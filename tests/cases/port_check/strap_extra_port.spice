@@ -1,0 +1,2 @@
+.subckt strap VDD VSS VSSC VNB
+.ends

@@ -1,0 +1,3 @@
+.subckt strap VDD
++ VSS
+.ends

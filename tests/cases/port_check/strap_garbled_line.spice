@@ -1,0 +1,3 @@
+.subckt strap VDD VSS VSSC
+VDD VSS
+.ends

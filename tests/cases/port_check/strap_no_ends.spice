@@ -1,0 +1,1 @@
+.subckt strap VDD VSS VSSC

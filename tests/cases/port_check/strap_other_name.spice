@@ -1,0 +1,2 @@
+.subckt strapx VDD VSS VSSC
+.ends
