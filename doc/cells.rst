@@ -51,6 +51,24 @@ ff_1v98_m40, read bump 0.11 V to 0.23 V), and the cells bench repeats that
 measurement on the extracted core. The cell is 2.33 um wide, well under the
 3.5 um that the latch-up reach allows in the centre segment.
 
+====== ========== =========================================================
+Pin    Layer      Shape
+====== ========== =========================================================
+BL     metal 2    the left bitline, full height
+BLB    metal 2    the right bitline, full height
+WL     metal 3    the wordline, full width
+VDD    metal 1    the supply rail on the top edge, and the n-well
+VGND   metal 1    the row ground rail, full width
+VSS    substrate  below the n-well
+====== ========== =========================================================
+
+The cell has no tap, so VDD is also labelled on the n-well and VSS on the
+substrate, and the straps of the row join them. signoff matches the cell
+with its schematic on its own and extracts it, taking the two pieces of VDD
+as joined by the level above. Alone, the cell breaks the n-well tap rule
+nwell.4 and the latch-up reach rules LU.2 and LU.3, which only the straps
+of the array meet, so its drc stays on signoff/pending (run EA).
+
 Trackcell
 ---------
 
@@ -71,6 +89,19 @@ four places.
   clamp takes them up to its metal 1 stub, which the tiler joins to one of
   the cluster's four enable lines.
 * The row wordline passes over the cell in metal 3 without a via.
+
+====== ================== =================================================
+Pin    Layer              Shape
+====== ================== =================================================
+DBL    metal 2            the right bitline line, full height
+EN     local interconnect the access gates' stub at the right edge
+VDD    metal 1            the supply rail on the top edge, and the n-well
+VGND   metal 1            the row ground rail, full width
+VSS    substrate          below the n-well
+====== ================== =================================================
+
+The wordline's metal 3 is no port of the trackcell. Its labels, sign-off
+and drc on its own are as for the bitcell (run EA).
 
 Dummy bitline shield
 ~~~~~~~~~~~~~~~~~~~~
@@ -161,6 +192,21 @@ room for a via pad beside a line. The clamp's source reaches the cluster
 ground segment through its own via, and the row ground joins the same
 segment through a second via, so the clamps depend on that join.
 
+====== ================== =================================================
+Pin    Layer              Shape
+====== ================== =================================================
+VSSC   metal 1            the row ground rail, full width
+VDD    metal 1            the supply rail on the top edge
+VSS    local interconnect over the p-tap, which holds the gate and drain
+====== ================== =================================================
+
+The enable stub, the VDD shield and the wordline's metal 3 are no ports of
+the clamp. It passes signoff's lvs and pex on its own. Alone it breaks
+li.6, because the local interconnect that takes the trackcell's gates to
+the enable stub covers 0.049 um2 against 0.0561 um2 until it meets the
+trackcell's stub in the array, so its drc stays on signoff/pending
+(run EA).
+
 Enable line shield
 ~~~~~~~~~~~~~~~~~~
 
@@ -243,6 +289,19 @@ because at the edge of the array the n-well ends with the strap.
 The strap holds no device. Its schematic has ports only, and the row
 ground of every cell is the cluster ground net in the core's schematic.
 
+====== ======== ============================================================
+Pin    Layer    Shape
+====== ======== ============================================================
+VDD    metal 1  the supply rail on the top edge, joined to the VDD line
+VSS    metal 2  the VSS line, full height
+VSSC   metal 1  the row ground rail, full width
+====== ======== ============================================================
+
+The strap passes signoff's drc and pex on its own. signoff's lvs stops at
+it with "the schematic holds no device", so that item stays on
+signoff/pending as a fault of the tool, and ``aketrack.checks.port_check``
+(Layout checks) stands in. core16's lvs judges the strap in place.
+
 Core tiler
 ----------
 
@@ -289,7 +348,7 @@ descriptions.
 Layout checks
 -------------
 
-Two checks of the project's own read the built GDS in ``make check``.
+Three checks of the project's own read the built GDS in ``make check``.
 ``aketrack.checks.xor_check`` compares the poly (66/20) and diffusion (65/20) of
 trackcell with bitcell over the bitcell's bounding box, with origins aligned
 and no tolerance, and fails on any area of difference. ``aketrack.checks.strap_check``
@@ -302,6 +361,12 @@ column beside it, which leaves 5, 7 and 4 columns between straps. It scans each 
 both ends and fails if the two scans disagree. It takes n as an argument and
 the row count from the core's bounding box, so a core of bare cells that
 lacked its top row would pass. This case is a listed miss in its tests.
+
+``aketrack.checks.port_check`` has Magic extract the strap from its GDS on
+its own and compares the ports of that netlist with the strap's schematic.
+It fails a port with no net of its own, which is one left unlabelled or
+shorted to another, a port that the schematic does not have, and any
+device in either netlist, since a cell with devices is signoff's to match.
 
 The planted faults tracking_poly_shift and strap_removed, under
 tests/faults, move the trackcell's poly by 5 nm and leave out the strap

@@ -4,7 +4,8 @@ Design review table
 A design review of the sram16 specification found ten failing cases, R1
 to R10, and a second review added three more, S1 to S3. A review of the
 cost revision of the specification found five, E1 to E5, and the comparison of the
-reduced netlist found two faults in the drawn core, C1 and C2. The tracking arithmetic
+reduced netlist found two faults in the drawn core, C1 and C2, and listing the leaf
+cells on their own one more, C3. The tracking arithmetic
 on core16's own currents found one more, T1, and the column periphery's
 benches found three, A1 to A3. A review of the read path plan found five,
 P1 to P5, and a review of the cost plan six, B1 to B6. Each row gives the case,
@@ -349,6 +350,13 @@ Found in the extracted core
        shielded strip chose 5 ps, and there column 8 moves by at most
        0.51 mV against a 1 ps run, where the other columns move by up to
        0.74 mV (run BA). Open: the read bench (pending row split).
+   * - C3
+     - No leaf cell had port labels, so signoff could not judge bitcell,
+       trackcell, clamp or strap on its own.
+     - minor
+     - Done. Every port is labelled. The tapless cells' drc and the
+       strap's lvs stay pending.
+     - signoff's cell entries (run EA).
 
 Found by the tracking arithmetic
 --------------------------------

@@ -25,12 +25,13 @@ make          # builds every layout and netlist into build/
 make check    # runs the tests, then signoff run signoff/sram16.toml
 ```
 
-`make check` runs pytest, then two layout checks of the project's own on the built core16, then `signoff run signoff/sram16.toml`, then five steps on what signoff just ran.
+`make check` runs pytest, then three layout checks of the project's own on the built layouts, then `signoff run signoff/sram16.toml`, then five steps on what signoff just ran.
 
 | Step | What it does |
 |---|---|
 | `aketrack.checks.xor_check` | compares the poly and diffusion of trackcell with bitcell over the bitcell outline, with no tolerance |
 | `aketrack.checks.strap_check` | checks that every row has a strap at each edge, at most 8 data columns between straps, and the cluster column in the middle of the centre segment, with as many data columns on each side |
+| `aketrack.checks.port_check` | matches the ports of Magic's extraction of the strap, which holds no device and which signoff's lvs therefore refuses, with its schematic |
 | `aketrack.benches.sink_table` | checks that the offset bench's sink currents are the median read currents that the cells bench just measured |
 | `aketrack.benches.offset_point` | runs the extracted sense amplifier 2 mV either side of the offset bench's decision splits at tt sample 1, and compares the bench's lag with the split at the latch's own inputs |
 | `aketrack.benches.cell_current_check` | compares the median cell current with a DC operating point of one bitcell |
