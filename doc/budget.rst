@@ -616,3 +616,7 @@ are used here. Run CC was stopped before it ended and is not used.
    * - DE
      - ``python3 -m aketrack.study.pattern_probe``, eight at once on core16
      - alone on the machine
+   * - EA
+     - ``git clone`` of the branch with the leaf cells' port labels, then
+       ``.ci/run`` with an empty HOME
+     - 8 cores, exit 0, 24.7 minutes and 174 processor-minutes, SIGNOFF OPEN
