@@ -620,3 +620,13 @@ are used here. Run CC was stopped before it ended and is not used.
      - ``git clone`` of the branch with the leaf cells' port labels, then
        ``.ci/run`` with an empty HOME
      - 8 cores, exit 0, 24.7 minutes and 174 processor-minutes, SIGNOFF OPEN
+   * - EB
+     - ``python3 -m aketrack.extract.rc_compare --wordline-step 3 --jobs 8``
+       on the build of run EA
+     - 12 runs eight in parallel, exit 1
+   * - EC
+     - the same with ``--jobs 4`` on a build of main before the port labels
+     - ramp of run EA, beside run ED, exit 1
+   * - ED
+     - the same with ``--jobs 4`` on a second build with the port labels
+     - ramp of run EA, beside run EC, exit 1

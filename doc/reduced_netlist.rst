@@ -465,9 +465,11 @@ match held at every corner, at most 0.118 points against a tolerance of
 The bench's own 3 ps step misses the same tolerance by a little. Held to
 a 1 ps run with ``--wordline-step 3``, the rise of WL[15] at ff_1v98_m40
 moved by 0.118 ps, against 0.082 ps at tt and 0.058 ps at ss_1v62_125, and
-the other figures stayed within their tolerances (run BF). The rise's row
-allows 120 ps where the bench measures 62 ps there, so the verdict does
-not turn on it, but the step is not accepted. A 2 ps step is the next to
+the other figures stayed within their tolerances (run BF). The same
+study on three later builds, whose extractions of core16_rows differ,
+gave 0.126 ps, 0.132 ps and 0.101 ps at that corner (runs EC, EB and ED).
+The rise's row allows 120 ps where the bench measures 62 ps there, so the
+verdict does not turn on it, but the step is not accepted. A 2 ps step is the next to
 try, at about 1.4 times the cost if the bench scales as the read probe did
 from 3 ps to 2 ps (run BA), and until then the miss stays open.
 
