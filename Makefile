@@ -14,7 +14,7 @@ $(BUILD)/gds/core16.gds: $(LAYOUT_SOURCES)
 	AKETRACK_BUILD=$(abspath $(BUILD)) magic -dnull -noconsole -rcfile $(MAGICRC) tiler/build.tcl > $(BUILD)/magic.log 2>&1 || { cat $(BUILD)/magic.log; exit 1; }
 
 # one Magic run writes every cell
-$(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(ROW_GDS) $(ENABLE_GDS): $(BUILD)/gds/core16.gds
+$(BUILD)/gds/strap.gds $(BUILD)/gds/precharge.gds $(BUILD)/gds/sense_amp.gds $(ROW_GDS) $(ENABLE_GDS): $(BUILD)/gds/core16.gds
 
 $(BUILD)/netlist/core16.spice: aketrack/core_netlist.py $(wildcard netlist/*.spice)
 	$(PYTHON) -m aketrack.core_netlist --name core16 --rows 16 --columns 16 --cluster 8 --output $@
@@ -48,7 +48,7 @@ test: all
 
 # signoff's lvs refuses a cell that holds no device, so the strap's ports are
 # matched here.
-layout_check: $(BUILD)/gds/core16.gds
+layout_check: $(BUILD)/gds/core16.gds $(BUILD)/gds/strap.gds
 	$(PYTHON) -m aketrack.checks.xor_check $<
 	$(PYTHON) -m aketrack.checks.strap_check $< --pitch 8
 	$(PYTHON) -m aketrack.checks.port_check $(BUILD)/gds/strap.gds --cell strap --schematic netlist/strap.spice --folder $(BUILD)/port_check
