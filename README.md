@@ -1,6 +1,6 @@
 # aketrack
 
-aketrack is a library of hand-drawn SKY130 SRAM leaf cells, written in Magic Tcl, and a tiler that builds self-timed arrays from them. The sense timing of an array comes from a dynamic tracking cluster in the middle of the row. Its tracking cells share the ground of the rows they serve, so they see the accessed row's ground bounce and slow down with it. The first macro is sram16, a 16 word by 16 bit single-port memory for microcontroller designs that sit beside noisy logic.
+aketrack is a library of hand-drawn SKY130 SRAM leaf cells, written in Magic Tcl, and a tiler that builds self-timed arrays from them. The sense timing of an array comes from a dynamic tracking cluster in the middle of the row. Its tracking cells share the ground of the rows they serve, so that they see the accessed row's ground bounce once the timing controller holds the cluster enables back to the wordline. As drawn, the enable drivers raise the enables 160 ps to 320 ps ahead of the wordline (run DC), and the dummy bitline falls before the accessed row conducts (finding S1). The first macro is sram16, a 16 word by 16 bit single-port memory for microcontroller designs that sit beside noisy logic.
 
 The array core, core16, is built and signed off in drc, lvs and pex, with the dummy bitline and the enable lines of the tracking clusters shielded from the data bitlines. Its benches run on a reduced RC netlist of the project's own, which `make` derives from signoff's extraction and which `make check` holds to signoff's own netlist on transient figures. doc/reduced_netlist.rst describes it. Of the column periphery, the precharge cell and the latch sense amplifier are drawn and signed off, the amplifier with its offset bench. The row periphery (predecoders, wordline delay stage and row drivers) and the enable drivers of the tracking clusters (cluster select, trim decode, drivers and dummy loads) are drawn as tiles of one gate generator, and core16_rows, the core with both, passes signoff's drc, lvs and pex with its wordline bench run at the 21 corners. The timing controller, the rest of the column periphery, the assembled sram16 and the edge-replica variant are not drawn yet, and signoff/pending lists what remains.
 
